@@ -1,0 +1,1 @@
+"""White-box current source models of sky130 cells."""
