@@ -32,6 +32,8 @@ ERROR_PATTERNS = (
     re.compile(r"can't find (model|init file)", re.I),
     re.compile(r"measurement .* failed", re.I),
     re.compile(r"timestep too small", re.I),
+    re.compile(r"is not a valid .* line, ignored", re.I),
+    re.compile(r"is not available or has zero length", re.I),
 )
 
 

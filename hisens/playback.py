@@ -1,0 +1,277 @@
+"""CSM playback and transistor reference transients in ngspice.
+
+Each deck holds one copy of the circuit per (transition, load) point of one
+input edge, so a whole table row costs one ngspice process. CSM copies start
+from `.ic` at the truth table's DC levels with `uic`; transistor copies start
+from ngspice's operating point. Delay and slew are measured in Python from the
+written waveforms with the kit's thresholds and derate.
+"""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.interpolate import RegularGridInterpolator
+
+from . import measure, spice, xspice
+from .characterise import MARGIN
+
+CHARGE_SCALE = 1e-15
+START_NS = 0.02
+RAMP_STEPS = 100
+
+
+class PlaybackError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    transition: float
+    load: float
+
+
+@dataclass
+class Result:
+    point: Point
+    edge: str
+    delay: float | None
+    transition: float | None
+    extremes: dict = field(default_factory=dict)
+    excursions: list = field(default_factory=list)
+
+    @property
+    def missing(self):
+        return int(self.delay is None) + int(self.transition is None)
+
+
+def output_edge(sense, edge):
+    if sense == "positive_unate":
+        return edge
+    if sense == "negative_unate":
+        return "fall" if edge == "rise" else "rise"
+    raise PlaybackError(f"arc sense {sense} has no single output edge")
+
+
+def start_vector(csm, edge):
+    return "rise" if edge == "rise" else "fall"
+
+
+def drive_resistance(csm, edge):
+    """Supply over the peak current of the network that drives the output: a settle-time scale."""
+    network = "dn" if output_edge(csm.sense, edge) == "fall" else "up"
+    peaks = []
+    for element in csm.elements:
+        if element["network"] != network:
+            continue
+        for table in csm.tables[element["name"]].currents.values():
+            peaks.append(float(np.max(np.abs(table.values))))
+    if not peaks:
+        raise PlaybackError(f"{csm.cell} {csm.key}: no {network} element")
+    return csm.vdd / min(peaks)
+
+
+def stop_time(csm, edge, points, ramp_ns):
+    resistance = drive_resistance(csm, edge)
+    load = max(point.load for point in points)
+    return START_NS + ramp_ns + 0.2 + 10 * resistance * (load + 0.01) * 1e-3
+
+
+def ramp_points(point, csm, thresholds, driver, edge):
+    return measure.ramp(point.transition, csm.vdd, thresholds, edge, START_NS, driver)
+
+
+def pwl(points_ns):
+    return "pwl(" + " ".join(f"{t * 1e-9:.6e} {v:.6g}" for t, v in points_ns) + ")"
+
+
+def table_inputs(element, nodes, vdd_node="vpwr"):
+    if element["network"] == "up":
+        ports = [f"%vd({vdd_node} {nodes[net]})" for net in element["axes"]]
+    else:
+        ports = [f"%v({nodes[net]})" for net in element["axes"]]
+    if len(ports) == 1:
+        # a one-axis element reads a dummy second axis tied to ground
+        ports.append("%v(0)")
+    return ports
+
+
+def padded(table):
+    """A rank-1 table as rank 2 with a dummy axis, for table2D."""
+    if len(table.axes) >= 2:
+        return table.axes, table.values
+    axis = np.array([-1.0, 1.0])
+    return [table.axes[0], axis], np.stack([table.values, table.values], axis=1)
+
+
+def write_models(csm, folder):
+    """Table files and .model cards of one arc-state; names keyed by element and net."""
+    cards = []
+    names = {}
+    for element in csm.elements:
+        tables = csm.tables[element["name"]]
+        for kind, group in (("i", tables.currents), ("q", tables.charges)):
+            for net, table in group.items():
+                index = element["axes"].index(net)
+                name = f"m{kind}_{element['name']}_{index}"
+                path = folder / f"{name}.tbl"
+                axes, values = padded(table)
+                if len(axes) == 2:
+                    xspice.write_table2d(path, axes[0], axes[1], values)
+                else:
+                    xspice.write_table3d(path, axes[0], axes[1], axes[2], values)
+                cards.append(xspice.model_card(name, path, len(axes)))
+                names[(element["name"], kind, net)] = name
+    return cards, names
+
+
+def charge_at(table, network, voltages, vdd):
+    """A charge table's value (fC) at absolute node voltages, linear as the playback reads it."""
+    axes, values = padded(table)
+    coordinates = [vdd - v if network == "up" else v for v in voltages]
+    if len(axes) > len(coordinates):
+        coordinates.append(0.0)
+    interpolate = RegularGridInterpolator(axes, values, method="linear", bounds_error=False,
+                                          fill_value=None)
+    clipped = [min(max(c, axis[0]), axis[-1]) for c, axis in zip(coordinates, axes)]
+    return float(interpolate(clipped)[0])
+
+
+def copy_lines(csm, names, copy, point, wave, start_state):
+    """Netlist lines of one CSM copy and its .ic values."""
+    nodes = {csm.pin: f"in{copy}"}
+    for index, node in enumerate(csm.nodes):
+        nodes[node] = f"n{copy}_{index}"
+    lines = [f"vin{copy} in{copy} 0 {pwl(wave)}",
+             f"cl{copy} {nodes[csm.output]} 0 {point.load * 1e-12:.6e}"]
+    initial = {}
+    for node in csm.nodes:
+        initial[nodes[node]] = float(start_state[node])
+    for element in csm.elements:
+        inputs = table_inputs(element, nodes)
+        tag = f"{element['name']}_{copy}"
+        for net in element["currents"]:
+            lines.append(xspice.current_element(f"i{tag}_{element['axes'].index(net)}", inputs,
+                                                nodes[net], names[(element["name"], "i", net)]).rstrip())
+        voltages = [float(start_state[net]) for net in element["axes"]]
+        for net in element["axes"]:
+            name = f"q{tag}_{element['axes'].index(net)}"
+            lines.append(xspice.charge_element(name, inputs, nodes[net],
+                                               names[(element["name"], "q", net)],
+                                               CHARGE_SCALE).rstrip())
+            table = csm.tables[element["name"]].charges[net]
+            initial[xspice.charge_node(name)] = charge_at(table, element["network"], voltages, csm.vdd)
+    return lines, nodes, initial
+
+
+def measure_copies(times, columns, copies, thresholds, vdd, edge, out_edge, low, high):
+    results = []
+    for point, first, count, node_names in copies:
+        vin = columns[:, first]
+        vout = columns[:, first + 1]
+        delay = measure.delay(times, vin, vout, vdd, thresholds, edge, out_edge)
+        slew = measure.transition(times, vout, vdd, thresholds, out_edge)
+        extremes, excursions = {}, []
+        for k, node in enumerate(node_names):
+            trace = columns[:, first + 1 + k]
+            extremes[node] = (float(trace.min()), float(trace.max()))
+            if trace.min() < low - 1e-9 or trace.max() > high + 1e-9:
+                excursions.append(node)
+        results.append(Result(point, edge, delay, slew, extremes, excursions))
+    return results
+
+
+def tran_line(ramp_ns, stop_ns, uic):
+    step = max(ramp_ns / RAMP_STEPS, 1e-4)
+    return f"tran {step * 1e-9:.4e} {stop_ns * 1e-9:.4e} 0 {step * 1e-9:.4e}" + (" uic" if uic else "")
+
+
+def play(csm, points, edge, thresholds, driver, run_dir, name="csm"):
+    """CSM playback of one input edge at every point, all copies in one deck."""
+    if not points:
+        raise PlaybackError("no point to play")
+    out_edge = output_edge(csm.sense, edge)
+    run_dir = spice.prepare(run_dir)
+    for stale in run_dir.glob("*.dat"):
+        stale.unlink()
+    cards, names = write_models(csm, run_dir)
+    state = csm.states[start_vector(csm, edge)]
+
+    lines = [f"* hisens CSM playback, {csm.cell} {csm.key}, input {edge}",
+             f"vpwr vpwr 0 {csm.vdd:g}"]
+    lines += [card.rstrip() for card in cards]
+    initial = {}
+    copies = []
+    probes = []
+    longest = 0.0
+    for copy, point in enumerate(points):
+        wave = ramp_points(point, csm, thresholds, driver, edge)
+        longest = max(longest, wave[-1][0] - wave[0][0])
+        body, nodes, ic = copy_lines(csm, names, copy, point, wave, state)
+        lines += body
+        initial |= ic
+        node_names = list(csm.nodes)
+        copies.append((point, len(probes), len(node_names), node_names))
+        probes += [f"v(in{copy})"] + [f"v({nodes[node]})" for node in node_names]
+    fastest = min(ramp_points(p, csm, thresholds, driver, edge)[-1][0] - START_NS for p in points)
+    stop = stop_time(csm, edge, points, longest)
+    lines.append(".ic " + " ".join(f"v({node})={value:.9g}" for node, value in initial.items()))
+    lines += [".control", tran_line(fastest, stop, True),
+              f"wrdata {name}.dat {' '.join(probes)}", "quit", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", run_dir, name)
+
+    times, columns = spice.read_wrdata(run_dir / f"{name}.dat", len(probes))
+    times = times * 1e9
+    return measure_copies(times, columns, copies, thresholds, csm.vdd, edge, out_edge,
+                          -MARGIN, csm.vdd + MARGIN)
+
+
+def reference(csm, subckt, header, points, edge, thresholds, driver, run_dir, name="ref",
+              corner=None):
+    """Transistor transients of the same points from the cell's own netlist."""
+    if not points:
+        raise PlaybackError("no point to run")
+    out_edge = output_edge(csm.sense, edge)
+    run_dir = spice.prepare(run_dir)
+    for stale in run_dir.glob("*.dat"):
+        stale.unlink()
+    ports = subckt.split("\n", 1)[0].split()[2:]
+    lines = [f"* hisens transistor reference, {csm.cell} {csm.key}, input {edge}",
+             header.rstrip(), subckt.rstrip(), f"vpwr vpwr 0 {csm.vdd:g}"]
+    copies = []
+    probes = []
+    longest = 0.0
+    for copy, point in enumerate(points):
+        wave = ramp_points(point, csm, thresholds, driver, edge)
+        longest = max(longest, wave[-1][0] - wave[0][0])
+        connect = []
+        for port in ports:
+            if port == csm.pin:
+                connect.append(f"in{copy}")
+            elif port in ("VPWR", "VPB"):
+                connect.append("vpwr")
+            elif port in ("VGND", "VNB"):
+                connect.append("0")
+            elif port == csm.output:
+                connect.append(f"y{copy}")
+            elif port in csm.side:
+                connect.append("vpwr" if csm.side[port] else "0")
+            else:
+                raise PlaybackError(f"{csm.cell}: port {port} has no connection")
+        lines.append(f"xdut{copy} {' '.join(connect)} {csm.cell}")
+        lines.append(f"vin{copy} in{copy} 0 {pwl(wave)}")
+        lines.append(f"cl{copy} y{copy} 0 {point.load * 1e-12:.6e}")
+        copies.append((point, len(probes), 1, [csm.output]))
+        probes += [f"v(in{copy})", f"v(y{copy})"]
+    fastest = min(ramp_points(p, csm, thresholds, driver, edge)[-1][0] - START_NS for p in points)
+    stop = stop_time(csm, edge, points, longest)
+    lines += [".control", tran_line(fastest, stop, False),
+              f"wrdata {name}.dat {' '.join(probes)}", "quit", ".endc", ".end"]
+    log = spice.run("\n".join(lines) + "\n", run_dir, name)
+    if corner is not None:
+        spice.check_temperature(log, corner)
+
+    times, columns = spice.read_wrdata(run_dir / f"{name}.dat", len(probes))
+    times = times * 1e9
+    return measure_copies(times, columns, copies, thresholds, csm.vdd, edge, out_edge,
+                          -math.inf, math.inf)
