@@ -18,7 +18,8 @@ from .characterise import MARGIN
 
 CHARGE_SCALE = 1e-15
 START_NS = 0.02
-RAMP_STEPS = 100
+STEP_SHARE = 0.01
+SETTLE = 12
 
 
 class PlaybackError(Exception):
@@ -39,6 +40,8 @@ class Result:
     transition: float | None
     extremes: dict = field(default_factory=dict)
     excursions: list = field(default_factory=list)
+    edge_time: float | None = None
+    step: float | None = None
 
     @property
     def missing(self):
@@ -72,9 +75,31 @@ def drive_resistance(csm, edge):
 
 
 def stop_time(csm, edge, points, ramp_ns):
+    """End of a transient: the ramp, then a settle of many output time constants."""
     resistance = drive_resistance(csm, edge)
     load = max(point.load for point in points)
-    return START_NS + ramp_ns + 0.2 + 10 * resistance * (load + 0.01) * 1e-3
+    return START_NS + 1.2 * ramp_ns + 0.05 + SETTLE * resistance * (load + 0.005) * 1e-3
+
+
+def groups(points, csm, edge, thresholds, driver, spread=3.0):
+    """Points that can share one deck: one transition, settle times within `spread`."""
+    found = []
+    by_transition = {}
+    for point in points:
+        by_transition.setdefault(point.transition, []).append(point)
+    for transition, group in sorted(by_transition.items()):
+        group.sort(key=lambda point: point.load)
+        ramp = ramp_points(group[0], csm, thresholds, driver, edge)
+        ramp_ns = ramp[-1][0] - ramp[0][0]
+        current = []
+        for point in group:
+            if current and (stop_time(csm, edge, [point], ramp_ns)
+                            > spread * stop_time(csm, edge, current[:1], ramp_ns)):
+                found.append(current)
+                current = []
+            current.append(point)
+        found.append(current)
+    return found
 
 
 def ramp_points(point, csm, thresholds, driver, edge):
@@ -154,7 +179,8 @@ def copy_lines(csm, names, copy, point, wave, start_state):
             lines.append(xspice.current_element(f"i{tag}_{element['axes'].index(net)}", inputs,
                                                 nodes[net], names[(element["name"], "i", net)]).rstrip())
         voltages = [float(start_state[net]) for net in element["axes"]]
-        for net in element["axes"]:
+        # the driven input's charge only loads its ideal source
+        for net in (net for net in element["axes"] if net in csm.nodes):
             name = f"q{tag}_{element['axes'].index(net)}"
             lines.append(xspice.charge_element(name, inputs, nodes[net],
                                                names[(element["name"], "q", net)],
@@ -171,23 +197,49 @@ def measure_copies(times, columns, copies, thresholds, vdd, edge, out_edge, low,
         vout = columns[:, first + 1]
         delay = measure.delay(times, vin, vout, vdd, thresholds, edge, out_edge)
         slew = measure.transition(times, vout, vdd, thresholds, out_edge)
+        edge_time = None if slew is None else slew * thresholds.derate
         extremes, excursions = {}, []
         for k, node in enumerate(node_names):
             trace = columns[:, first + 1 + k]
             extremes[node] = (float(trace.min()), float(trace.max()))
             if trace.min() < low - 1e-9 or trace.max() > high + 1e-9:
                 excursions.append(node)
-        results.append(Result(point, edge, delay, slew, extremes, excursions))
+        results.append(Result(point, edge, delay, slew, extremes, excursions, edge_time))
     return results
 
 
-def tran_line(ramp_ns, stop_ns, uic):
-    step = max(ramp_ns / RAMP_STEPS, 1e-4)
+def tran_line(step_ns, stop_ns, uic):
+    """Print step and step limit alike."""
+    step = max(step_ns, 1e-5)
     return f"tran {step * 1e-9:.4e} {stop_ns * 1e-9:.4e} 0 {step * 1e-9:.4e}" + (" uic" if uic else "")
 
 
-def play(csm, points, edge, thresholds, driver, run_dir, name="csm"):
-    """CSM playback of one input edge at every point, all copies in one deck."""
+def resolved(results, ramp_ns, step_ns):
+    """The step a deck should have had: 1% of its fastest input or output edge, or None if it had."""
+    edges = [ramp_ns] + [result.edge_time for result in results if result.edge_time]
+    wanted = STEP_SHARE * min(edges)
+    return None if step_ns <= wanted * 1.0001 else wanted
+
+
+def play(csm, points, edge, thresholds, driver, run_dir, name="csm", step_ns=None):
+    """CSM playback of one input edge at every point, all copies in one deck.
+
+    The first run steps at 1% of the input ramp. Where an output edge turns
+    out faster than the ramp, the deck runs again at 1% of that edge.
+    """
+    shortest = min(ramp_points(p, csm, thresholds, driver, edge)[-1][0] - START_NS for p in points)
+    step = step_ns or STEP_SHARE * shortest
+    results = play_once(csm, points, edge, thresholds, driver, run_dir, name, step)
+    finer = resolved(results, shortest, step)
+    if finer is not None:
+        step = finer
+        results = play_once(csm, points, edge, thresholds, driver, run_dir, name, step)
+    for result in results:
+        result.step = step
+    return results
+
+
+def play_once(csm, points, edge, thresholds, driver, run_dir, name, step_ns):
     if not points:
         raise PlaybackError("no point to play")
     out_edge = output_edge(csm.sense, edge)
@@ -213,10 +265,9 @@ def play(csm, points, edge, thresholds, driver, run_dir, name="csm"):
         node_names = list(csm.nodes)
         copies.append((point, len(probes), len(node_names), node_names))
         probes += [f"v(in{copy})"] + [f"v({nodes[node]})" for node in node_names]
-    fastest = min(ramp_points(p, csm, thresholds, driver, edge)[-1][0] - START_NS for p in points)
     stop = stop_time(csm, edge, points, longest)
     lines.append(".ic " + " ".join(f"v({node})={value:.9g}" for node, value in initial.items()))
-    lines += [".control", tran_line(fastest, stop, True),
+    lines += [".control", tran_line(step_ns, stop, True),
               f"wrdata {name}.dat {' '.join(probes)}", "quit", ".endc", ".end"]
     spice.run("\n".join(lines) + "\n", run_dir, name)
 
@@ -227,8 +278,12 @@ def play(csm, points, edge, thresholds, driver, run_dir, name="csm"):
 
 
 def reference(csm, subckt, header, points, edge, thresholds, driver, run_dir, name="ref",
-              corner=None):
-    """Transistor transients of the same points from the cell's own netlist."""
+              corner=None, step_ns=None):
+    """Transistor transients of the same points from the cell's own netlist.
+
+    `step_ns` comes from the CSM playback of the same deck, so the costly
+    transistor run happens once; without it the step is 1% of the input ramp.
+    """
     if not points:
         raise PlaybackError("no point to run")
     out_edge = output_edge(csm.sense, edge)
@@ -263,9 +318,9 @@ def reference(csm, subckt, header, points, edge, thresholds, driver, run_dir, na
         lines.append(f"cl{copy} y{copy} 0 {point.load * 1e-12:.6e}")
         copies.append((point, len(probes), 1, [csm.output]))
         probes += [f"v(in{copy})", f"v(y{copy})"]
-    fastest = min(ramp_points(p, csm, thresholds, driver, edge)[-1][0] - START_NS for p in points)
+    shortest = min(ramp_points(p, csm, thresholds, driver, edge)[-1][0] - START_NS for p in points)
     stop = stop_time(csm, edge, points, longest)
-    lines += [".control", tran_line(fastest, stop, False),
+    lines += [".control", tran_line(step_ns or STEP_SHARE * shortest, stop, False),
               f"wrdata {name}.dat {' '.join(probes)}", "quit", ".endc", ".end"]
     log = spice.run("\n".join(lines) + "\n", run_dir, name)
     if corner is not None:
