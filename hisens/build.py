@@ -1,6 +1,7 @@
 """From a kit cell to its stored CSMs: netlist, logic, elements and DC tables."""
 
 import json
+import math
 import resource
 import time
 from dataclasses import asdict
@@ -78,6 +79,18 @@ def edge_playback(csm, edge, thresholds, driver, run_dir, log):
     out = playback.output_edge(csm.sense, edge)
     delay_name, slew_name = f"cell_{out}", f"{out}_transition"
     calls = [0]
+    edges = {}
+
+    def step_guess(group):
+        """1% of the output edge of the nearest point played so far, a little faster."""
+        if not edges:
+            return None
+        target = (math.log(group[0].transition), math.log(group[0].load))
+        nearest = min(edges, key=lambda point: (math.log(point[0]) - target[0]) ** 2
+                      + (math.log(point[1]) - target[1]) ** 2)
+        ramp = playback.ramp_points(group[0], csm, thresholds, driver, edge)
+        ramp_ns = ramp[-1][0] - ramp[0][0]
+        return playback.STEP_SHARE * min(ramp_ns, 0.8 * edges[nearest])
 
     def run(points):
         found = {}
@@ -85,9 +98,11 @@ def edge_playback(csm, edge, thresholds, driver, run_dir, log):
         for group in playback.groups(wanted, csm, edge, thresholds, driver):
             calls[0] += 1
             results = playback.play(csm, group, edge, thresholds, driver,
-                                    run_dir / f"{edge}_{calls[0]}")
+                                    run_dir / f"{edge}_{calls[0]}", step_ns=step_guess(group))
             for result in results:
                 point = (result.point.transition, result.point.load)
+                if result.edge_time:
+                    edges[point] = result.edge_time
                 log.append(result)
                 if result.missing or result.excursions:
                     raise playback.PlaybackError(

@@ -129,8 +129,19 @@ def padded(table):
     return [table.axes[0], axis], np.stack([table.values, table.values], axis=1)
 
 
+_written = {}
+
+
 def write_models(csm, folder):
-    """Table files and .model cards of one arc-state; names keyed by element and net."""
+    """Table files and .model cards of one arc-state; names keyed by element and net.
+
+    The files are written once per arc-state and folder and shared by every
+    deck that plays it.
+    """
+    key = (id(csm), str(folder))
+    if key in _written and _written[key][0] is csm:
+        return _written[key][1]
+    folder.mkdir(parents=True, exist_ok=True)
     cards = []
     names = {}
     for element in csm.elements:
@@ -147,6 +158,7 @@ def write_models(csm, folder):
                     xspice.write_table3d(path, axes[0], axes[1], axes[2], values)
                 cards.append(xspice.model_card(name, path, len(axes)))
                 names[(element["name"], kind, net)] = name
+    _written[key] = (csm, (cards, names))
     return cards, names
 
 
@@ -246,7 +258,7 @@ def play_once(csm, points, edge, thresholds, driver, run_dir, name, step_ns):
     run_dir = spice.prepare(run_dir)
     for stale in run_dir.glob("*.dat"):
         stale.unlink()
-    cards, names = write_models(csm, run_dir)
+    cards, names = write_models(csm, run_dir.parent / "tables")
     state = csm.states[start_vector(csm, edge)]
 
     lines = [f"* hisens CSM playback, {csm.cell} {csm.key}, input {edge}",
