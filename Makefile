@@ -21,7 +21,7 @@ define timed
 	exit $$status
 endef
 
-.PHONY: install build test release unit signoff $(LIBS:%=build-%) $(LIBS:%=signoff-%)
+.PHONY: install build built test release unit signoff $(LIBS:%=build-%) $(LIBS:%=signoff-%)
 
 install:
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore -e .
@@ -35,13 +35,19 @@ install:
 		else echo "install: GNU time ($(TIME)) is missing, install the Debian package time" >&2; exit 1; fi; \
 	fi
 
-build: $(LIBS:%=build-%)
+# One pool of workers over every library and cell, one ngspice thread each
+build:
+	$(PYTHON) -m hisens build --lib $(LIBS) --corner $(CORNER) --cells $(CELLS)
 
 $(LIBS:%=build-%): build-%:
 	$(PYTHON) -m hisens build --lib $* --corner $(CORNER) --cells $(CELLS)
 
 unit:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q --ignore=tests/built
+
+# Tests of the built models against second simulations
+built:
+	$(PYTHON) -m pytest -q tests/built
 
 # A verdict other than PASS or OPEN fails, whatever the exit code says.
 $(LIBS:%=signoff-%): signoff-%:
@@ -63,6 +69,7 @@ test:
 	@rm -rf $(STEPS) $(VERDICTS)
 	$(call timed,unit-tests,$(MAKE) --no-print-directory unit)
 	$(call timed,build,$(MAKE) --no-print-directory build)
+	$(call timed,built-tests,$(MAKE) --no-print-directory built)
 	$(call timed,signoff-hd,$(MAKE) --no-print-directory signoff-hd || touch $(VERDICTS)/hd.failed)
 	$(call timed,signoff-hdll,$(MAKE) --no-print-directory signoff-hdll || touch $(VERDICTS)/hdll.failed)
 	@status=0; \

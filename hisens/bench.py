@@ -38,6 +38,9 @@ def unseen_points(index_1, index_2, count, seed):
 
 def compare(csm_results, reference_results):
     """Per point: (share of delay, share of slew, delay error ns, slew error ns, references)."""
+    if len(csm_results) != len(reference_results):
+        raise RuntimeError(f"{len(csm_results)} playback results against "
+                           f"{len(reference_results)} reference results")
     rows = []
     for played, measured in zip(csm_results, reference_results):
         if played.point != measured.point:
@@ -69,8 +72,6 @@ def run(lib, short, corner, header_path, netlist_path, out_dir, root=kit.ROOT):
     indices = kitlib.cell_indices(lib, corner, full)
     header = Path(header_path).read_text()
     subckt = Path(netlist_path).read_text()
-    if f".subckt {full}" not in subckt.lower().replace(full.lower(), full):
-        raise RuntimeError(f"{netlist_path} holds no .subckt {full}")
 
     smallest = playback.Point(float(indices.index_1[0]), float(indices.index_2[0]))
     unseen_rows, small_rows = [], []
@@ -98,7 +99,8 @@ def figures(unseen_rows, small_rows, excursions, missing):
         if entry is not None:
             share, error, reference = entry
             printed[f"{short}_share"] = share
-            printed[f"{short}_error_pct"] = 100 * abs(error) / abs(reference)
+            if reference != 0:
+                printed[f"{short}_error_pct"] = 100 * abs(error) / abs(reference)
             printed[f"{short}_error_ps"] = 1000 * abs(error)
     small = [entry for entry in (worst(small_rows, "delay"), worst(small_rows, "transition"))
              if entry is not None]
@@ -131,7 +133,8 @@ def main(argv=None):
     try:
         result = run(args.lib, args.cell, corner, os.environ["SIGNOFF_HEADER"],
                      os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]) / "bench")
-    except (spice.SpiceError, model.ModelError, playback.PlaybackError, kit.KitError) as err:
+    except (spice.SpiceError, model.ModelError, playback.PlaybackError, kit.KitError,
+            ValueError, RuntimeError) as err:
         print(f"bench: {err}", file=sys.stderr)
         return 1
     for name, value in figures(*result).items():

@@ -251,9 +251,14 @@ def read_capacitances(log, tag, rank, count):
         words = match.group(1).split()
         if len(words) != 1 + 2 * rank:
             raise CharacteriseError(f"garbled capacitance line: {match.group(0)!r}")
-        column = int(words[0])
-        point = tuple(int(float(word)) for word in words[1:1 + rank])
-        readings = [float(word) for word in words[1 + rank:]]
+        try:
+            column = int(words[0])
+            point = tuple(int(float(word)) for word in words[1:1 + rank])
+            readings = [float(word) for word in words[1 + rank:]]
+        except ValueError as err:
+            raise CharacteriseError(f"garbled capacitance line: {match.group(0)!r}") from err
+        if not 0 <= column < rank or any(not 0 <= index < count for index in point):
+            raise CharacteriseError(f"capacitance line out of range: {match.group(0)!r}")
         for row in range(rank):
             # the source current flows into its + node, so the element takes -i
             matrix[(row, column) + point] = -readings[row] / (2 * math.pi * AC_FREQUENCY)
@@ -353,14 +358,15 @@ def refine_planes(element, grid, mids, measured, currents):
                for along in (0, 1)}
     chosen = {0: [], 1: []}
     size = [len(grid), len(grid)]
-    for along in (0, 1):
-        for i in failing[along]:
-            grown = list(size)
-            grown[along] += 1
-            if grown[0] * grown[1] > POINT_LIMIT[2]:
-                break
-            chosen[along].append(int(i))
-            size = grown
+    queue = sorted(((worst[along][i], along, int(i)) for along in (0, 1) for i in failing[along]),
+                   reverse=True)
+    for _, along, i in queue:
+        grown = list(size)
+        grown[along] += 1
+        if grown[0] * grown[1] > POINT_LIMIT[2]:
+            continue
+        chosen[along].append(i)
+        size = grown
     check["planes_added"] = [len(chosen[0]), len(chosen[1])]
     check["planes_left_over"] = [len(failing[0]) - len(chosen[0]), len(failing[1]) - len(chosen[1])]
     if not chosen[0] and not chosen[1]:

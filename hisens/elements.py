@@ -82,6 +82,23 @@ def reach(devices, start, blocked):
     return seen
 
 
+def hops(devices, start, goal):
+    """Channel steps from start to goal through devices, rails excluded."""
+    distance = {start: 0}
+    frontier = [start]
+    while frontier:
+        reached = []
+        for node in frontier:
+            for device in devices:
+                if node in device.channel:
+                    other = device.source if device.drain == node else device.drain
+                    if other not in distance and other not in RAILS:
+                        distance[other] = distance[node] + 1
+                        reached.append(other)
+        frontier = reached
+    return distance.get(goal, len(devices) + 1)
+
+
 def kept_nodes(devices, output, pin):
     """Stack nodes between the output and a switching transistor of one network."""
     switching = [device for device in devices if device.gate == pin]
@@ -89,7 +106,7 @@ def kept_nodes(devices, output, pin):
     from_output = reach(fixed, output, set(RAILS)) - {output}
     switch_ends = {node for device in switching for node in device.channel if node not in RAILS}
     kept = []
-    for node in sorted(from_output):
+    for node in sorted(from_output, key=lambda node: (hops(fixed, output, node), node)):
         towards_switch = reach(fixed, node, set(RAILS) | {output})
         if towards_switch & switch_ends:
             kept.append(node)

@@ -164,6 +164,8 @@ def write_models(csm, folder):
 
 def charge_at(table, network, voltages, vdd):
     """A charge table's value (fC) at absolute node voltages, linear as the playback reads it."""
+    if len(voltages) != len(table.axes):
+        raise PlaybackError(f"a charge table of rank {len(table.axes)} read at {len(voltages)} voltages")
     axes, values = padded(table)
     coordinates = [vdd - v if network == "up" else v for v in voltages]
     if len(axes) > len(coordinates):
@@ -289,6 +291,15 @@ def play_once(csm, points, edge, thresholds, driver, run_dir, name, step_ns):
                           -MARGIN, csm.vdd + MARGIN)
 
 
+def subckt_ports(text, cell):
+    """Port list of a cell's .subckt line in a netlist text."""
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise PlaybackError(f"the netlist holds no .subckt {cell}")
+
+
 def reference(csm, subckt, header, points, edge, thresholds, driver, run_dir, name="ref",
               corner=None, step_ns=None):
     """Transistor transients of the same points from the cell's own netlist.
@@ -302,7 +313,7 @@ def reference(csm, subckt, header, points, edge, thresholds, driver, run_dir, na
     run_dir = spice.prepare(run_dir)
     for stale in run_dir.glob("*.dat"):
         stale.unlink()
-    ports = subckt.split("\n", 1)[0].split()[2:]
+    ports = subckt_ports(subckt, csm.cell)
     lines = [f"* hisens transistor reference, {csm.cell} {csm.key}, input {edge}",
              header.rstrip(), subckt.rstrip(), f"vpwr vpwr 0 {csm.vdd:g}"]
     copies = []

@@ -111,7 +111,10 @@ def read_wrdata(path, columns):
     path = Path(path)
     if not path.exists():
         raise SpiceError(f"no data file {path}")
-    data = np.loadtxt(path, ndmin=2)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as err:
+        raise SpiceError(f"{path}: {err}") from err
     if data.shape[0] == 0 or data.shape[1] != 2 * columns:
         raise SpiceError(f"{path}: expected {2 * columns} columns, found {data.shape[1]}")
     if not np.all(np.isfinite(data)):

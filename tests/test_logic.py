@@ -75,7 +75,7 @@ def test_read_table():
     ("netlist_inv_truth_short.dat", LogicError, "1 operating points for 2"),
     ("netlist_inv_truth_midrail.dat", LogicError, "settles at 0.9 V"),
     ("netlist_inv_truth_stuck.dat", LogicError, "input A is at 0 V"),
-    ("netlist_inv_truth_garbled.dat", LogicError, "could not convert"),
+    ("netlist_inv_truth_garbled.dat", spice.SpiceError, "could not convert"),
     ("netlist_inv_truth_absent.dat", spice.SpiceError, "no data file"),
 ])
 def test_read_table_refuses(file, error, message):

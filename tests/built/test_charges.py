@@ -18,11 +18,11 @@ FLOOR_FC = 0.3
 RAMP_NS = 2.0
 DURATIONS_NS = (0.5 * RAMP_NS, RAMP_NS, 2.0 * RAMP_NS)
 HOLD_NS = 0.2
-STEPS_PER_RAMP = 2000
+STEPS_PER_RAMP = 500
 
-# The DC channel current of a forced output is removed by difference, so it
-# must be solved far tighter than the charge; the defaults leave 0.1% of it.
-OPTIONS = ".option reltol=1e-5 abstol=1e-13 vntol=1e-8"
+# The DC channel current of a forced output cancels only by difference, so it
+# is solved tighter than the defaults, which leave 0.06 fC on hd inv_8 Y at 20 ns.
+OPTIONS = ".option reltol=1e-6 abstol=1e-14 vntol=1e-9"
 
 # Quasi-static check: T/2 against T
 QUASI_STATIC_SHARE = 0.003
@@ -116,7 +116,7 @@ def transistor_charges(lib, short, csms, corner):
     spice.check_temperature(log, corner)
     times, currents = spice.read_wrdata(run_dir / "charges.dat", len(probes))
 
-    # trapezoidal sums match the trapezoidal steps of the transient exactly
+    # the transient steps by the trapezoidal rule, so trapezoidal sums of its currents return the charge
     integrals = np.trapezoid(currents, times, axis=0) * 1e15
     found = {}
     column = 0

@@ -1,0 +1,9 @@
+* NAND2 with each nfet split into two fingers and one stack node
+.subckt sky130_fd_sc_hd__case_nand2 A B VGND VNB VPB VPWR Y
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X1 VPWR B Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X2 Y A mid VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X3 mid A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X4 mid B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X5 VGND B mid VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends

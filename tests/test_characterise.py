@@ -1,0 +1,363 @@
+"""Axes, charge integration, sweep and capacitance reading, plane refinement and the pull-up frame."""
+
+import math
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from hisens import characterise, kit, spice
+from hisens.characterise import (AC_FREQUENCY, CharacteriseError, axis, integrate, read_capacitances,
+                                 read_sweep, refine_planes, to_table_frame)
+
+RUNS = kit.ROOT / "build" / "run" / "tests" / "characterise"
+
+# non-uniform grids
+X = np.array([-0.6, -0.45, -0.1, 0.2, 0.25, 0.7, 1.1, 1.6, 2.0, 2.4])
+Y = np.array([-0.6, -0.3, 0.1, 0.5, 0.6, 1.0, 1.7, 2.4])
+Z = np.array([-0.6, 0.0, 0.9, 1.3, 2.4])
+
+
+# Axis
+
+@pytest.mark.parametrize("vdd, step, count, last_step", [
+    (1.8, 0.05, 61, 0.05),
+    (1.8, 0.1, 31, 0.1),
+    (1.53, 0.1, 29, 0.03),
+    (1.8001, 0.05, 62, 0.0001),
+])
+def test_axis_ends_and_step(vdd, step, count, last_step):
+    values = axis(vdd, step)
+    assert values[0] == pytest.approx(-characterise.MARGIN)
+    assert values[-1] == pytest.approx(vdd + characterise.MARGIN)
+    assert len(values) == count
+    steps = np.diff(values)
+    assert np.allclose(steps[:-1], step)
+    assert steps[-1] == pytest.approx(last_step)
+
+
+# Charge integration
+
+def test_integrate_2d():
+    x, y = np.meshgrid(X, Y, indexing="ij")
+    charge = 3 * x * y + x ** 2 - 2 * y
+    gradient = [3 * y + 2 * x, 3 * x - 2 + 0 * y]
+    found = integrate([X, Y], gradient)
+    assert found[0, 0] == pytest.approx(0, abs=1e-9)
+    assert np.allclose(found, charge - charge[0, 0], atol=1e-7)
+
+
+def test_integrate_3d():
+    x, y, z = np.meshgrid(X, Y, Z, indexing="ij")
+    charge = 3 * x * y + x ** 2 - 2 * y + 0.5 * x * y * z - z ** 2
+    gradient = [3 * y + 2 * x + 0.5 * y * z, 3 * x - 2 + 0.5 * x * z, 0.5 * x * y - 2 * z]
+    found = integrate([X, Y, Z], gradient)
+    assert np.allclose(found, charge - charge[0, 0, 0], atol=1e-7)
+
+
+def test_integrate_error_stays_local():
+    # a charge grid as dense as the 100 mV one, with uneven spacing
+    size = 31
+    grid = np.linspace(-0.6, 2.4, size)
+    grid[1:-1] += 0.3 * (grid[1] - grid[0]) * np.sin(np.arange(1, size - 1))
+    x, y = np.meshgrid(grid, grid, indexing="ij")
+    gradient = [3 * y + 2 * x, 3 * x - 2 + 0 * y]
+    clean = integrate([grid, grid], gradient)
+
+    i = j = size // 2
+    gradient[0][i, j] += 1.0
+    change = np.abs(integrate([grid, grid], gradient) - clean)
+
+    # a path integral would carry this jump into every point beyond the error
+    jump = 0.5 * (grid[i + 1] - grid[i - 1])
+    distance = np.maximum(np.abs(np.arange(size)[:, None] - i), np.abs(np.arange(size)[None, :] - j))
+    worst = np.unravel_index(change.argmax(), change.shape)
+    assert distance[worst] <= 1
+    assert change[distance >= 5].max() < 0.1 * jump
+
+
+# Sweep files
+
+def write_pairs(path, scale, columns):
+    """An ngspice wrdata file: scale, then value, for every vector."""
+    rows = []
+    for index, value in enumerate(scale):
+        rows.append(" ".join(f"{value:.10e} {column[index]:.10e}" for column in columns))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_read_sweep_rank_2(tmp_path):
+    first, second = np.arange(3), np.arange(4)
+    # ngspice runs the first axis outermost
+    order = [(i, j) for i in first for j in second]
+    scale = [0.25 * j for i, j in order]
+    columns = [[100 * i + j for i, j in order], [-(100 * i + j) for i, j in order]]
+    write_pairs(tmp_path / "sweep.dat", scale, columns)
+
+    currents = read_sweep(tmp_path / "sweep.dat", 2, (3, 4))
+    expected = 100 * first[:, None] + second[None, :]
+    assert np.array_equal(currents[0], expected)
+    assert np.array_equal(currents[1], -expected)
+
+
+def test_read_sweep_rank_3(tmp_path):
+    # one appended block per value of the third axis, each swept like rank 2
+    order = [(i, j, k) for k in range(2) for i in range(3) for j in range(4)]
+    scale = [0.25 * j for i, j, k in order]
+    write_pairs(tmp_path / "sweep.dat", scale, [[100 * i + 10 * j + k for i, j, k in order]])
+
+    [current] = read_sweep(tmp_path / "sweep.dat", 1, (3, 4, 2))
+    i, j, k = np.meshgrid(np.arange(3), np.arange(4), np.arange(2), indexing="ij")
+    assert np.array_equal(current, 100 * i + 10 * j + k)
+
+
+@pytest.mark.parametrize("points", [11, 13])
+def test_read_sweep_wrong_point_count(tmp_path, points):
+    write_pairs(tmp_path / "sweep.dat", np.arange(points), [np.arange(points)])
+    with pytest.raises(CharacteriseError, match=f"{points} points, expected 12"):
+        read_sweep(tmp_path / "sweep.dat", 1, (3, 4))
+
+
+def test_read_sweep_wrong_vector_count(tmp_path):
+    write_pairs(tmp_path / "sweep.dat", np.arange(12), [np.arange(12)])
+    with pytest.raises(spice.SpiceError, match="expected 4 columns"):
+        read_sweep(tmp_path / "sweep.dat", 2, (3, 4))
+
+
+def test_read_sweep_garbled_or_missing(tmp_path):
+    (tmp_path / "garbled.dat").write_text("0.0 1.0\n0.25 nan(ind)\n")
+    with pytest.raises((ValueError, spice.SpiceError)):
+        read_sweep(tmp_path / "garbled.dat", 1, (2,))
+    with pytest.raises(spice.SpiceError, match="no data file"):
+        read_sweep(tmp_path / "missing.dat", 1, (2,))
+
+
+# Capacitance echo lines
+
+def capacitance_log(matrix, tag, count, drop=None, replace=None):
+    """Echo lines as ngspice prints them, with the log chatter between them."""
+    rank = matrix.shape[0]
+    omega = 2 * math.pi * AC_FREQUENCY
+    lines = ["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"]
+    for point in np.ndindex(*(count,) * rank):
+        for column in range(rank):
+            readings = [-matrix[(row, column) + point] * omega for row in range(rank)]
+            words = [tag, str(column), *(str(i) for i in point), *(f"{r:.6E}" for r in readings)]
+            line = " ".join(words)
+            if (column, point) == drop:
+                continue
+            if replace and (column, point) == replace[0]:
+                line = replace[1]
+            lines += [line, "No. of Data Rows : 1"]
+    return "\n".join(lines) + "\n"
+
+
+def synthetic_capacitances(rank, count):
+    shape = (rank, rank) + (count,) * rank
+    return np.random.default_rng(5).uniform(0.1e-15, 2e-15, shape)
+
+
+@pytest.mark.parametrize("rank", [2, 3])
+def test_read_capacitances(rank):
+    matrix = synthetic_capacitances(rank, 3)
+    log = capacitance_log(matrix, "CAP_e0_1", 3)
+    # another element whose tag starts the same way
+    log += capacitance_log(2 * matrix, "CAP_e0_10", 3)
+    found = read_capacitances(log, "CAP_e0_1", rank, 3)
+    assert np.allclose(found, matrix, rtol=1e-6)
+
+
+def test_read_capacitances_missing_reading():
+    matrix = synthetic_capacitances(2, 3)
+    log = capacitance_log(matrix, "CAP_e0_1", 3, drop=(1, (2, 0)))
+    with pytest.raises(CharacteriseError, match="17 capacitance readings, expected 18"):
+        read_capacitances(log, "CAP_e0_1", 2, 3)
+
+
+def test_read_capacitances_repeated_point_leaves_a_hole():
+    matrix = synthetic_capacitances(2, 3)
+    log = capacitance_log(matrix, "CAP_e0_1", 3, replace=((0, (2, 2)), "CAP_e0_1 0 1 1 1E-05 1E-05"))
+    with pytest.raises(CharacteriseError, match="expected 18"):
+        read_capacitances(log, "CAP_e0_1", 2, 3)
+
+
+def test_read_capacitances_short_line():
+    matrix = synthetic_capacitances(2, 3)
+    log = capacitance_log(matrix, "CAP_e0_1", 3, replace=((1, (0, 1)), "CAP_e0_1 1 0 1 -3.1E-05"))
+    with pytest.raises(CharacteriseError, match="garbled capacitance line"):
+        read_capacitances(log, "CAP_e0_1", 2, 3)
+
+
+def test_read_capacitances_garbled_number():
+    matrix = synthetic_capacitances(2, 3)
+    log = capacitance_log(matrix, "CAP_e0_1", 3,
+                          replace=((1, (0, 1)), "CAP_e0_1 1 0 1 -3.1E-05 $&c1"))
+    with pytest.raises((CharacteriseError, ValueError)):
+        read_capacitances(log, "CAP_e0_1", 2, 3)
+
+
+# Sweep order and capacitance sign in ngspice
+
+def test_sweep_order_and_capacitance_sign_in_ngspice():
+    rank2 = SimpleNamespace(rank=2, axes=["g", "d"], currents=["d"])
+    rank3 = SimpleNamespace(rank=3, axes=["g", "a", "b"], currents=["a", "b"])
+    first, second, third = np.array([0.0, 0.5, 1.0]), np.array([0.0, 0.25, 0.5, 0.75]), np.array([-0.2, 0.3])
+    netlist = [
+        "* hisens test: sweep order and capacitance sign",
+        "vp_x0 p0 0 dc 0 ac 0", "vp_x1 p1 0 dc 0 ac 0",
+        "bp p1 0 i = 1e-3 * (10 * v(p0) + v(p1))",
+        "vq_x0 q0 0 dc 0 ac 0", "vq_x1 q1 0 dc 0 ac 0", "vq_x2 q2 0 dc 0 ac 0",
+        "bqa q1 0 i = 1e-3 * (100 * v(q0) + 10 * v(q1) + v(q2))",
+        "bqb q2 0 i = -1e-3 * (100 * v(q0) + 10 * v(q1) + v(q2))",
+        "vc_x0 c0 0 dc 0 ac 0", "vc_x1 c1 0 dc 0 ac 0",
+        "c0 c0 0 2p", "cm c0 c1 0.5p", "c1 c1 0 3p",
+    ]
+    control = [".control"]
+    control += characterise.sweep_commands("p", rank2, [first, second], "p.dat") + ["destroy all"]
+    control += characterise.sweep_commands("q", rank3, [first, second, third], "q.dat") + ["destroy all"]
+    control += characterise.ac_commands("c", rank2, np.array([0.0, 0.9]), "CAP_c")
+    control += ["quit", ".endc", ".end"]
+
+    folder = spice.prepare(RUNS / "sweep_order")
+    for stale in folder.glob("*.dat"):
+        stale.unlink()
+    log = spice.run("\n".join(netlist + control) + "\n", folder, "order")
+
+    # currents come out as drawn from the model node into ground
+    [current] = read_sweep(folder / "p.dat", 1, (3, 4))
+    assert np.allclose(current, 1e-3 * (10 * first[:, None] + second[None, :]), atol=1e-12)
+    i, j, k = np.meshgrid(first, second, third, indexing="ij")
+    into_a, into_b = read_sweep(folder / "q.dat", 2, (3, 4, 2))
+    assert np.allclose(into_a, 1e-3 * (100 * i + 10 * j + k), atol=1e-12)
+    assert np.allclose(into_b, -1e-3 * (100 * i + 10 * j + k), atol=1e-12)
+
+    # dQ0/dv0 = c0 + cm, dQ0/dv1 = -cm, dQ1/dv1 = c1 + cm
+    found = read_capacitances(log, "CAP_c", 2, 2)
+    expected = np.array([[2.5e-12, -0.5e-12], [-0.5e-12, 3.5e-12]])
+    for point in np.ndindex(2, 2):
+        assert np.allclose(found[(slice(None), slice(None)) + point], expected, rtol=1e-5)
+
+
+# Plane refinement
+
+SIZE = 11
+GRID = np.linspace(0.0, 1.0, SIZE)
+MIDS = 0.5 * (GRID[:-1] + GRID[1:])
+ELEMENT = SimpleNamespace(currents=["Y"])
+
+
+def planar(first, second):
+    return 2.0 + first[:, None] - 0.5 * second[None, :]
+
+
+def sweeps(misses0=(), misses1=()):
+    """Grid and mid-point sweeps of a plane, with (interval, share of peak) misses added."""
+    currents = {"Y": planar(GRID, GRID)}
+    peak = np.abs(currents["Y"]).max()
+    mid0 = planar(MIDS, GRID)
+    mid1 = planar(GRID, MIDS)
+    for interval, share in misses0:
+        mid0[interval, 3] += share * peak
+    for interval, share in misses1:
+        mid1[4, interval] += share * peak
+    measured = {"mid0": [mid0], "mid1": [mid1], "centre": [planar(MIDS, MIDS)]}
+    return currents, measured
+
+
+def refine(misses0=(), misses1=()):
+    currents, measured = sweeps(misses0, misses1)
+    return refine_planes(ELEMENT, GRID, MIDS, measured, currents)
+
+
+def test_refine_planes_only_on_the_failing_axis():
+    tables, axes, check = refine(misses0=[(2, 0.05), (6, 0.03)])
+    assert check["planes_added"] == [2, 0]
+    assert check["planes_left_over"] == [0, 0]
+    assert check["edge_error_share"][0] == pytest.approx(0.05)
+    assert check["edge_error_share"][1] == pytest.approx(0.0, abs=1e-12)
+    assert np.allclose(axes[0], np.sort(np.concatenate([GRID, MIDS[[2, 6]]])))
+    assert np.array_equal(axes[1], GRID)
+
+    # new planes take the measured mid-point rows, old planes keep their values
+    _, measured = sweeps(misses0=[(2, 0.05), (6, 0.03)])
+    table = tables["Y"]
+    assert table.shape == (SIZE + 2, SIZE)
+    assert np.array_equal(table[3], measured["mid0"][0][2])
+    assert np.array_equal(table[8], measured["mid0"][0][6])
+    assert np.array_equal(np.delete(table, [3, 8], axis=0), planar(GRID, GRID))
+
+
+def test_refine_planes_other_axis():
+    tables, axes, check = refine(misses1=[(7, 0.02)])
+    assert check["planes_added"] == [0, 1]
+    assert np.array_equal(axes[0], GRID)
+    assert np.allclose(axes[1], np.sort(np.append(GRID, MIDS[7])))
+    assert tables["Y"].shape == (SIZE, SIZE + 1)
+
+
+@pytest.mark.parametrize("share, planes", [(0.0101, 1), (0.0099, 0)])
+def test_refine_planes_check_share(share, planes):
+    tables, axes, check = refine(misses0=[(4, share)])
+    assert check["planes_added"] == [planes, 0]
+    assert len(axes[0]) == SIZE + planes
+
+
+@pytest.mark.parametrize("misses, chosen", [
+    ([(2, 0.05), (6, 0.03)], 2),
+    ([(2, 0.03), (6, 0.05)], 6),
+])
+def test_refine_planes_worst_first_within_the_limit(monkeypatch, misses, chosen):
+    monkeypatch.setitem(characterise.POINT_LIMIT, 2, SIZE * (SIZE + 1))
+    _, axes, check = refine(misses0=misses)
+    assert check["planes_added"] == [1, 0]
+    assert check["planes_left_over"] == [1, 0]
+    assert np.allclose(axes[0], np.sort(np.append(GRID, MIDS[chosen])))
+
+
+def test_refine_planes_limit_just_below_one_plane(monkeypatch):
+    monkeypatch.setitem(characterise.POINT_LIMIT, 2, SIZE * (SIZE + 1) - 1)
+    tables, axes, check = refine(misses0=[(2, 0.05)])
+    assert check["planes_added"] == [0, 0]
+    assert check["planes_left_over"] == [1, 0]
+    assert np.array_equal(axes[0], GRID)
+    assert tables["Y"].shape == (SIZE, SIZE)
+
+
+
+@pytest.mark.parametrize("misses0, misses1, axis_chosen", [
+    ([(2, 0.05)], [(4, 0.02)], 0),
+    ([(2, 0.02)], [(4, 0.05)], 1),
+])
+def test_refine_planes_worst_first_across_axes(monkeypatch, misses0, misses1, axis_chosen):
+    monkeypatch.setitem(characterise.POINT_LIMIT, 2, SIZE * (SIZE + 1))
+    _, _, check = refine(misses0, misses1)
+    added = [0, 0]
+    added[axis_chosen] = 1
+    assert check["planes_added"] == added
+
+
+# Pull-up frame
+
+def test_to_table_frame_mirrors_pull_up_axes():
+    vdd = 1.8
+    first, second = np.array([-0.6, 0.1, 0.9, 2.4]), np.array([-0.6, 0.3, 2.4])
+    values = np.arange(12.0).reshape(4, 3) ** 1.5
+    element = SimpleNamespace(network="up")
+    axes, tables = to_table_frame(element, [first, second], {"Y": values}, vdd)
+
+    assert np.allclose(axes[0], [-0.6, 0.9, 1.7, 2.4])
+    assert np.allclose(axes[1], [-0.6, 1.5, 2.4])
+    # table entry at (u0, u1) is the absolute entry at (VPWR - u0, VPWR - u1)
+    for i, u0 in enumerate(axes[0]):
+        for j, u1 in enumerate(axes[1]):
+            a = int(np.argmin(np.abs(first - (vdd - u0))))
+            b = int(np.argmin(np.abs(second - (vdd - u1))))
+            assert tables["Y"][i, j] == values[a, b]
+
+
+def test_to_table_frame_keeps_pull_down():
+    first, second = np.array([-0.6, 0.1, 2.4]), np.array([-0.6, 0.3, 2.4])
+    values = np.arange(9.0).reshape(3, 3)
+    axes, tables = to_table_frame(SimpleNamespace(network="dn"), [first, second], {"Y": values}, 1.8)
+    assert np.array_equal(axes[0], first) and np.array_equal(axes[1], second)
+    assert tables["Y"] is values
