@@ -88,9 +88,7 @@ def edge_playback(csm, edge, thresholds, driver, run_dir, log):
         target = (math.log(group[0].transition), math.log(group[0].load))
         nearest = min(edges, key=lambda point: (math.log(point[0]) - target[0]) ** 2
                       + (math.log(point[1]) - target[1]) ** 2)
-        ramp = playback.ramp_points(group[0], csm, thresholds, driver, edge)
-        ramp_ns = ramp[-1][0] - ramp[0][0]
-        return playback.STEP_SHARE * min(ramp_ns, 0.8 * edges[nearest])
+        return playback.STEP_SHARE * 0.8 * edges[nearest]
 
     def run(points):
         found = {}

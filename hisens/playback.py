@@ -228,9 +228,28 @@ def tran_line(step_ns, stop_ns, uic):
     return f"tran {step * 1e-9:.4e} {stop_ns * 1e-9:.4e} 0 {step * 1e-9:.4e}" + (" uic" if uic else "")
 
 
-def resolved(results, ramp_ns, step_ns):
-    """The step a deck should have had: 1% of its fastest input or output edge, or None if it had."""
-    edges = [ramp_ns] + [result.edge_time for result in results if result.edge_time]
+def output_edge_estimate(csm, edge, points, thresholds, driver):
+    """20-80% output time of the lightest load, on the fast side.
+
+    It is the drive resistance times the load, or a fiftieth of the input ramp
+    where the output follows a slow input.
+    """
+    load = min(point.load for point in points)
+    wave = ramp_points(min(points, key=lambda point: point.transition), csm, thresholds, driver, edge)
+    ramp_ns = wave[-1][0] - wave[0][0]
+    return max(1.4 * drive_resistance(csm, edge) * (load + 0.002) * 1e-3, 0.02 * ramp_ns)
+
+
+def resolved(results, step_ns):
+    """The step a deck should have had, 1% of its fastest output edge, or None if it had it.
+
+    The input ramp does not set the step: its corners are breakpoints that
+    ngspice steps onto, and it is linear between them, so its crossings are
+    exact at any step.
+    """
+    edges = [result.edge_time for result in results if result.edge_time]
+    if not edges:
+        return None
     wanted = STEP_SHARE * min(edges)
     return None if step_ns <= wanted * 1.0001 else wanted
 
@@ -238,13 +257,13 @@ def resolved(results, ramp_ns, step_ns):
 def play(csm, points, edge, thresholds, driver, run_dir, name="csm", step_ns=None):
     """CSM playback of one input edge at every point, all copies in one deck.
 
-    The first run steps at 1% of the input ramp. Where an output edge turns
-    out faster than the ramp, the deck runs again at 1% of that edge.
+    The first run steps at 1% of an estimated output edge (or `step_ns`).
+    Where a measured output edge turns out faster, the deck runs again at 1%
+    of that edge.
     """
-    shortest = min(ramp_points(p, csm, thresholds, driver, edge)[-1][0] - START_NS for p in points)
-    step = step_ns or STEP_SHARE * shortest
+    step = step_ns or STEP_SHARE * output_edge_estimate(csm, edge, points, thresholds, driver)
     results = play_once(csm, points, edge, thresholds, driver, run_dir, name, step)
-    finer = resolved(results, shortest, step)
+    finer = resolved(results, step)
     if finer is not None:
         step = finer
         results = play_once(csm, points, edge, thresholds, driver, run_dir, name, step)
@@ -305,7 +324,8 @@ def reference(csm, subckt, header, points, edge, thresholds, driver, run_dir, na
     """Transistor transients of the same points from the cell's own netlist.
 
     `step_ns` comes from the CSM playback of the same deck, so the costly
-    transistor run happens once; without it the step is 1% of the input ramp.
+    transistor run happens once; without it the step is 1% of an estimated
+    output edge.
     """
     if not points:
         raise PlaybackError("no point to run")
@@ -341,9 +361,9 @@ def reference(csm, subckt, header, points, edge, thresholds, driver, run_dir, na
         lines.append(f"cl{copy} y{copy} 0 {point.load * 1e-12:.6e}")
         copies.append((point, len(probes), 1, [csm.output]))
         probes += [f"v(in{copy})", f"v(y{copy})"]
-    shortest = min(ramp_points(p, csm, thresholds, driver, edge)[-1][0] - START_NS for p in points)
     stop = stop_time(csm, edge, points, longest)
-    lines += [".control", tran_line(step_ns or STEP_SHARE * shortest, stop, False),
+    step = step_ns or STEP_SHARE * output_edge_estimate(csm, edge, points, thresholds, driver)
+    lines += [".control", tran_line(step, stop, False),
               f"wrdata {name}.dat {' '.join(probes)}", "quit", ".endc", ".end"]
     log = spice.run("\n".join(lines) + "\n", run_dir, name)
     if corner is not None:
