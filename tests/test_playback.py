@@ -112,23 +112,23 @@ def result(edge_time):
     return Result(Point(0.1, 0.001), "rise", 0.05, 0.1, edge_time=edge_time)
 
 
-@pytest.mark.parametrize("ramp, edges, wanted", [
-    (0.2, [0.05, 0.08], 0.0005),
-    (0.2, [0.08, 0.05], 0.0005),
-    (0.02, [0.05, 0.08], 0.0002),
-    (0.02, [None, 0.05], 0.0002),
+@pytest.mark.parametrize("edges, wanted", [
+    ([0.05, 0.08], 0.0005),
+    ([0.08, 0.05], 0.0005),
+    ([0.02, 0.05], 0.0002),
+    ([None, 0.02], 0.0002),
 ])
-def test_resolved(ramp, edges, wanted):
+def test_resolved(edges, wanted):
     results = [result(edge) for edge in edges]
-    assert resolved(results, ramp, wanted) is None
-    assert resolved(results, ramp, 1.00005 * wanted) is None
-    assert resolved(results, ramp, 1.0002 * wanted) == pytest.approx(wanted)
-    assert resolved(results, ramp, 2 * wanted) == pytest.approx(wanted)
+    assert resolved(results, wanted) is None
+    assert resolved(results, 1.00005 * wanted) is None
+    assert resolved(results, 1.0002 * wanted) == pytest.approx(wanted)
+    assert resolved(results, 2 * wanted) == pytest.approx(wanted)
 
 
 def test_resolved_without_output_edges():
-    assert resolved([result(None)], 0.1, 0.001) is None
-    assert resolved([result(None)], 0.1, 0.0011) == pytest.approx(0.001)
+    assert resolved([result(None)], 0.001) is None
+    assert resolved([result(None)], 1.0) is None
 
 
 # Charge lookup
