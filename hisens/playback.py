@@ -283,7 +283,7 @@ def play_once(csm, points, edge, thresholds, driver, run_dir, name, step_ns):
     state = csm.states[start_vector(csm, edge)]
 
     lines = [f"* hisens CSM playback, {csm.cell} {csm.key}, input {edge}",
-             f"vpwr vpwr 0 {csm.vdd:g}"]
+             f".temp {float(csm.corner['temp']):g}", f"vpwr vpwr 0 {csm.vdd:g}"]
     lines += [card.rstrip() for card in cards]
     initial = {}
     copies = []

@@ -1,0 +1,155 @@
+Design review findings
+======================
+
+The architecture was reviewed before any design work, and a second review of
+the plan followed. This table keeps every finding with the test or run that
+covers it in this project. A finding whose part is not built yet says so, and
+its part stands on ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run here
+   * - DR-1
+     - high
+     - Node charge summed from BSIM4 ``qg qd qs qb`` misses overlap charge,
+       has the pfet sign reversed and follows the effective drain (hd inv_8
+       input -5.0 fC against 29.6 fC from a slow transient).
+     - Port charges from the AC capacitance matrix at 10 MHz at each point of
+       a 100 mV grid, integrated over the grid by least squares.
+     - ``tests/built/test_charges.py``: every model node of every arc-state of
+       inv_8 and nand3_1 in both libraries against ``2 I(T) - I(2T)`` of a
+       slow forced transistor transient, bound 3% or 0.3 fC.
+   * - DR-2
+     - high
+     - A linear droop sensitivity from a 50 mV step misplaces the inv_8
+       switching point at 1.53 V.
+     - Pull-up tables indexed from VPWR (built), droop sensitivity over the
+       whole range (not built yet).
+     - Not built yet: the parametric model and the droop corner
+       (``hisens:corner:droop``).
+   * - DR-3
+     - medium
+     - ``dQ/dt`` added to the node acts as a negative self-capacitance.
+     - The charge source draws ``dQ/dt`` out of the node.
+     - ``tests/test_xspice.py``: a table ``Q = C v`` behind a resistor charges
+       and discharges with time constant ``R C`` within 1%, and fails with the
+       sign flipped.
+   * - DR-4
+     - medium
+     - No kit ships a tt 1.53 V library, so the droop corner had no header,
+       index vectors or reference tables.
+     - Header and index vectors from tt with the supply moved,
+       ``unlike_kit`` with the reason.
+     - ``tests/test_kitlib.py`` and ``tests/test_liberty.py`` move the supply
+       of a tt header. The droop corner itself is not built yet.
+   * - DR-5
+     - high
+     - CSM error and Liberty interpolation add up between grid points.
+     - Error budget split 0.6, 0.3 and 0.1 of ``max(5%, 2 ps)``; the grid is
+       checked at edge mid-points and cell centres.
+     - ``hisens/grid.py`` with ``tests/test_grid.py``; the sign-off ``arcs``
+       check between grid points in CI; the bench's unseen points off the grid.
+   * - DR-6
+     - high
+     - Swapped axes or a huge step leave no operating point, and a failed run
+       scores as no catch.
+     - Playback from ``.ic`` with ``uic``; excursions and missing crossings are
+       printed figures bounded at 0; a bench exits non-zero only when ngspice
+       fails.
+     - Faults ``axes_swapped_crossings`` (caught by ``missing_crossings``) and
+       ``axes_swapped_excursions`` (not caught, listed in ``signoff/pending``
+       with its measured reason).
+   * - DR-7
+     - medium
+     - With the threshold step scaled by 1000 or the p sign flipped, a loose
+       50-vector bound still passes.
+     - A sensitivity row against a transistor pair at plus and minus 20 mV,
+       within 20% and of the same sign.
+     - Not built yet (``hisens:parametric:sensitivity``,
+       ``hisens:faults:p_sign_flipped``, ``hisens:faults:step_scaled``).
+   * - DR-8
+     - medium
+     - The bench header had no ``.temp``, so ngspice ran at 27 C.
+     - Every deck we write sets ``.temp`` and the supply from the corner of
+       the locked limits file.
+     - ``spice.check_temperature`` reads ``TEMP =`` from the log of every
+       characterisation, logic and reference run and fails on a difference;
+       ``tests/test_spice.py`` shows it fails. The bench also refuses a
+       ``SIGNOFF_TEMP`` other than the corner's.
+   * - DR-9
+     - medium
+     - Dropping the charge term moves large-load delays by under 2%.
+     - A bench row at the smallest load and slew of every arc.
+     - Fault ``charge_dropped`` is caught by ``inv_8_small_load_share``.
+       The second catch by ``arcs`` needs a Liberty rebuilt under the patch
+       and is not run.
+   * - DR-10
+     - high
+     - A relative grid rule never passes where delays cross zero, so the
+       points go there and the large loads stay coarse.
+     - Add the worst point where ``|bilinear - playback| > 0.3 max(5%, 2 ps)``
+       at edges and centres, up to 16 points an axis, and list what is left.
+     - ``tests/test_grid.py``; every build writes the added indices and the
+       points still over the rule to ``build/reports/LIB/CORNER/CELL.liberty.json``,
+       summarised in ``reports/``. The transistor run at 1.29 ns, 186 fF is
+       not run.
+   * - DR-11
+     - high
+     - 3D refinement with a pass limit only grows without bound.
+     - Point limits per table, planes only on the failing axis.
+     - The point limits and the failing-axis rule are in
+       ``hisens/characterise.py`` (``tests/test_characterise.py``). No cell
+       built here needs a 3D table; the measured 3D line is not built yet.
+   * - DR-12
+     - high
+     - CI time was set by transistor transients the plan never counted.
+     - Per-step core-seconds printed in CI.
+     - ``.ci/run`` prints the core-seconds of each step; the run pinned to two
+       cores is reported in ``reports/``.
+   * - DR-13
+     - low
+     - The kit's own ``delvto`` is not 0 (hd pfets -14 mV at tt).
+     - Deflections are added to each device's own value.
+     - ``tests/test_kit.py`` reads ``delvto`` of every device of hd inv_8 and
+       nand3_1 at tt before and after a +10 mV deflection. The ss corner is
+       not characterised yet, so its reading is not run.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Case
+     - Failing case
+     - Rule
+     - Test or run here
+   * - R2-1
+     - No threshold-shift range is set for the 50 parameter vectors. Near the
+       10 mV step a short delay barely moves: hd nand3_1 (A rising, 53 ps
+       input, 5 fF) goes from 70.72 ps to 71.87 ps at +10 mV on every nfet,
+       inside the 2 ps floor, so a model with no sensitivity would pass. At
+       +100 mV it moves by 12.98 ps (18.4%).
+     - The parametric model states one valid range, plus and minus 100 mV for
+       the n and p threshold shift and 0 to 15% droop, stores it in the model
+       metadata, draws the 50 vectors across the whole range and refuses a
+       vector outside it.
+     - ``benches/threshold_shift_probe.py`` made the figures. The parametric
+       model is not built yet (``hisens:parametric:shift_range``).
+   * - R2-2
+     - The whole-path bound of 10% has no spec row, so a path 14% off would
+       still sign off.
+     - A ``path_error_pct`` spec row with bound 10, the worst of a fixed list
+       of paths in each library and written corner, with its own line in the
+       CI budget.
+     - Not built yet (``hisens:paths:path_error_pct``).
