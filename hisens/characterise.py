@@ -17,7 +17,7 @@ import numpy as np
 from scipy.sparse import coo_matrix
 from scipy.sparse.linalg import lsqr
 
-from . import spice
+from . import decks, spice
 from .elements import RAIL_OF
 
 # Table margin beyond the rails. hd inv_8 driven by a 0.01 ns edge into
@@ -275,9 +275,8 @@ def characterise_cell(arc_models, corner, run_dir, name="dc"):
     mids = np.round(0.5 * (grid[:-1] + grid[1:]), 9)
     charge_grid = axis(vdd, CHARGE_STEP)
 
-    netlist = [f"* hisens DC characterisation, {arc_models[0].cell}, corner {corner.name}",
-               spice.header(corner).rstrip(), f"vpwr vpwr 0 {vdd:g}"]
-    control = [".control"]
+    netlist = []
+    control = []
     plans = []
     for arc_index, model in enumerate(arc_models):
         for element_index, element in enumerate(model.elements):
@@ -295,8 +294,9 @@ def characterise_cell(arc_models, corner, run_dir, name="dc"):
             tag = f"CAP_{prefix}"
             control += ac_commands(prefix, element, charge_grid, tag)
             plans.append((model, element, prefix, sweeps, tag))
-    control += ["quit", ".endc", ".end"]
-    deck = "\n".join(netlist + control) + "\n"
+    deck = decks.render("dc_characterise", cell=arc_models[0].cell, corner=corner.name,
+                        header=spice.header(corner).rstrip(), vdd=f"{vdd:g}", elements=netlist,
+                        sweeps=control)
 
     started = time.process_time()
     run_dir = spice.prepare(run_dir)

@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from itertools import combinations, product
 from pathlib import Path
 
-from . import kit, spice
+from . import decks, kit, spice
 
 HIGH = 0.9
 LOW = 0.1
@@ -91,24 +91,18 @@ def deck(cell, corner, data_name):
     supply = f"{corner.vdd:g}"
     rail_levels = {"VPWR": supply, "VPB": supply, "VGND": "0", "VNB": "0"}
 
-    lines = [f"* truth table of {cell.name} at {corner.name}",
-             spice.header(corner).rstrip("\n"),
-             cell.subckt().rstrip("\n"),
-             f"xdut {' '.join(cell.ports)} {cell.name}"]
-    lines += [f"vrail{index} {rail} 0 {rail_levels[rail]}" for index, rail in enumerate(cell.rails)]
-    lines += [f"vin{index} {pin} 0 0" for index, pin in enumerate(inputs)]
-
-    lines += [".control", "set appendwrite"]
+    sources = [f"vrail{index} {rail} 0 {rail_levels[rail]}" for index, rail in enumerate(cell.rails)]
+    sources += [f"vin{index} {pin} 0 0" for index, pin in enumerate(inputs)]
+    compose = []
     for index, pin in enumerate(inputs):
         values = " ".join(supply if vector[pin] else "0" for vector in levels)
-        lines.append(f"compose level{index} values {values}")
-    lines += ["let k = 0", f"repeat {len(levels)}"]
-    lines += [f"  alter vin{index} dc = level{index}[k]" for index in range(len(inputs))]
-    lines += ["  op",
-              f"  wrdata {data_name} {' '.join(probe(cell, net) for net in cell.nets)}",
-              "  let k = k + 1",
-              "end", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+        compose.append(f"compose level{index} values {values}")
+    alters = [f"  alter vin{index} dc = level{index}[k]" for index in range(len(inputs))]
+    return decks.render("logic_truth_table", cell=cell.name, corner=corner.name,
+                        header=spice.header(corner).rstrip("\n"), subckt=cell.subckt().rstrip("\n"),
+                        ports=" ".join(cell.ports), sources=sources, levels=compose,
+                        count=str(len(levels)), alters=alters, data=data_name,
+                        probes=" ".join(probe(cell, net) for net in cell.nets))
 
 
 def read_table(cell, corner, data_path):

@@ -13,7 +13,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
-from . import measure, spice, xspice
+from . import decks, measure, spice, xspice
 from .characterise import MARGIN
 
 CHARGE_SCALE = 1e-15
@@ -282,9 +282,7 @@ def play_once(csm, points, edge, thresholds, driver, run_dir, name, step_ns):
     cards, names = write_models(csm, run_dir.parent / "tables")
     state = csm.states[start_vector(csm, edge)]
 
-    lines = [f"* hisens CSM playback, {csm.cell} {csm.key}, input {edge}",
-             f".temp {float(csm.corner['temp']):g}", f"vpwr vpwr 0 {csm.vdd:g}"]
-    lines += [card.rstrip() for card in cards]
+    lines = []
     initial = {}
     copies = []
     probes = []
@@ -299,10 +297,13 @@ def play_once(csm, points, edge, thresholds, driver, run_dir, name, step_ns):
         copies.append((point, len(probes), len(node_names), node_names))
         probes += [f"v(in{copy})"] + [f"v({nodes[node]})" for node in node_names]
     stop = stop_time(csm, edge, points, longest)
-    lines.append(".ic " + " ".join(f"v({node})={value:.9g}" for node, value in initial.items()))
-    lines += [".control", tran_line(step_ns, stop, True),
-              f"wrdata {name}.dat {' '.join(probes)}", "quit", ".endc", ".end"]
-    spice.run("\n".join(lines) + "\n", run_dir, name)
+    deck = decks.render("csm_playback", cell=csm.cell, arc=csm.key, edge=edge,
+                        temp=f"{float(csm.corner['temp']):g}", vdd=f"{csm.vdd:g}",
+                        models=[card.rstrip() for card in cards], copies=lines,
+                        initial=" ".join(f"v({node})={value:.9g}" for node, value in initial.items()),
+                        tran=tran_line(step_ns, stop, True), data=f"{name}.dat",
+                        probes=" ".join(probes))
+    spice.run(deck, run_dir, name)
 
     times, columns = spice.read_wrdata(run_dir / f"{name}.dat", len(probes))
     times = times * 1e9
@@ -334,8 +335,7 @@ def reference(csm, subckt, header, points, edge, thresholds, driver, run_dir, na
     for stale in run_dir.glob("*.dat"):
         stale.unlink()
     ports = subckt_ports(subckt, csm.cell)
-    lines = [f"* hisens transistor reference, {csm.cell} {csm.key}, input {edge}",
-             header.rstrip(), subckt.rstrip(), f"vpwr vpwr 0 {csm.vdd:g}"]
+    lines = []
     copies = []
     probes = []
     longest = 0.0
@@ -363,9 +363,11 @@ def reference(csm, subckt, header, points, edge, thresholds, driver, run_dir, na
         probes += [f"v(in{copy})", f"v(y{copy})"]
     stop = stop_time(csm, edge, points, longest)
     step = step_ns or STEP_SHARE * output_edge_estimate(csm, edge, points, thresholds, driver)
-    lines += [".control", tran_line(step, stop, False),
-              f"wrdata {name}.dat {' '.join(probes)}", "quit", ".endc", ".end"]
-    log = spice.run("\n".join(lines) + "\n", run_dir, name)
+    deck = decks.render("transistor_reference", cell=csm.cell, arc=csm.key, edge=edge,
+                        header=header.rstrip(), subckt=subckt.rstrip(), vdd=f"{csm.vdd:g}",
+                        copies=lines, tran=tran_line(step, stop, False), data=f"{name}.dat",
+                        probes=" ".join(probes))
+    log = spice.run(deck, run_dir, name)
     if corner is not None:
         spice.check_temperature(log, corner)
 

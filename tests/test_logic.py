@@ -53,7 +53,7 @@ def test_vectors_count_with_first_input_most_significant():
 def test_deck_alters_every_input_in_one_loop():
     cell = read_cell("hd", "case_nand2", CASES / "netlist_nand2.spice")
     text = logic.deck(cell, TT, "truth.dat")
-    assert text.startswith("* truth table of sky130_fd_sc_hd__case_nand2 at tt\n")
+    assert text.startswith("* hisens truth table of sky130_fd_sc_hd__case_nand2 at corner tt\n")
     assert text.count(" op\n") == 1
     assert "repeat 4" in text
     assert "compose level0 values 0 0 1.8 1.8" in text

@@ -38,12 +38,13 @@ Only a run of `signoff run` whose last line reads `SIGNOFF PASS` is signed off. 
 | Path | Contents |
 |---|---|
 | `hisens/` | the package: netlists, characterisation, model store, playback, Liberty, benches |
-| `decks/` | ngspice deck templates |
-| `benches/` | bench inputs |
+| `decks/` | ngspice deck templates, filled by `hisens/decks.py` |
+| `benches/` | probe scripts whose figures the design notes quote |
 | `tests/` | unit tests, with test inputs we write in `tests/cases/`, files taken from elsewhere in `tests/fixtures/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, their locked limits and the pending list |
-| `doc/` | design notes |
-| `reports/` | study tables and histograms |
+| `liberty/` | samples of the written Liberty, made by `make build`; sign-off checks that a fresh build equals them |
+| `doc/` | design notes (`doc/design.rst`) and the design review table (`doc/design_review.rst`) |
+| `reports/` | short reports of builds and sign-off runs, made by `python3 -m hisens.report` |
 | `.ci/run` | the CI script |
 
 ## Results
