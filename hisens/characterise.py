@@ -313,6 +313,8 @@ def characterise_cell(arc_models, corner, run_dir, name="dc"):
         for label, axes_values in sweeps.items():
             shape = tuple(len(values) for values in axes_values)
             measured[label] = read_sweep(run_dir / f"{prefix}_{label}.dat", count, shape)
+        for label in sweeps:
+            (run_dir / f"{prefix}_{label}.dat").unlink()
         capacitance = read_capacitances(log, tag, rank, len(charge_grid))
 
         currents_abs = {net: measured["grid"][k] for k, net in enumerate(element.currents)}

@@ -305,10 +305,19 @@ def play_once(csm, points, edge, thresholds, driver, run_dir, name, step_ns):
                         probes=" ".join(probes))
     spice.run(deck, run_dir, name)
 
-    times, columns = spice.read_wrdata(run_dir / f"{name}.dat", len(probes))
-    times = times * 1e9
+    times, columns = waveforms(run_dir / f"{name}.dat", len(probes))
     return measure_copies(times, columns, copies, thresholds, csm.vdd, edge, out_edge,
                           -MARGIN, csm.vdd + MARGIN)
+
+
+def waveforms(path, count):
+    """Times in ns and node voltages of a wrdata file, which is then removed.
+
+    Waveforms are never kept: a Liberty build writes thousands of them.
+    """
+    times, columns = spice.read_wrdata(path, count)
+    path.unlink()
+    return times * 1e9, columns
 
 
 def subckt_ports(text, cell):
@@ -371,7 +380,6 @@ def reference(csm, subckt, header, points, edge, thresholds, driver, run_dir, na
     if corner is not None:
         spice.check_temperature(log, corner)
 
-    times, columns = spice.read_wrdata(run_dir / f"{name}.dat", len(probes))
-    times = times * 1e9
+    times, columns = waveforms(run_dir / f"{name}.dat", len(probes))
     return measure_copies(times, columns, copies, thresholds, csm.vdd, edge, out_edge,
                           -math.inf, math.inf)
