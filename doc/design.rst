@@ -71,12 +71,19 @@ out of playback, because an ideal source drives that node.
 A deck holds one copy of the CSM per point of one input edge and starts from
 ``.ic`` at the DC levels of the truth table, with ``uic``. The step limit is 1%
 of the fastest output edge of the deck. The first run estimates it from the
-drive resistance and the load, and a deck whose measured edge is faster runs
-again at the finer step. The input ramp does not set the step: its corners
-are breakpoints that ngspice steps onto, and it is straight between them.
-Every model node's extreme voltage is recorded, and a node outside the table
-range counts as an excursion. A measurement with no crossing counts as a
-missing crossing. Neither is ever given a value.
+drive resistance and the load (or a fiftieth of a slow input ramp), and a deck
+whose measured edge is faster runs again at the finer step. The input ramp
+does not set the step limit. Each of its segments is cut into 20 collinear
+pieces, and ngspice steps onto every corner, so the step while the input moves
+is at most a twentieth of the ramp. Without the pieces, hdll nand3_1 arc C
+(0.01 ns into 0.0996 pF) sampled its stack node peak at 1.549 V against
+1.731 V at a twenty times finer step. A deck stops a few drive time constants
+after its ramp, and one with a missing crossing runs again with its stop time
+doubled, at most three times.
+
+Every model node's extreme voltage is recorded, and a node outside the range
+that its tables cover counts as an excursion. A measurement with no crossing
+counts as a missing crossing. Neither is ever given a value.
 
 Liberty
 -------

@@ -1,13 +1,13 @@
 Design review findings
 ======================
 
-The architecture was reviewed before any design work, and a second review of
-the plan followed. This table keeps every finding with the test or run that
-covers it in this project. A finding whose part is not built yet says so, and
-its part stands on ``signoff/pending``.
+This table keeps every finding on the plan (DR-1 to DR-13) and every case
+raised on it later (R2-1, R2-2) with the test or run that covers it in this
+project. A finding whose part is not built yet says so, and its part stands on
+``signoff/pending``.
 
-Findings of the first review
-----------------------------
+Findings on the plan
+--------------------
 
 .. list-table::
    :header-rows: 1
@@ -123,8 +123,8 @@ Findings of the first review
        nand3_1 at tt before and after a +10 mV deflection. The ss corner is
        not characterised yet, so its reading is not run.
 
-Cases of the second review
---------------------------
+Later cases on the plan
+-----------------------
 
 .. list-table::
    :header-rows: 1
@@ -153,3 +153,43 @@ Cases of the second review
        of paths in each library and written corner, with its own line in the
        CI budget.
      - Not built yet (``hisens:paths:path_error_pct``).
+
+Cases on the changes to the plan
+--------------------------------
+
+The flow as built differs from the plan in five places (table margin, kept
+stack nodes, step limit, input charge and stop time, see the design notes).
+Each was searched for failing cases with short ngspice runs against the
+transistor netlists of hd and hdll inv_8 and nand3_1 at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 24 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run here
+   * - R3-1
+     - The step followed the slow output edge while a stack node was kicked by
+       the fast input ramp: hdll nand3_1 arc C, input rise at 0.01 ns into
+       0.0996 pF, node sndB peaked at 1.549 V against 1.731 V at a twenty
+       times finer step, so the excursion check saw a peak 0.18 V low.
+     - The input edge is cut into 20 collinear pieces, whose corners bound the
+       step while the input moves.
+     - ``tests/built/test_playback_extremes.py``.
+   * - R3-2
+     - The excursion bounds came from the characterisation constant rather
+       than from the tables, so a model built with another margin would be
+       judged against the wrong range.
+     - The bounds are the voltage range that every table of the arc-state
+       covers.
+     - ``playback.table_range``.
+   * - R3-3
+     - The drive resistance took a single element's peak current, so for hd
+       nand3_1 arc C it came out 3.58 kOhm against 14.6 kOhm for the stack at
+       the supply, and the stop time was shorter than it looked.
+     - The weakest peak is multiplied by the number of elements in the
+       network, and a deck with a missing crossing runs again with its stop
+       time doubled.
+     - ``tests/test_playback.py`` (settle-time grouping).

@@ -14,12 +14,13 @@ import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
 from . import decks, measure, spice, xspice
-from .characterise import MARGIN
 
 CHARGE_SCALE = 1e-15
 START_NS = 0.02
 STEP_SHARE = 0.01
-SETTLE = 12
+SETTLE = 4
+STOP_DOUBLINGS = 3
+RAMP_PIECES = 20
 
 
 class PlaybackError(Exception):
@@ -48,6 +49,22 @@ class Result:
         return int(self.delay is None) + int(self.transition is None)
 
 
+def table_range(csm):
+    """Absolute voltages that every table of the arc-state covers on every axis."""
+    low, high = -math.inf, math.inf
+    for element in csm.elements:
+        for table in csm.tables[element["name"]].currents.values():
+            for axis in table.axes:
+                if element["network"] == "up":
+                    ends = (csm.vdd - float(axis[-1]), csm.vdd - float(axis[0]))
+                else:
+                    ends = (float(axis[0]), float(axis[-1]))
+                low, high = max(low, ends[0]), min(high, ends[1])
+    if not low < high:
+        raise PlaybackError(f"{csm.cell} {csm.key}: its tables share no voltage range")
+    return low, high
+
+
 def output_edge(sense, edge):
     if sense == "positive_unate":
         return edge
@@ -61,17 +78,22 @@ def start_vector(csm, edge):
 
 
 def drive_resistance(csm, edge):
-    """Supply over the peak current of the network that drives the output: a settle-time scale."""
+    """A settle-time scale: supply over the weakest peak current of the driving network.
+
+    The elements of a network are taken as one series stack, so the figure is
+    multiplied by their count. A single element's peak at the table's edge
+    overstates what the stack carries at the supply.
+    """
     network = "dn" if output_edge(csm.sense, edge) == "fall" else "up"
     peaks = []
     for element in csm.elements:
         if element["network"] != network:
             continue
-        for table in csm.tables[element["name"]].currents.values():
-            peaks.append(float(np.max(np.abs(table.values))))
+        peaks.append(min(float(np.max(np.abs(table.values)))
+                         for table in csm.tables[element["name"]].currents.values()))
     if not peaks:
         raise PlaybackError(f"{csm.cell} {csm.key}: no {network} element")
-    return csm.vdd / min(peaks)
+    return csm.vdd / min(peaks) * len(peaks)
 
 
 def stop_time(csm, edge, points, ramp_ns):
@@ -106,8 +128,18 @@ def ramp_points(point, csm, thresholds, driver, edge):
     return measure.ramp(point.transition, csm.vdd, thresholds, edge, START_NS, driver)
 
 
-def pwl(points_ns):
-    return "pwl(" + " ".join(f"{t * 1e-9:.6e} {v:.6g}" for t, v in points_ns) + ")"
+def pwl(points_ns, pieces=RAMP_PIECES):
+    """A PWL source of the edge, each segment cut into collinear pieces.
+
+    ngspice steps onto every corner, so the pieces bound the step while the
+    input moves: a stack node kicked by a fast input would otherwise be
+    sampled at the step of a slow output edge and its peak missed.
+    """
+    corners = [points_ns[0]]
+    for (t0, v0), (t1, v1) in zip(points_ns, points_ns[1:]):
+        for k in range(1, pieces + 1):
+            corners.append((t0 + (t1 - t0) * k / pieces, v0 + (v1 - v0) * k / pieces))
+    return "pwl(" + " ".join(f"{t * 1e-9:.9e} {v:.9g}" for t, v in corners) + ")"
 
 
 def table_inputs(element, nodes, vdd_node="vpwr"):
@@ -257,22 +289,30 @@ def resolved(results, step_ns):
 def play(csm, points, edge, thresholds, driver, run_dir, name="csm", step_ns=None):
     """CSM playback of one input edge at every point, all copies in one deck.
 
-    The first run steps at 1% of an estimated output edge (or `step_ns`).
-    Where a measured output edge turns out faster, the deck runs again at 1%
-    of that edge.
+    The first run steps at 1% of an estimated output edge (or `step_ns`) and
+    stops a few drive time constants after the ramp. A deck with a missing
+    crossing runs again with its stop time doubled, at most STOP_DOUBLINGS
+    times, and where a measured output edge turns out faster than the
+    estimate, the deck runs again at 1% of that edge.
     """
     step = step_ns or STEP_SHARE * output_edge_estimate(csm, edge, points, thresholds, driver)
-    results = play_once(csm, points, edge, thresholds, driver, run_dir, name, step)
+    scale = 1.0
+    results = play_once(csm, points, edge, thresholds, driver, run_dir, name, step, scale)
+    for _ in range(STOP_DOUBLINGS):
+        if not any(result.missing for result in results):
+            break
+        scale *= 2
+        results = play_once(csm, points, edge, thresholds, driver, run_dir, name, step, scale)
     finer = resolved(results, step)
     if finer is not None:
         step = finer
-        results = play_once(csm, points, edge, thresholds, driver, run_dir, name, step)
+        results = play_once(csm, points, edge, thresholds, driver, run_dir, name, step, scale)
     for result in results:
         result.step = step
     return results
 
 
-def play_once(csm, points, edge, thresholds, driver, run_dir, name, step_ns):
+def play_once(csm, points, edge, thresholds, driver, run_dir, name, step_ns, stop_scale=1.0):
     if not points:
         raise PlaybackError("no point to play")
     out_edge = output_edge(csm.sense, edge)
@@ -296,7 +336,7 @@ def play_once(csm, points, edge, thresholds, driver, run_dir, name, step_ns):
         node_names = list(csm.nodes)
         copies.append((point, len(probes), len(node_names), node_names))
         probes += [f"v(in{copy})"] + [f"v({nodes[node]})" for node in node_names]
-    stop = stop_time(csm, edge, points, longest)
+    stop = stop_time(csm, edge, points, longest) * stop_scale
     deck = decks.render("csm_playback", cell=csm.cell, arc=csm.key, edge=edge,
                         temp=f"{float(csm.corner['temp']):g}", vdd=f"{csm.vdd:g}",
                         models=[card.rstrip() for card in cards], copies=lines,
@@ -306,8 +346,8 @@ def play_once(csm, points, edge, thresholds, driver, run_dir, name, step_ns):
     spice.run(deck, run_dir, name)
 
     times, columns = waveforms(run_dir / f"{name}.dat", len(probes))
-    return measure_copies(times, columns, copies, thresholds, csm.vdd, edge, out_edge,
-                          -MARGIN, csm.vdd + MARGIN)
+    low, high = table_range(csm)
+    return measure_copies(times, columns, copies, thresholds, csm.vdd, edge, out_edge, low, high)
 
 
 def waveforms(path, count):
@@ -335,8 +375,22 @@ def reference(csm, subckt, header, points, edge, thresholds, driver, run_dir, na
 
     `step_ns` comes from the CSM playback of the same deck, so the costly
     transistor run happens once; without it the step is 1% of an estimated
-    output edge.
+    output edge. A missing crossing doubles the stop time, as in `play`.
     """
+    scale = 1.0
+    results = reference_once(csm, subckt, header, points, edge, thresholds, driver, run_dir,
+                             name, corner, step_ns, scale)
+    for _ in range(STOP_DOUBLINGS):
+        if not any(result.missing for result in results):
+            break
+        scale *= 2
+        results = reference_once(csm, subckt, header, points, edge, thresholds, driver, run_dir,
+                                 name, corner, step_ns, scale)
+    return results
+
+
+def reference_once(csm, subckt, header, points, edge, thresholds, driver, run_dir, name, corner,
+                   step_ns, stop_scale):
     if not points:
         raise PlaybackError("no point to run")
     out_edge = output_edge(csm.sense, edge)
@@ -370,7 +424,7 @@ def reference(csm, subckt, header, points, edge, thresholds, driver, run_dir, na
         lines.append(f"cl{copy} y{copy} 0 {point.load * 1e-12:.6e}")
         copies.append((point, len(probes), 1, [csm.output]))
         probes += [f"v(in{copy})", f"v(y{copy})"]
-    stop = stop_time(csm, edge, points, longest)
+    stop = stop_time(csm, edge, points, longest) * stop_scale
     step = step_ns or STEP_SHARE * output_edge_estimate(csm, edge, points, thresholds, driver)
     deck = decks.render("transistor_reference", cell=csm.cell, arc=csm.key, edge=edge,
                         header=header.rstrip(), subckt=subckt.rstrip(), vdd=f"{csm.vdd:g}",

@@ -52,11 +52,11 @@ def csm(dn_peaks, up_peak=8e-3):
                   "negative_unate", ["Y"], elements, tables, {})
 
 
-def split_load(transition, first_load, dn_peak, spread=3.0):
+def split_load(transition, first_load, dn_peak, spread=3.0, elements=1):
     """The load whose settle time is `spread` times that of `first_load` (pF)."""
     ramp = transition / (0.8 - 0.2)
     base = playback.START_NS + 1.2 * ramp + 0.05
-    scale = playback.SETTLE * (VDD / dn_peak) * 1e-3
+    scale = playback.SETTLE * (VDD / dn_peak * elements) * 1e-3
     settle = base + scale * (first_load + 0.005)
     return (spread * settle - base) / scale - 0.005
 
@@ -65,7 +65,7 @@ def split_load(transition, first_load, dn_peak, spread=3.0):
 def test_groups_split_by_settle_time(peaks):
     # a rising input makes a falling output, so the weaker pull-down element sets the time
     model = csm(peaks)
-    limit = split_load(0.1, 0.001, min(peaks))
+    limit = split_load(0.1, 0.001, min(peaks), elements=len(peaks))
     inside = [Point(0.1, 0.001), Point(0.1, 0.999 * limit)]
     assert groups(inside, model, "rise", THRESHOLDS, None) == [inside]
 

@@ -1,0 +1,40 @@
+"""Node extremes of CSM playback against a finer step, on the built models."""
+
+from hisens import build, kit, model, playback
+from hisens.playback import Point
+
+CORNER = "tt"
+
+# Step refinement that stands for an exact playback
+FINE = 20
+
+# Largest allowed error of a recorded node extreme, a tenth of the table margin
+EXTREME_TOLERANCE_V = 0.06
+
+
+def arc_state(lib, cell, key):
+    csms = model.load(model.model_path(kit.ROOT, lib, CORNER, cell))
+    found = [csm for csm in csms if csm.key == key]
+    assert len(found) == 1, f"{lib} {cell}: expected one arc-state {key}, found {len(found)}"
+    return found[0]
+
+
+# Stack node kick at the playback step
+
+# The step follows the slow output edge at this load, while the stack node
+# between the B and C transistors is kicked by the 0.0125 ns input ramp. The
+# transistor netlist peaks at 1.728 V on that node.
+def test_stack_node_extreme_at_playback_step(tmp_path):
+    csm = arc_state("hdll", "nand3_1", "C_A1_B1")
+    corner = kit.corner("hdll", CORNER)
+    thresholds, driver = build.timing_conventions("hdll", corner)
+    point = [Point(0.01, 0.0995736)]
+
+    chosen = playback.play(csm, point, "rise", thresholds, driver, tmp_path / "chosen")[0]
+    fine = playback.play(csm, point, "rise", thresholds, driver, tmp_path / "fine",
+                         step_ns=chosen.step / FINE)[0]
+
+    peak, exact = chosen.extremes["sndB"][1], fine.extremes["sndB"][1]
+    assert abs(peak - exact) < EXTREME_TOLERANCE_V, (
+        f"sndB peak {peak:.3f} V at step {chosen.step * 1e3:.2f} ps, "
+        f"{exact:.3f} V at step {fine.step * 1e3:.3f} ps")
