@@ -70,8 +70,7 @@ def build_models(lib, short, corner, root=kit.ROOT):
 
 def timing_conventions(lib, corner):
     """Thresholds, derate and driver waveform of the kit's Liberty for a corner."""
-    path = kit.liberty_path(lib, corner)
-    return measure.read_thresholds(path), measure.read_driver(path)
+    return measure.conventions(kitlib.header(lib, corner))
 
 
 def edge_playback(csm, edge, thresholds, driver, run_dir, log):

@@ -1,9 +1,6 @@
 """Delay and slew as Liberty defines them, and the input edges that go with them."""
 
-import gzip
-import re
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
@@ -195,62 +192,16 @@ HEADER_KEYS = {
 }
 
 
-def liberty_header(path):
-    """Library-level text of a Liberty file, up to its first cell group."""
-    path = Path(path)
-    if not path.exists():
-        raise ValueError(f"no Liberty file {path}")
-    opener = gzip.open if path.suffix == ".gz" else open
-    lines = []
-    with opener(path, "rt") as handle:
-        for line in handle:
-            if re.match(r"\s*cell\s*\(", line):
-                return "".join(lines)
-            lines.append(line)
-    raise ValueError(f"{path}: no cell group ends the library header")
-
-
-def _attribute(header, key):
-    found = re.findall(rf"^\s*{key}\s*:\s*([^;]+);", header, re.M)
-    if len(found) != 1:
-        raise ValueError(f"Liberty header sets {key} {len(found)} times, expected once")
+def conventions(header):
+    """Thresholds and driver waveform of a kit header (hisens.kitlib.Header)."""
     try:
-        return float(found[0].strip().strip('"'))
-    except ValueError as err:
-        raise ValueError(f"Liberty header value of {key} is not a number: {found[0]!r}") from err
-
-
-def read_thresholds(path):
-    """Thresholds and slew derate from the header of a Liberty file."""
-    header = liberty_header(path)
-    values = {field: _attribute(header, key) / 100.0 for field, key in HEADER_KEYS.items()}
-    return Thresholds(**values, derate=_attribute(header, "slew_derate_from_library"))
-
-
-def _vector(text, where):
-    try:
-        return [float(item) for item in text.replace("\\", " ").split(",")]
-    except ValueError as err:
-        raise ValueError(f"driver waveform {where} is not a list of numbers") from err
-
-
-def read_driver(path, name="ramp"):
-    """The named normalized_driver_waveform of a Liberty header, or None if it states none."""
-    header = liberty_header(path)
-    blocks = re.findall(r"normalized_driver_waveform\s*\([^)]*\)\s*\{(.*?)\}", header, re.S)
-    if not blocks:
-        return None
-    for block in blocks:
-        found = re.search(r'driver_waveform_name\s*:\s*"?([^";\s]+)', block)
-        if (found.group(1) if found else None) != name:
-            continue
-        index_1 = re.search(r'index_1\s*\(\s*"([^"]*)"\s*\)', block)
-        index_2 = re.search(r'index_2\s*\(\s*"([^"]*)"\s*\)', block)
-        rows = re.search(r"values\s*\((.*?)\)\s*;", block, re.S)
-        if not (index_1 and index_2 and rows):
-            raise ValueError(f"{path}: driver waveform {name} lacks index_1, index_2 or values")
-        times = [_vector(row, "values") for row in re.findall(r'"([^"]*)"', rows.group(1))]
-        return Driver(tuple(_vector(index_1.group(1), "index_1")),
-                      tuple(_vector(index_2.group(1), "index_2")),
-                      tuple(tuple(row) for row in times))
-    raise ValueError(f"{path}: states driver waveforms but none named {name}")
+        fractions = {field: header.thresholds[key] / 100.0 for field, key in HEADER_KEYS.items()}
+    except KeyError as err:
+        raise ValueError(f"the Liberty header states no {err}") from err
+    thresholds = Thresholds(**fractions, derate=header.slew_derate)
+    waveform = header.driver_waveform
+    if waveform is None:
+        return thresholds, None
+    driver = Driver(tuple(waveform.index_1), tuple(waveform.index_2),
+                    tuple(tuple(row) for row in waveform.values))
+    return thresholds, driver

@@ -3,9 +3,8 @@
 import numpy as np
 import pytest
 
-from hisens import kit, measure
+from hisens import kit, kitlib, measure
 
-CASES = kit.ROOT / "tests" / "cases"
 VDD = 1.8
 NS = 1e-9
 
@@ -145,8 +144,11 @@ def test_straight_ramp_full_swing_for_hdll():
     assert t[-1] == pytest.approx(0.6 * 0.75 / 0.6)
 
 
+CASE_DRIVER = measure.Driver((0.1, 0.3), (0.0, 0.5, 1.0), ((0.0, 0.05, 0.2), (0.0, 0.2, 0.5)))
+
+
 def test_driver_waveform_is_interpolated_in_transition():
-    driver = measure.read_driver(CASES / "measure_header.lib")
+    driver = CASE_DRIVER
     t, v = edge_waveform(measure.ramp(0.2, VDD, HD, "rise", start=1.0, driver=driver))
     assert t == pytest.approx([1.0, 1.125, 1.35])
     assert v == pytest.approx([0.0, 0.9, 1.8])
@@ -162,9 +164,7 @@ def test_driver_waveform_is_interpolated_in_transition():
 @pytest.mark.parametrize("transition", [0.01, 0.2, 0.5, 1.5])
 def test_hd_driver_ramp_has_its_transition(transition):
     corner = kit.corner("hd", "tt")
-    path = kit.liberty_path("hd", corner)
-    th = measure.read_thresholds(path)
-    driver = measure.read_driver(path)
+    th, driver = measure.conventions(kitlib.header("hd", corner))
     t, v = edge_waveform(measure.ramp(transition, VDD, th, "fall", start=0.0, driver=driver))
     assert measure.transition(t, v, VDD, th, "fall") == pytest.approx(transition, rel=1e-6)
 
@@ -174,7 +174,7 @@ def test_bad_ramp_raises():
         measure.ramp(0.0, VDD, HD, "rise", start=0.0)
     with pytest.raises(ValueError):
         measure.ramp(0.1, VDD, HD, "up", start=0.0)
-    driver = measure.read_driver(CASES / "measure_header.lib")
+    driver = CASE_DRIVER
     # extrapolating this driver down to 0.01 leaves its times falling with voltage
     with pytest.raises(ValueError):
         measure.ramp(0.01, VDD, HD, "rise", start=0.0, driver=driver)
@@ -182,46 +182,110 @@ def test_bad_ramp_raises():
 
 # Liberty headers
 
-def test_case_header_thresholds():
-    th = measure.read_thresholds(CASES / "measure_header.lib")
-    assert th == measure.Thresholds(0.55, 0.45, 0.6, 0.4, 0.1, 0.9, 0.15, 0.85, derate=0.8)
-
-
-def test_case_header_driver_by_name():
-    driver = measure.read_driver(CASES / "measure_header.lib")
-    assert driver.transitions == (0.1, 0.3)
-    assert driver.times[1] == (0.0, 0.2, 0.5)
-    other = measure.read_driver(CASES / "measure_header.lib", name="other")
-    assert other.times[0] == (0.0, 0.01, 0.02)
-    with pytest.raises(ValueError):
-        measure.read_driver(CASES / "measure_header.lib", name="nokit")
-
-
 @pytest.mark.parametrize("lib, derate", [("hd", 1.0), ("hdll", 0.75)])
-def test_kit_thresholds(lib, derate):
-    th = measure.read_thresholds(kit.liberty_path(lib, kit.corner(lib, "tt")))
+def test_kit_conventions(lib, derate):
+    th, driver = measure.conventions(kitlib.header(lib, kit.corner(lib, "tt")))
     assert (th.input_rise, th.input_fall, th.output_rise, th.output_fall) == (0.5, 0.5, 0.5, 0.5)
     assert th.slew_levels("rise") == (0.2, 0.8) and th.slew_levels("fall") == (0.2, 0.8)
     assert th.derate == derate
+    if lib == "hd":
+        assert len(driver.transitions) == 8 and driver.voltages == (0.0, 0.5, 1.0)
+    else:
+        assert driver is None
 
 
-def test_kit_drivers():
-    hd = measure.read_driver(kit.liberty_path("hd", kit.corner("hd", "tt")))
-    assert len(hd.transitions) == 8 and hd.voltages == (0.0, 0.5, 1.0)
-    assert measure.read_driver(kit.liberty_path("hdll", kit.corner("hdll", "tt"))) is None
+def test_conventions_of_a_header_without_a_threshold_raise():
+    header = kitlib.header("hd", kit.corner("hd", "tt"))
+    del header.thresholds["slew_upper_threshold_pct_fall"]
+    with pytest.raises(ValueError, match="slew_upper_threshold_pct_fall"):
+        measure.conventions(header)
 
 
-@pytest.mark.parametrize("case", ["measure_header_no_derate.lib", "measure_header_garbled.lib",
-                                  "measure_header_no_cell.lib", "measure_header_missing.lib"])
-def test_bad_header_raises(case):
+def test_conventions_of_a_garbled_driver_raise():
+    header = kitlib.header("hd", kit.corner("hd", "tt"))
+    rows = [list(row) for row in header.driver_waveform.values]
+    rows[0] = rows[0][:2]
+    header.driver_waveform.values = rows
     with pytest.raises(ValueError):
-        measure.read_thresholds(CASES / case)
+        measure.conventions(header)
 
 
-def test_short_driver_row_raises():
+@pytest.mark.parametrize("fields", [
+    dict(derate=1.0001),
+    dict(derate=0.0),
+    dict(slew_lower_rise=0.8),
+    dict(slew_upper_fall=0.19),
+    dict(input_rise=1.0),
+    dict(output_fall=0.0),
+    dict(input_fall=float("nan")),
+])
+def test_thresholds_past_their_limits_raise(fields):
+    values = dict(vars(HD))
+    values.update(fields)
     with pytest.raises(ValueError):
-        measure.read_driver(CASES / "measure_header_short_driver.lib")
+        measure.Thresholds(**values)
 
+
+# input edges
+
+def edge_waveform(points):
+    t, v = zip(*points)
+    return np.array(t), np.array(v)
+
+
+@pytest.mark.parametrize("th", [HD, HDLL])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_straight_ramp_has_its_transition(th, edge):
+    points = measure.ramp(0.37 * NS, VDD, th, edge, start=1 * NS)
+    t, v = edge_waveform(points)
+    assert t[0] == 1 * NS
+    assert v[0] == (0.0 if edge == "rise" else VDD)
+    assert v[-1] == (VDD if edge == "rise" else 0.0)
+    assert measure.transition(t, v, VDD, th, edge) == pytest.approx(0.37 * NS)
+
+
+def test_straight_ramp_full_swing_for_hdll():
+    t, _ = edge_waveform(measure.ramp(0.6, VDD, HDLL, "rise", start=0.0))
+    assert t[-1] == pytest.approx(0.6 * 0.75 / 0.6)
+
+
+CASE_DRIVER = measure.Driver((0.1, 0.3), (0.0, 0.5, 1.0), ((0.0, 0.05, 0.2), (0.0, 0.2, 0.5)))
+
+
+def test_driver_waveform_is_interpolated_in_transition():
+    driver = CASE_DRIVER
+    t, v = edge_waveform(measure.ramp(0.2, VDD, HD, "rise", start=1.0, driver=driver))
+    assert t == pytest.approx([1.0, 1.125, 1.35])
+    assert v == pytest.approx([0.0, 0.9, 1.8])
+
+    t, v = edge_waveform(measure.ramp(0.4, VDD, HD, "fall", start=0.0, driver=driver))
+    assert t == pytest.approx([0.0, 0.275, 0.65])
+    assert v == pytest.approx([1.8, 0.9, 0.0])
+
+    t, _ = edge_waveform(measure.ramp(0.1, VDD, HD, "rise", start=0.0, driver=driver))
+    assert t == pytest.approx([0.0, 0.05, 0.2])
+
+
+@pytest.mark.parametrize("transition", [0.01, 0.2, 0.5, 1.5])
+def test_hd_driver_ramp_has_its_transition(transition):
+    corner = kit.corner("hd", "tt")
+    th, driver = measure.conventions(kitlib.header("hd", corner))
+    t, v = edge_waveform(measure.ramp(transition, VDD, th, "fall", start=0.0, driver=driver))
+    assert measure.transition(t, v, VDD, th, "fall") == pytest.approx(transition, rel=1e-6)
+
+
+def test_bad_ramp_raises():
+    with pytest.raises(ValueError):
+        measure.ramp(0.0, VDD, HD, "rise", start=0.0)
+    with pytest.raises(ValueError):
+        measure.ramp(0.1, VDD, HD, "up", start=0.0)
+    driver = CASE_DRIVER
+    # extrapolating this driver down to 0.01 leaves its times falling with voltage
+    with pytest.raises(ValueError):
+        measure.ramp(0.01, VDD, HD, "rise", start=0.0, driver=driver)
+
+
+# Driver waveforms
 
 @pytest.mark.parametrize("fields", [
     dict(transitions=(0.1,), times=((0.0, 0.05, 0.2),)),
