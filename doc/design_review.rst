@@ -57,7 +57,10 @@ Findings on the plan
      - Error budget split 0.6, 0.3 and 0.1 of ``max(5%, 2 ps)``; the grid is
        checked at edge mid-points and cell centres.
      - ``hisens/grid.py`` with ``tests/test_grid.py``; the sign-off ``arcs``
-       check between grid points in CI; the bench's unseen points off the grid.
+       check between grid points in CI; the bench's unseen points off the grid;
+       ``tests/built/test_liberty_points.py`` compares the written inv_8
+       Liberty of both libraries at the cell centre near 0.202 ns, 14.6 fF
+       with transistor runs.
    * - DR-6
      - high
      - Swapped axes or a huge step leave no operating point, and a failed run
@@ -100,8 +103,9 @@ Findings on the plan
        at edges and centres, up to 16 points an axis, and list what is left.
      - ``tests/test_grid.py``; every build writes the added indices and the
        points still over the rule to ``build/reports/LIB/CORNER/CELL.liberty.json``,
-       summarised in ``reports/``. The transistor run at 1.29 ns, 186 fF is
-       not run.
+       summarised in ``reports/``. ``tests/built/test_liberty_points.py``
+       compares the written inv_8 tables at 1.29 ns, 186 fF with transistor
+       runs in both libraries.
    * - DR-11
      - high
      - 3D refinement with a pass limit only grows without bound.
