@@ -10,7 +10,7 @@ stack cannot follow the charge it holds.
 
 from dataclasses import dataclass, field
 
-from .netlist import RAILS, stages
+from .netlist import RAILS, channel_distances, stages
 
 NETWORKS = {"n": "dn", "p": "up"}
 RAIL_OF = {"dn": "VGND", "up": "VPWR"}
@@ -56,8 +56,12 @@ class ArcModel:
 
     @property
     def key(self):
-        side = "".join(f"_{pin}{value}" for pin, value in sorted(self.side.items()))
-        return f"{self.pin}{side}"
+        return arc_key(self.pin, self.side)
+
+
+def arc_key(pin, side):
+    """Name of an arc-state: the pin, then each side input with its value (B_A1_C1)."""
+    return pin + "".join(f"_{name}{value}" for name, value in sorted(side.items()))
 
 
 def output_stage(cell, output):
@@ -69,34 +73,12 @@ def output_stage(cell, output):
 
 def reach(devices, start, blocked):
     """Channel nodes reached from `start` through `devices`, never entering `blocked`."""
-    seen = {start}
-    frontier = [start]
-    while frontier:
-        node = frontier.pop()
-        for device in devices:
-            if node in device.channel:
-                other = device.source if device.drain == node else device.drain
-                if other not in seen and other not in blocked:
-                    seen.add(other)
-                    frontier.append(other)
-    return seen
+    return set(channel_distances(devices, [start], set(blocked)))
 
 
 def hops(devices, start, goal):
     """Channel steps from start to goal through devices, rails excluded."""
-    distance = {start: 0}
-    frontier = [start]
-    while frontier:
-        reached = []
-        for node in frontier:
-            for device in devices:
-                if node in device.channel:
-                    other = device.source if device.drain == node else device.drain
-                    if other not in distance and other not in RAILS:
-                        distance[other] = distance[node] + 1
-                        reached.append(other)
-        frontier = reached
-    return distance.get(goal, len(devices) + 1)
+    return channel_distances(devices, [start]).get(goal, len(devices) + 1)
 
 
 def kept_nodes(devices, output, pin):

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .characterise import ElementTables, Table
+from .elements import arc_key
 
 
 class ModelError(Exception):
@@ -31,8 +32,7 @@ class ArcCsm:
 
     @property
     def key(self):
-        side = "".join(f"_{pin}{value}" for pin, value in sorted(self.side.items()))
-        return f"{self.pin}{side}"
+        return arc_key(self.pin, self.side)
 
     @property
     def vdd(self):

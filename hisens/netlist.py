@@ -272,6 +272,23 @@ def stages(cell):
     return ordered_stages(cell, found)
 
 
+def channel_distances(devices, starts, blocked=RAILS):
+    """Channel steps from the nearest start to every node reached through devices."""
+    distance = {node: 0 for node in starts}
+    frontier = list(starts)
+    while frontier:
+        reached = []
+        for node in frontier:
+            for device in devices:
+                if node in device.channel:
+                    other = device.source if device.drain == node else device.drain
+                    if other not in blocked and other not in distance:
+                        distance[other] = distance[node] + 1
+                        reached.append(other)
+        frontier = reached
+    return distance
+
+
 def make_stage(cell, devices):
     own = {device.name for device in devices}
     nodes = {node for device in devices for node in device.channel if node not in RAILS}
@@ -284,18 +301,7 @@ def make_stage(cell, devices):
     outputs.sort(key=lambda node: (node not in port_rank, port_rank.get(node, 0), node))
 
     # internal nodes from the output down the stack
-    distance = {node: 0 for node in outputs}
-    frontier = list(outputs)
-    while frontier:
-        reached = []
-        for node in frontier:
-            for device in devices:
-                if node in device.channel:
-                    other = device.source if device.drain == node else device.drain
-                    if other not in RAILS and other not in distance:
-                        distance[other] = distance[node] + 1
-                        reached.append(other)
-        frontier = reached
+    distance = channel_distances(devices, outputs)
     internal = sorted((node for node in nodes if node not in outputs),
                       key=lambda node: (distance.get(node, len(nodes)), node))
 

@@ -312,13 +312,18 @@ def play(csm, points, edge, thresholds, driver, run_dir, name="csm", step_ns=Non
     return results
 
 
-def play_once(csm, points, edge, thresholds, driver, run_dir, name, step_ns, stop_scale=1.0):
+def deck_start(csm, points, edge, run_dir):
+    """The output edge of a deck and its run folder, emptied of old waveforms."""
     if not points:
-        raise PlaybackError("no point to play")
-    out_edge = output_edge(csm.sense, edge)
+        raise PlaybackError("no point to run")
     run_dir = spice.prepare(run_dir)
     for stale in run_dir.glob("*.dat"):
         stale.unlink()
+    return output_edge(csm.sense, edge), run_dir
+
+
+def play_once(csm, points, edge, thresholds, driver, run_dir, name, step_ns, stop_scale=1.0):
+    out_edge, run_dir = deck_start(csm, points, edge, run_dir)
     cards, names = write_models(csm, run_dir.parent / "tables")
     state = csm.states[start_vector(csm, edge)]
 
@@ -391,12 +396,7 @@ def reference(csm, subckt, header, points, edge, thresholds, driver, run_dir, na
 
 def reference_once(csm, subckt, header, points, edge, thresholds, driver, run_dir, name, corner,
                    step_ns, stop_scale):
-    if not points:
-        raise PlaybackError("no point to run")
-    out_edge = output_edge(csm.sense, edge)
-    run_dir = spice.prepare(run_dir)
-    for stale in run_dir.glob("*.dat"):
-        stale.unlink()
+    out_edge, run_dir = deck_start(csm, points, edge, run_dir)
     ports = subckt_ports(subckt, csm.cell)
     lines = []
     copies = []
