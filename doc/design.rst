@@ -47,8 +47,9 @@ process, so the sky130 models load once per cell and corner. Each element is
 forced by its own voltage sources. A 2D DC sweep at 50 mV gives the current
 drawn out of each model node, from 0.6 V below ground to 0.6 V above the
 supply. The margin is 0.6 V rather than the planned 0.4 V because hd inv_8,
-driven by a 0.01 ns edge into 0.5 fF, kicks its output to 2.218 V, and a table
-held flat beyond its edge then loses the node's capacitance. Pull-up tables
+driven by a 0.01 ns edge into 0.5 fF, kicks its output to 2.218 V
+(``tests/built/test_playback_extremes.py`` runs the transistors at that point),
+and a table held flat beyond its edge then loses the node's capacitance. Pull-up tables
 are indexed by ``VPWR - v``, pull-down tables by ``v``.
 
 Three more sweeps in the same deck measure the table at its edge mid-points and
@@ -77,7 +78,9 @@ does not set the step limit. Each of its segments is cut into 20 collinear
 pieces, and ngspice steps onto every corner, so the step while the input moves
 is at most a twentieth of the ramp. Without the pieces, hdll nand3_1 arc C
 (0.01 ns into 0.0996 pF) sampled its stack node peak at 1.549 V against
-1.731 V at a twenty times finer step. A deck stops a few drive time constants
+1.731 V at a twenty times finer step, in short runs made outside the
+repository while the changes to the plan were searched for faults;
+``tests/built/test_playback_extremes.py`` repeats the comparison. A deck stops a few drive time constants
 after its ramp, and one with a missing crossing runs again with its stop time
 doubled, at most three times.
 

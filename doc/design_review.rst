@@ -164,7 +164,9 @@ Cases on the changes to the plan
 The flow as built differs from the plan in five places (table margin, kept
 stack nodes, step limit, input charge and stop time, see the design notes).
 Each was searched for failing cases with short ngspice runs against the
-transistor netlists of hd and hdll inv_8 and nand3_1 at tt.
+transistor netlists of hd and hdll inv_8 and nand3_1 at tt. Those runs were
+made outside the repository; the figures below come from them, and the tests
+named here repeat the cases that failed.
 
 .. list-table::
    :header-rows: 1

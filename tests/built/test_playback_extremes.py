@@ -1,6 +1,6 @@
 """Node extremes of CSM playback against a finer step, on the built models."""
 
-from hisens import build, kit, model, playback
+from hisens import build, kit, model, netlist, playback, spice
 from hisens.playback import Point
 
 CORNER = "tt"
@@ -38,3 +38,26 @@ def test_stack_node_extreme_at_playback_step(tmp_path):
     assert abs(peak - exact) < EXTREME_TOLERANCE_V, (
         f"sndB peak {peak:.3f} V at step {chosen.step * 1e3:.2f} ps, "
         f"{exact:.3f} V at step {fine.step * 1e3:.3f} ps")
+
+
+# Output kick against the table margin
+
+def test_inv_8_output_kick_needs_the_wider_margin(tmp_path):
+    """hd inv_8 driven by a 0.01 ns edge into 0.5 fF: the transistors kick Y past VDD + 0.4 V."""
+    csm = arc_state("hd", "inv_8", "A")
+    corner = kit.corner("hd", CORNER)
+    thresholds, driver = build.timing_conventions("hd", corner)
+    point = [Point(0.01, 0.0005)]
+    subckt = netlist.read_cell("hd", "inv_8").subckt()
+
+    measured = playback.reference(csm, subckt, spice.header(corner), point, "rise", thresholds,
+                                  driver, tmp_path / "reference", corner=corner)[0]
+    played = playback.play(csm, point, "rise", thresholds, driver, tmp_path / "csm")[0]
+    low, high = playback.table_range(csm)
+
+    peak = measured.extremes["Y"][1]
+    print(f"\nhd inv_8 Y peaks at {peak:.3f} V in the transistors, "
+          f"{played.extremes['Y'][1]:.3f} V in the CSM, table up to {high:.2f} V")
+    assert peak > corner.vdd + 0.4
+    assert peak < high
+    assert not played.excursions
