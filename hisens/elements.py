@@ -10,7 +10,7 @@ stack cannot follow the charge it holds.
 
 from dataclasses import dataclass, field
 
-from .netlist import RAILS, channel_distances, stages
+from .netlist import RAILS, channel_distances, nets_in_order, stages
 
 NETWORKS = {"n": "dn", "p": "up"}
 RAIL_OF = {"dn": "VGND", "up": "VPWR"}
@@ -35,12 +35,7 @@ class Element:
 
     @property
     def nets(self):
-        found = []
-        for device in self.devices:
-            for node in device.terminals:
-                if node not in found:
-                    found.append(node)
-        return found
+        return nets_in_order(self.devices)
 
 
 @dataclass

@@ -58,6 +58,16 @@ class Device:
         return " ".join(words)
 
 
+def nets_in_order(devices, first=()):
+    """`first`, then every device terminal in order of first use."""
+    found = list(first)
+    for device in devices:
+        for node in device.terminals:
+            if node not in found:
+                found.append(node)
+    return found
+
+
 @dataclass
 class Cell:
     name: str
@@ -86,12 +96,7 @@ class Cell:
     @property
     def nets(self):
         """Ports in port order, then the cell's own nets in order of first use."""
-        found = list(self.ports)
-        for device in self.devices:
-            for node in device.terminals:
-                if node not in found:
-                    found.append(node)
-        return found
+        return nets_in_order(self.devices, self.ports)
 
     @property
     def internal_nets(self):

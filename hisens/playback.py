@@ -312,6 +312,12 @@ def play(csm, points, edge, thresholds, driver, run_dir, name="csm", step_ns=Non
     return results
 
 
+def input_edges(csm, points, edge, thresholds, driver):
+    """The input edge of every point, and the longest of them in ns."""
+    waves = [ramp_points(point, csm, thresholds, driver, edge) for point in points]
+    return waves, max(wave[-1][0] - wave[0][0] for wave in waves)
+
+
 def deck_start(csm, points, edge, run_dir):
     """The output edge of a deck and its run folder, emptied of old waveforms."""
     if not points:
@@ -327,14 +333,12 @@ def play_once(csm, points, edge, thresholds, driver, run_dir, name, step_ns, sto
     cards, names = write_models(csm, run_dir.parent / "tables")
     state = csm.states[start_vector(csm, edge)]
 
+    waves, longest = input_edges(csm, points, edge, thresholds, driver)
     lines = []
     initial = {}
     copies = []
     probes = []
-    longest = 0.0
-    for copy, point in enumerate(points):
-        wave = ramp_points(point, csm, thresholds, driver, edge)
-        longest = max(longest, wave[-1][0] - wave[0][0])
+    for copy, (point, wave) in enumerate(zip(points, waves)):
         body, nodes, ic = copy_lines(csm, names, copy, point, wave, state)
         lines += body
         initial |= ic
@@ -398,13 +402,11 @@ def reference_once(csm, subckt, header, points, edge, thresholds, driver, run_di
                    step_ns, stop_scale):
     out_edge, run_dir = deck_start(csm, points, edge, run_dir)
     ports = subckt_ports(subckt, csm.cell)
+    waves, longest = input_edges(csm, points, edge, thresholds, driver)
     lines = []
     copies = []
     probes = []
-    longest = 0.0
-    for copy, point in enumerate(points):
-        wave = ramp_points(point, csm, thresholds, driver, edge)
-        longest = max(longest, wave[-1][0] - wave[0][0])
+    for copy, (point, wave) in enumerate(zip(points, waves)):
         connect = []
         for port in ports:
             if port == csm.pin:
