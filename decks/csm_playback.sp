@@ -5,13 +5,16 @@ vpwr vpwr 0 $vdd
 * table models
 $models
 
-* one CSM copy per point
-$copies
+* one CSM copy; each run alters its input edge and load
+$circuit
+
+* breakpoints that bound the step across the output edge
+vbrk brk 0 pulse(0 0 1 1 1 1 4 1)
+rbrk brk 0 1k
 
 .ic $initial
 .control
-$tran
-wrdata $data $probes
+$runs
 quit
 .endc
 .end

@@ -1,14 +1,17 @@
 """CSM playback and transistor reference transients in ngspice.
 
-Each deck holds one copy of the circuit per (transition, load) point of one
-input edge, so a whole table row costs one ngspice process. CSM copies start
-from `.ic` at the truth table's DC levels with `uic`; transistor copies start
-from ngspice's operating point. Delay and slew are measured in Python from the
-written waveforms with the kit's thresholds and derate.
+One ngspice session plays many points: the deck holds one copy of the circuit,
+and its control block alters the input edge, the load and a breakpoint source
+before each transient. Every point runs twice. A coarse run under ngspice's
+own step control finds the output edge, and a fine run places breakpoints
+across that edge, so the step is bounded only while the output moves. CSM
+copies start from `.ic` at the truth table's DC levels with `uic`; transistor
+copies start from ngspice's operating point. Delay and slew are measured in
+Python from the written waveforms with the kit's thresholds and derate.
 """
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
@@ -17,20 +20,77 @@ from . import decks, measure, spice, xspice
 
 CHARGE_SCALE = 1e-15
 START_NS = 0.02
-STEP_SHARE = 0.01
 SETTLE = 4
 STOP_DOUBLINGS = 3
 RAMP_PIECES = 20
+
+# coarse run: ngspice's own step control, at most this many steps of the stop time
+COARSE_STEPS = 100
+
+# fine run: breakpoints every WINDOW_SPACING output edges from WINDOW_LEAD
+# output edges before the output's first threshold crossing to WINDOW_TRAIL
+# edges after its last
+WINDOW_LEAD = 2.0
+WINDOW_TRAIL = 1.0
+WINDOW_SPACING = 0.15
+BREAKPOINT_LIMIT = 4000
+
+
+# a run agrees with one at a ten times finer step within this share of the larger
+STEP_CHECK_PCT = 0.5
+STEP_CHECK_NS = 0.0001
 
 
 class PlaybackError(Exception):
     pass
 
 
+def step_share(value, finer):
+    """|value - finer| as a share of max(STEP_CHECK_PCT of finer, STEP_CHECK_NS); 1 is the limit."""
+    if value is None or finer is None:
+        raise PlaybackError("a step check needs both values; one run has no crossing")
+    if not (math.isfinite(value) and math.isfinite(finer)):
+        raise PlaybackError(f"a step check got {value} and {finer}")
+    return abs(value - finer) / max(STEP_CHECK_PCT / 100 * abs(finer), STEP_CHECK_NS)
+
+
 @dataclass(frozen=True)
 class Point:
     transition: float
     load: float
+
+
+@dataclass(frozen=True)
+class Window:
+    """Times (ns) over which the fine run steps at most every `spacing` ns."""
+    start: float
+    end: float
+    spacing: float
+
+    def __post_init__(self):
+        values = (self.start, self.end, self.spacing)
+        if not all(math.isfinite(value) for value in values):
+            raise PlaybackError(f"window {values} holds a value that is not finite")
+        if not (0 <= self.start < self.end and self.spacing > 0):
+            raise PlaybackError(f"window from {self.start} to {self.end} ns every {self.spacing} ns "
+                                f"is empty or backwards")
+
+    def pulse(self):
+        """PULSE values (s) whose corners fall every `spacing` across the window.
+
+        A period holds four corners (start, end of rise, end of top, end of
+        fall), so the pulse repeats every four spacings.
+        """
+        periods = math.ceil((self.end - self.start) / (4 * self.spacing))
+        if 4 * periods > BREAKPOINT_LIMIT:
+            raise PlaybackError(f"window from {self.start:.4g} to {self.end:.4g} ns needs "
+                                f"{4 * periods} breakpoints, more than {BREAKPOINT_LIMIT}")
+        step = self.spacing * 1e-9
+        return [0.0, 0.0, self.start * 1e-9, step, step, step, 4 * step, periods]
+
+    def holds(self, times):
+        """True when there are crossing times and every one lies inside the window."""
+        return bool(times) and all(self.start <= time <= self.end for time in times)
 
 
 @dataclass
@@ -42,11 +102,28 @@ class Result:
     extremes: dict = field(default_factory=dict)
     excursions: list = field(default_factory=list)
     edge_time: float | None = None
-    step: float | None = None
+    window: Window | None = None
+    steps: int = 0
+    crossings: tuple = ()
 
     @property
     def missing(self):
         return int(self.delay is None) + int(self.transition is None)
+
+
+@dataclass
+class Case:
+    """One transient of a session: its point, input edge, stop time and fine window.
+
+    `step_scale` shrinks both step controls, the window spacing and the step
+    bound outside it, for runs that check the step rule itself.
+    """
+    point: Point
+    edge: str
+    wave: list
+    stop: float
+    window: Window | None = None
+    step_scale: float = 1.0
 
 
 def table_range(csm):
@@ -96,50 +173,39 @@ def drive_resistance(csm, edge):
     return csm.vdd / min(peaks) * len(peaks)
 
 
-def stop_time(csm, edge, points, ramp_ns):
+def stop_time(csm, edge, point, ramp_ns):
     """End of a transient: the ramp, then a settle of many output time constants."""
     resistance = drive_resistance(csm, edge)
-    load = max(point.load for point in points)
-    return START_NS + 1.2 * ramp_ns + 0.05 + SETTLE * resistance * (load + 0.005) * 1e-3
-
-
-def groups(points, csm, edge, thresholds, driver, spread=3.0):
-    """Points that can share one deck: one transition, settle times within `spread`."""
-    found = []
-    by_transition = {}
-    for point in points:
-        by_transition.setdefault(point.transition, []).append(point)
-    for transition, group in sorted(by_transition.items()):
-        group.sort(key=lambda point: point.load)
-        ramp = ramp_points(group[0], csm, thresholds, driver, edge)
-        ramp_ns = ramp[-1][0] - ramp[0][0]
-        current = []
-        for point in group:
-            if current and (stop_time(csm, edge, [point], ramp_ns)
-                            > spread * stop_time(csm, edge, current[:1], ramp_ns)):
-                found.append(current)
-                current = []
-            current.append(point)
-        found.append(current)
-    return found
+    return START_NS + 1.2 * ramp_ns + 0.05 + SETTLE * resistance * (point.load + 0.005) * 1e-3
 
 
 def ramp_points(point, csm, thresholds, driver, edge):
     return measure.ramp(point.transition, csm.vdd, thresholds, edge, START_NS, driver)
 
 
-def pwl(points_ns, pieces=RAMP_PIECES):
-    """A PWL source of the edge, each segment cut into collinear pieces.
+def pwl_corners(points_ns, pieces=RAMP_PIECES):
+    """Corners of the edge with its segments cut into `pieces` collinear pieces in all.
 
     ngspice steps onto every corner, so the pieces bound the step while the
     input moves: a stack node kicked by a fast input would otherwise be
-    sampled at the step of a slow output edge and its peak missed.
+    sampled at the step of a slow output edge and its peak missed. Each
+    segment takes a share of the pieces by its duration, one at least.
     """
+    span = points_ns[-1][0] - points_ns[0][0]
     corners = [points_ns[0]]
     for (t0, v0), (t1, v1) in zip(points_ns, points_ns[1:]):
-        for k in range(1, pieces + 1):
-            corners.append((t0 + (t1 - t0) * k / pieces, v0 + (v1 - v0) * k / pieces))
-    return "pwl(" + " ".join(f"{t * 1e-9:.9e} {v:.9g}" for t, v in corners) + ")"
+        count = max(1, round(pieces * (t1 - t0) / span))
+        for k in range(1, count + 1):
+            corners.append((t0 + (t1 - t0) * k / count, v0 + (v1 - v0) * k / count))
+    return corners
+
+
+def pwl_values(corners_ns):
+    return " ".join(f"{t * 1e-9:.9e} {v:.9g}" for t, v in corners_ns)
+
+
+def pwl(points_ns, pieces=RAMP_PIECES):
+    return f"pwl({pwl_values(pwl_corners(points_ns, pieces))})"
 
 
 def table_inputs(element, nodes, vdd_node="vpwr"):
@@ -208,19 +274,16 @@ def charge_at(table, network, voltages, vdd):
     return float(interpolate(clipped)[0])
 
 
-def copy_lines(csm, names, copy, point, wave, start_state):
-    """Netlist lines of one CSM copy and its .ic values."""
-    nodes = {csm.pin: f"in{copy}"}
+def csm_lines(csm, names, start_state):
+    """Netlist lines of one CSM copy between `in` and its model nodes, and its .ic values."""
+    nodes = {csm.pin: "in"}
     for index, node in enumerate(csm.nodes):
-        nodes[node] = f"n{copy}_{index}"
-    lines = [f"vin{copy} in{copy} 0 {pwl(wave)}",
-             f"cl{copy} {nodes[csm.output]} 0 {point.load * 1e-12:.6e}"]
-    initial = {}
-    for node in csm.nodes:
-        initial[nodes[node]] = float(start_state[node])
+        nodes[node] = f"n{index}"
+    lines = []
+    initial = {nodes[node]: float(start_state[node]) for node in csm.nodes}
     for element in csm.elements:
         inputs = table_inputs(element, nodes)
-        tag = f"{element['name']}_{copy}"
+        tag = element["name"]
         for net in element["currents"]:
             lines.append(xspice.current_element(f"i{tag}_{element['axes'].index(net)}", inputs,
                                                 nodes[net], names[(element["name"], "i", net)]).rstrip())
@@ -236,127 +299,48 @@ def copy_lines(csm, names, copy, point, wave, start_state):
     return lines, nodes, initial
 
 
-def measure_copies(times, columns, copies, thresholds, vdd, edge, out_edge, low, high):
-    results = []
-    for point, first, count, node_names in copies:
-        vin = columns[:, first]
-        vout = columns[:, first + 1]
-        delay = measure.delay(times, vin, vout, vdd, thresholds, edge, out_edge)
-        slew = measure.transition(times, vout, vdd, thresholds, out_edge)
-        edge_time = None if slew is None else slew * thresholds.derate
-        extremes, excursions = {}, []
-        for k, node in enumerate(node_names):
-            trace = columns[:, first + 1 + k]
-            extremes[node] = (float(trace.min()), float(trace.max()))
-            if trace.min() < low - 1e-9 or trace.max() > high + 1e-9:
-                excursions.append(node)
-        results.append(Result(point, edge, delay, slew, extremes, excursions, edge_time))
-    return results
+# Sessions
+
+# ngspice drops an alter line of about 8 kB without a word, so lines are held well short.
+LINE_LIMIT = 4000
 
 
-def tran_line(step_ns, stop_ns, uic):
-    """Print step and step limit alike."""
-    step = max(step_ns, 1e-5)
-    return f"tran {step * 1e-9:.4e} {stop_ns * 1e-9:.4e} 0 {step * 1e-9:.4e}" + (" uic" if uic else "")
+def control_line(text):
+    if len(text) > LINE_LIMIT:
+        raise PlaybackError(f"a control line of {len(text)} characters is longer than {LINE_LIMIT}")
+    return text
 
 
-def output_edge_estimate(csm, edge, points, thresholds, driver):
-    """20-80% output time of the lightest load, on the fast side.
-
-    It is the drive resistance times the load, or a fiftieth of the input ramp
-    where the output follows a slow input.
-    """
-    load = min(point.load for point in points)
-    wave = ramp_points(min(points, key=lambda point: point.transition), csm, thresholds, driver, edge)
-    ramp_ns = wave[-1][0] - wave[0][0]
-    return max(1.4 * drive_resistance(csm, edge) * (load + 0.002) * 1e-3, 0.02 * ramp_ns)
-
-
-def resolved(results, step_ns):
-    """The step a deck should have had, 1% of its fastest output edge, or None if it had it.
-
-    The input ramp does not set the step: its corners are breakpoints that
-    ngspice steps onto, and it is linear between them, so its crossings are
-    exact at any step.
-    """
-    edges = [result.edge_time for result in results if result.edge_time]
-    if not edges:
-        return None
-    wanted = STEP_SHARE * min(edges)
-    return None if step_ns <= wanted * 1.0001 else wanted
+def run_lines(case, number, sources, load, uic, probes):
+    """Control lines of one transient: its edges, load and breakpoints, then the run."""
+    lines = [control_line(f"alter @{source}[pwl] = [ {pwl_values(corners)} ]")
+             for source, corners in sources]
+    lines.append(f"alter {load} = {case.point.load * 1e-12:.6e}")
+    if case.window is None:
+        # a pulse that starts at the stop time sets no breakpoint inside the run
+        stop = case.stop * 1e-9
+        breaks = [0.0, 0.0, stop, stop, stop, stop, 4 * stop, 1]
+    else:
+        window = case.window
+        breaks = Window(window.start, window.end, window.spacing * case.step_scale).pulse()
+    lines.append(f"alter @vbrk[pulse] = [ {' '.join(f'{value:.9e}' for value in breaks)} ]")
+    step = case.stop / COARSE_STEPS * case.step_scale
+    lines.append(f"tran {step * 1e-9:.4e} {case.stop * 1e-9:.4e}" + (" uic" if uic else ""))
+    lines.append(f"wrdata {data_name(number)} {probes}")
+    lines.append("destroy all")
+    return lines
 
 
-def play(csm, points, edge, thresholds, driver, run_dir, name="csm", step_ns=None):
-    """CSM playback of one input edge at every point, all copies in one deck.
-
-    The first run steps at 1% of an estimated output edge (or `step_ns`) and
-    stops a few drive time constants after the ramp. A deck with a missing
-    crossing runs again with its stop time doubled, at most STOP_DOUBLINGS
-    times, and where a measured output edge turns out faster than the
-    estimate, the deck runs again at 1% of that edge.
-    """
-    step = step_ns or STEP_SHARE * output_edge_estimate(csm, edge, points, thresholds, driver)
-    scale = 1.0
-    results = play_once(csm, points, edge, thresholds, driver, run_dir, name, step, scale)
-    for _ in range(STOP_DOUBLINGS):
-        if not any(result.missing for result in results):
-            break
-        scale *= 2
-        results = play_once(csm, points, edge, thresholds, driver, run_dir, name, step, scale)
-    finer = resolved(results, step)
-    if finer is not None:
-        step = finer
-        results = play_once(csm, points, edge, thresholds, driver, run_dir, name, step, scale)
-    for result in results:
-        result.step = step
-    return results
+def data_name(number):
+    return f"case{number}.dat"
 
 
-def input_edges(csm, points, edge, thresholds, driver):
-    """The input edge of every point, and the longest of them in ns."""
-    waves = [ramp_points(point, csm, thresholds, driver, edge) for point in points]
-    return waves, max(wave[-1][0] - wave[0][0] for wave in waves)
-
-
-def deck_start(csm, points, edge, run_dir):
-    """The output edge of a deck and its run folder, emptied of old waveforms."""
-    if not points:
-        raise PlaybackError("no point to run")
+def session_start(run_dir, name):
+    """The run folder of a session, emptied of old waveforms."""
     run_dir = spice.prepare(run_dir)
-    for stale in run_dir.glob("*.dat"):
+    for stale in run_dir.glob("case*.dat"):
         stale.unlink()
-    return output_edge(csm.sense, edge), run_dir
-
-
-def play_once(csm, points, edge, thresholds, driver, run_dir, name, step_ns, stop_scale=1.0):
-    out_edge, run_dir = deck_start(csm, points, edge, run_dir)
-    cards, names = write_models(csm, run_dir.parent / "tables")
-    state = csm.states[start_vector(csm, edge)]
-
-    waves, longest = input_edges(csm, points, edge, thresholds, driver)
-    lines = []
-    initial = {}
-    copies = []
-    probes = []
-    for copy, (point, wave) in enumerate(zip(points, waves)):
-        body, nodes, ic = copy_lines(csm, names, copy, point, wave, state)
-        lines += body
-        initial |= ic
-        node_names = list(csm.nodes)
-        copies.append((point, len(probes), len(node_names), node_names))
-        probes += [f"v(in{copy})"] + [f"v({nodes[node]})" for node in node_names]
-    stop = stop_time(csm, edge, points, longest) * stop_scale
-    deck = decks.render("csm_playback", cell=csm.cell, arc=csm.key, edge=edge,
-                        temp=f"{float(csm.corner['temp']):g}", vdd=f"{csm.vdd:g}",
-                        models=[card.rstrip() for card in cards], copies=lines,
-                        initial=" ".join(f"v({node})={value:.9g}" for node, value in initial.items()),
-                        tran=tran_line(step_ns, stop, True), data=f"{name}.dat",
-                        probes=" ".join(probes))
-    spice.run(deck, run_dir, name)
-
-    times, columns = waveforms(run_dir / f"{name}.dat", len(probes))
-    low, high = table_range(csm)
-    return measure_copies(times, columns, copies, thresholds, csm.vdd, edge, out_edge, low, high)
+    return run_dir
 
 
 def waveforms(path, count):
@@ -369,6 +353,237 @@ def waveforms(path, count):
     return times * 1e9, columns
 
 
+def csm_session(csm, cases, run_dir, name):
+    """Play every case of one arc-state and input edge in one ngspice process.
+
+    Returns per case the time and voltage columns of the input and every model node.
+    """
+    edges = {case.edge for case in cases}
+    if len(edges) != 1:
+        raise PlaybackError(f"a CSM session plays one input edge, got {sorted(edges)}")
+    edge = edges.pop()
+    run_dir = session_start(run_dir, name)
+    cards, names = write_models(csm, run_dir.parent / "tables")
+    body, nodes, initial = csm_lines(csm, names, csm.states[start_vector(csm, edge)])
+    probes = "v(in) " + " ".join(f"v({nodes[node]})" for node in csm.nodes)
+    runs = []
+    for number, case in enumerate(cases):
+        runs += run_lines(case, number, [("vin", pwl_corners(case.wave))], "cl", True, probes)
+    output = nodes[csm.output]
+    circuit = [f"vin in 0 {pwl(cases[0].wave)}", f"cl {output} 0 1e-15"] + body
+    deck = decks.render("csm_playback", cell=csm.cell, arc=csm.key, edge=edge,
+                        temp=f"{float(csm.corner['temp']):g}", vdd=f"{csm.vdd:g}",
+                        models=[card.rstrip() for card in cards], circuit=circuit,
+                        initial=" ".join(f"v({node})={value:.9g}" for node, value in initial.items()),
+                        runs=runs)
+    spice.run(deck, run_dir, name)
+    return [waveforms(run_dir / data_name(number), 1 + len(csm.nodes))
+            for number in range(len(cases))]
+
+
+def measured(case, times, vin, vout, vdd, thresholds, out_edge):
+    delay = measure.delay(times, vin, vout, vdd, thresholds, case.edge, out_edge)
+    slew = measure.transition(times, vout, vdd, thresholds, out_edge)
+    return delay, slew
+
+
+def crossing_times(times, vout, vdd, thresholds, out_edge):
+    """Output crossings (ns) of the delay and slew thresholds, in the order they occur."""
+    lower, upper = thresholds.slew_levels(out_edge)
+    middle = thresholds.output_rise if out_edge == "rise" else thresholds.output_fall
+    levels = (lower, middle, upper) if out_edge == "rise" else (upper, middle, lower)
+    found = []
+    for level in levels:
+        time = measure.crossing(times, vout, level * vdd, out_edge)
+        if time is None:
+            return ()
+        found.append(time)
+    return tuple(found)
+
+
+def window_around(crossings, edge_time, stop=math.inf):
+    """The breakpoint window around output crossings (ns), or None without an edge."""
+    if not crossings or not edge_time or edge_time <= 0:
+        return None
+    if not all(math.isfinite(time) for time in (*crossings, edge_time)) or math.isnan(stop):
+        raise PlaybackError(f"a window around crossings {crossings}, edge {edge_time}, stop {stop}")
+    start = max(0.0, min(crossings) - WINDOW_LEAD * edge_time)
+    end = min(stop, max(crossings) + WINDOW_TRAIL * edge_time)
+    if not start < end:
+        return None
+    spacing = max(WINDOW_SPACING * edge_time, (end - start) / (BREAKPOINT_LIMIT - 4))
+    return Window(start, end, spacing)
+
+
+def clipped(window, stop):
+    """A window cut at a case's stop time, or None if nothing of it is left."""
+    if not math.isfinite(stop):
+        raise PlaybackError(f"a window clipped at a stop time of {stop}")
+    if window is None or window.start >= stop:
+        return None
+    return Window(window.start, min(window.end, stop), window.spacing)
+
+
+def union(windows):
+    """One window that covers every given window at the finest spacing, or None if one is missing."""
+    if not windows or any(window is None for window in windows):
+        return None
+    return Window(min(w.start for w in windows), max(w.end for w in windows),
+                  min(w.spacing for w in windows))
+
+
+def check_input(case, times, vin, vdd):
+    """The recorded input must be the case's own edge, so a dropped alter cannot pass unseen."""
+    wave_times = [t for t, _ in case.wave]
+    wave_levels = [v for _, v in case.wave]
+    middle = 0.5 * vdd
+    expected = measure.crossing(wave_times, wave_levels, middle, case.edge)
+    found = measure.crossing(times, vin, middle, case.edge)
+    if expected is None or found is None or abs(found - expected) > 1e-5:
+        raise PlaybackError(f"{case.point} input {case.edge}: the run's input crosses mid-supply "
+                            f"at {found} ns, its edge at {expected} ns")
+
+
+def result_of(case, times, columns, node_names, thresholds, vdd, out_edge, bounds):
+    vin, vout = columns[:, 0], columns[:, 1]
+    check_input(case, times, vin, vdd)
+    delay, slew = measured(case, times, vin, vout, vdd, thresholds, out_edge)
+    edge_time = None if slew is None else slew * thresholds.derate
+    extremes, excursions = {}, []
+    for k, node in enumerate(node_names):
+        trace = columns[:, 1 + k]
+        extremes[node] = (float(trace.min()), float(trace.max()))
+        if trace.min() < bounds[0] - 1e-9 or trace.max() > bounds[1] + 1e-9:
+            excursions.append(node)
+    return Result(case.point, case.edge, delay, slew, extremes, excursions, edge_time,
+                  case.window, len(times), crossing_times(times, vout, vdd, thresholds, out_edge))
+
+
+def output_first(csm):
+    """Model nodes with the output first, as the probes are written."""
+    return [csm.output] + [node for node in csm.nodes if node != csm.output]
+
+
+def input_cases(csm, points, edge, thresholds, driver, step_scale=1.0):
+    cases = []
+    for point in points:
+        wave = ramp_points(point, csm, thresholds, driver, edge)
+        cases.append(Case(point, edge, wave, stop_time(csm, edge, point, wave[-1][0] - wave[0][0]),
+                          step_scale=step_scale))
+    return cases
+
+
+@dataclass
+class Run:
+    """A case and the arc-state it plays."""
+    csm: object
+    case: Case
+
+
+def checked(found, count, tag):
+    """A session's results, which must be one a run."""
+    found = list(found)
+    if len(found) != count:
+        raise PlaybackError(f"the {tag} session gave {len(found)} results for {count} runs")
+    return found
+
+
+def two_runs(runs, session, locate):
+    """Coarse runs (with stop doublings), then fine runs of the cases that found their edge.
+
+    `session(runs, tag)` returns one Result per run, and `locate(run, result)`
+    gives a run's fine window. A case whose coarse run misses a
+    crossing after every doubling keeps its coarse result, so the miss is
+    counted, never given a value.
+    """
+    runs = list(runs)
+    if not runs:
+        raise PlaybackError("no point to run")
+    results = [None] * len(runs)
+    windows = [None] * len(runs)
+    waiting = list(range(len(runs)))
+    for doubling in range(STOP_DOUBLINGS + 1):
+        tag = f"coarse{doubling}"
+        found = checked(session([runs[k] for k in waiting], tag), len(waiting), tag)
+        still = []
+        for k, result in zip(waiting, found):
+            results[k] = result
+            if result.missing and doubling < STOP_DOUBLINGS:
+                runs[k] = replace(runs[k], case=replace(runs[k].case, stop=2 * runs[k].case.stop))
+                still.append(k)
+            else:
+                windows[k] = locate(runs[k], result)
+        waiting = still
+        if not waiting:
+            break
+
+    fine = [k for k in range(len(runs)) if windows[k] is not None]
+    if fine:
+        batch = [replace(runs[k], case=replace(runs[k].case, window=windows[k])) for k in fine]
+        for k, result in zip(fine, checked(session(batch, "fine"), len(batch), "fine")):
+            results[k] = result
+    return results
+
+
+def windowed_runs(runs, session, locate):
+    """Runs that bring a window go straight to a fine session; the rest run coarse first.
+
+    A run whose fine crossings fall outside the window it brought, or that
+    misses one, runs again through coarse and fine sessions of its own.
+    """
+    results = [None] * len(runs)
+    given = [k for k, run in enumerate(runs) if run.case.window is not None]
+    again = [k for k, run in enumerate(runs) if run.case.window is None]
+    if given:
+        found = checked(session([runs[k] for k in given], "given"), len(given), "given")
+        for k, result in zip(given, found):
+            if result.missing or not runs[k].case.window.holds(result.crossings):
+                again.append(k)
+            else:
+                results[k] = result
+    if again:
+        again.sort()
+        retry = [replace(runs[k], case=replace(runs[k].case, window=None)) for k in again]
+        for k, result in zip(again, two_runs(retry, session, locate)):
+            results[k] = result
+    return results
+
+
+def locate(run, result):
+    return window_around(result.crossings, result.edge_time, run.case.stop)
+
+
+def play(csm, points, edge, thresholds, driver, run_dir, name="csm", windows=None, step_scale=1.0):
+    """CSM playback of one input edge at every point.
+
+    `windows` (one per point, None where unknown) skips the coarse run of a
+    point, for example from the played neighbours of a grid point.
+    """
+    out_edge = output_edge(csm.sense, edge)
+    bounds = table_range(csm)
+    nodes = output_first(csm)
+    cases = input_cases(csm, points, edge, thresholds, driver, step_scale)
+    if windows is not None:
+        if len(windows) != len(cases):
+            raise PlaybackError(f"{len(windows)} windows for {len(cases)} points")
+        cases = [replace(case, window=clipped(window, case.stop))
+                 for case, window in zip(cases, windows)]
+
+    def session(batch, tag):
+        traces = csm_session(csm, [run.case for run in batch], run_dir / f"{name}_{tag}", name)
+        found = []
+        for run, (times, columns) in zip(batch, traces):
+            ordered = np.column_stack([columns[:, 0]] + [columns[:, 1 + csm.nodes.index(node)]
+                                                         for node in nodes])
+            found.append(result_of(run.case, times, ordered, nodes, thresholds, csm.vdd,
+                                   out_edge, bounds))
+        return found
+
+    return windowed_runs([Run(csm, case) for case in cases], session, locate)
+
+
+# Transistor reference
+
 def subckt_ports(text, cell):
     """Port list of a cell's .subckt line in a netlist text."""
     for line in text.splitlines():
@@ -378,64 +593,94 @@ def subckt_ports(text, cell):
     raise PlaybackError(f"the netlist holds no .subckt {cell}")
 
 
-def reference(csm, subckt, header, points, edge, thresholds, driver, run_dir, name="ref",
-              corner=None, step_ns=None):
-    """Transistor transients of the same points from the cell's own netlist.
+def flat(level, stop):
+    return [(0.0, level), (stop, level)]
 
-    `step_ns` comes from the CSM playback of the same deck, so the costly
-    transistor run happens once; without it the step is 1% of an estimated
-    output edge. A missing crossing doubles the stop time, as in `play`.
+
+def reference_session(cell, inputs, output, subckt, header, vdd, runs, run_dir, name, corner):
+    """Run every case on one copy of the cell netlist, in one ngspice process.
+
+    Each input pin has its own source. The switching pin of a case takes its
+    edge and every other input a flat level, so one deck serves every arc-state
+    and edge of the cell, and the models load once.
     """
-    scale = 1.0
-    results = reference_once(csm, subckt, header, points, edge, thresholds, driver, run_dir,
-                             name, corner, step_ns, scale)
-    for _ in range(STOP_DOUBLINGS):
-        if not any(result.missing for result in results):
-            break
-        scale *= 2
-        results = reference_once(csm, subckt, header, points, edge, thresholds, driver, run_dir,
-                                 name, corner, step_ns, scale)
-    return results
-
-
-def reference_once(csm, subckt, header, points, edge, thresholds, driver, run_dir, name, corner,
-                   step_ns, stop_scale):
-    out_edge, run_dir = deck_start(csm, points, edge, run_dir)
-    ports = subckt_ports(subckt, csm.cell)
-    waves, longest = input_edges(csm, points, edge, thresholds, driver)
-    lines = []
-    copies = []
-    probes = []
-    for copy, (point, wave) in enumerate(zip(points, waves)):
-        connect = []
-        for port in ports:
-            if port == csm.pin:
-                connect.append(f"in{copy}")
-            elif port in ("VPWR", "VPB"):
-                connect.append("vpwr")
-            elif port in ("VGND", "VNB"):
-                connect.append("0")
-            elif port == csm.output:
-                connect.append(f"y{copy}")
-            elif port in csm.side:
-                connect.append("vpwr" if csm.side[port] else "0")
+    run_dir = session_start(run_dir, name)
+    connect = []
+    for port in subckt_ports(subckt, cell):
+        if port in ("VPWR", "VPB"):
+            connect.append("vpwr")
+        elif port in ("VGND", "VNB"):
+            connect.append("0")
+        elif port == output:
+            connect.append("out")
+        elif port in inputs:
+            connect.append(f"in_{port}")
+        else:
+            raise PlaybackError(f"{cell}: port {port} has no connection")
+    circuit = [f"xdut {' '.join(connect)} {cell}", "cl out 0 1e-15"]
+    circuit += [f"vin_{pin} in_{pin} 0 pwl(0 0 1e-9 0)" for pin in inputs]
+    control = []
+    for number, run in enumerate(runs):
+        csm, case = run.csm, run.case
+        sources = []
+        for pin in inputs:
+            if pin == csm.pin:
+                sources.append((f"vin_{pin}", pwl_corners(case.wave)))
+            elif pin in csm.side:
+                sources.append((f"vin_{pin}", flat(vdd if csm.side[pin] else 0.0, case.stop)))
             else:
-                raise PlaybackError(f"{csm.cell}: port {port} has no connection")
-        lines.append(f"xdut{copy} {' '.join(connect)} {csm.cell}")
-        lines.append(f"vin{copy} in{copy} 0 {pwl(wave)}")
-        lines.append(f"cl{copy} y{copy} 0 {point.load * 1e-12:.6e}")
-        copies.append((point, len(probes), 1, [csm.output]))
-        probes += [f"v(in{copy})", f"v(y{copy})"]
-    stop = stop_time(csm, edge, points, longest) * stop_scale
-    step = step_ns or STEP_SHARE * output_edge_estimate(csm, edge, points, thresholds, driver)
-    deck = decks.render("transistor_reference", cell=csm.cell, arc=csm.key, edge=edge,
-                        header=header.rstrip(), subckt=subckt.rstrip(), vdd=f"{csm.vdd:g}",
-                        copies=lines, tran=tran_line(step, stop, False), data=f"{name}.dat",
-                        probes=" ".join(probes))
+                raise PlaybackError(f"{cell} {csm.key}: input {pin} is neither switched nor held")
+        probes = f"v(in_{csm.pin}) v(out)"
+        control += run_lines(case, number, sources, "cl", False, probes)
+    deck = decks.render("transistor_reference", cell=cell, header=header.rstrip(),
+                        subckt=subckt.rstrip(), vdd=f"{vdd:g}", circuit=circuit, runs=control)
     log = spice.run(deck, run_dir, name)
     if corner is not None:
         spice.check_temperature(log, corner)
+    return [waveforms(run_dir / data_name(number), 2) for number in range(len(runs))]
 
-    times, columns = waveforms(run_dir / f"{name}.dat", len(probes))
-    return measure_copies(times, columns, copies, thresholds, csm.vdd, edge, out_edge,
-                          -math.inf, math.inf)
+
+def reference_runs(runs, subckt, header, thresholds, run_dir, name="ref", corner=None):
+    """Transistor transients of many runs of one cell, in one session where it can.
+
+    A run that brings a window (from the CSM playback of the same point) runs
+    once, so the models load once per cell and corner.
+    """
+    if not runs:
+        raise PlaybackError("no point to run")
+    first = runs[0].csm
+    cells = {run.csm.cell for run in runs}
+    if len(cells) != 1:
+        raise PlaybackError(f"a reference session runs one cell, got {sorted(cells)}")
+    inputs = list(first.meta.get("inputs") or [first.pin, *first.side])
+    vdd = first.vdd
+
+    def session(batch, tag):
+        traces = reference_session(first.cell, inputs, first.output, subckt, header, vdd, batch,
+                                   run_dir / f"{name}_{tag}", name, corner)
+        found = []
+        for run, (times, columns) in zip(batch, traces):
+            out_edge = output_edge(run.csm.sense, run.case.edge)
+            found.append(result_of(run.case, times, columns, [run.csm.output], thresholds, vdd,
+                                   out_edge, (-math.inf, math.inf)))
+        return found
+
+    return windowed_runs(runs, session, locate)
+
+
+def reference(csm, subckt, header, points, edge, thresholds, driver, run_dir, name="ref",
+              corner=None, windows=None, step_scale=1.0):
+    """Transistor transients of one arc-state and edge at the given points.
+
+    `windows` (one per point, from the CSM playback of the same points) lets the
+    costly transistor run happen once; without them each point runs coarse
+    and fine as in `play`.
+    """
+    cases = input_cases(csm, points, edge, thresholds, driver, step_scale)
+    if windows is not None:
+        if len(windows) != len(cases):
+            raise PlaybackError(f"{len(windows)} windows for {len(cases)} points")
+        cases = [replace(case, window=clipped(window, case.stop))
+                 for case, window in zip(cases, windows)]
+    return reference_runs([Run(csm, case) for case in cases], subckt, header, thresholds, run_dir,
+                          name, corner)
