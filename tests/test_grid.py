@@ -93,7 +93,9 @@ def test_exact_table_adds_nothing_and_plays_once():
     playback = Recorder({"cell_rise": plane})
     result = grid.refine(TRANSITIONS, LOADS, playback)
     assert result.added == ([], []) and result.leftover == []
-    assert len(playback.calls) == 1
+    # grid points, then candidates
+    assert len(playback.calls) == 2
+    assert len(playback.calls[0]) == 7 * 7
     assert result.played == 7 * 7 + 6 * 7 * 2 + 6 * 6
     assert result.values["cell_rise"][6, 6] == pytest.approx(plane(1.5, 1.03547))
 
@@ -167,7 +169,8 @@ def test_axis_limit_stops_refinement_and_reports_leftover():
 
     requested = playback.requested()
     assert len(requested) == len(set(requested)) == result.played
-    assert len(playback.calls) == result.passes
+    # the first pass plays grid and candidates apart, later passes find their grid points played
+    assert len(playback.calls) == result.passes + 1
 
 
 @pytest.mark.parametrize("bad", [None, float("nan"), float("inf"), "fast"])
@@ -176,7 +179,8 @@ def test_bad_playback_value_raises(bad):
 
     def playback(points):
         found = Recorder({"cell_rise": plane})(points)
-        found[point]["cell_rise"] = bad
+        if point in found:
+            found[point]["cell_rise"] = bad
         return found
 
     with pytest.raises(grid.GridError):
@@ -213,3 +217,139 @@ def test_values_follow_the_final_grid():
     assert result.added[1]
     expected = np.array([[bend(x, y) for y in result.index_2] for x in result.index_1])
     assert np.array_equal(result.values["cell_rise"], expected)
+
+
+# screen
+
+@pytest.mark.parametrize("near, sample", [
+    (0.0, 0.1), (-0.7, 0.1), (math.nan, 0.1), (math.inf, 0.1),
+    (0.7, -0.001), (0.7, 1.001), (0.7, math.nan),
+])
+def test_bad_screen_raises(near, sample):
+    with pytest.raises(grid.GridError):
+        grid.Screen(near=near, sample=sample)
+
+
+@pytest.mark.parametrize("near, sample", [(1e-9, 0.0), (0.7, 1.0)])
+def test_screen_just_inside_its_checks(near, sample):
+    assert grid.Screen(near=near, sample=sample).sample == sample
+
+
+SPREAD = [(x, y) for x in np.linspace(0.01, 1.5, 50) for y in np.geomspace(0.0005, 1.0, 50)]
+
+
+def test_sampled_is_fixed_by_point_and_seed():
+    first = [grid.Screen(sample=0.3).sampled(point) for point in SPREAD]
+    again = [grid.Screen(sample=0.3).sampled(point) for point in reversed(SPREAD)]
+    assert first == again[::-1]
+    other = [grid.Screen(sample=0.3, seed=11).sampled(point) for point in SPREAD]
+    assert other != first
+
+
+@pytest.mark.parametrize("seed", [7, 11])
+def test_another_seed_draws_another_sample(seed):
+    # the two draws are independent, so about half of a 0.5 sample differs
+    ours = np.array([grid.Screen(sample=0.5).sampled(point) for point in SPREAD])
+    theirs = np.array([grid.Screen(sample=0.5, seed=seed).sampled(point) for point in SPREAD])
+    assert np.mean(ours != theirs) == pytest.approx(0.5, abs=0.05)
+
+
+@pytest.mark.parametrize("sample", [0.1, 0.3, 0.7])
+def test_sampled_share(sample):
+    share = np.mean([grid.Screen(sample=sample).sampled(point) for point in SPREAD])
+    assert share == pytest.approx(sample, abs=0.03)
+
+
+def test_sampled_ends():
+    assert not any(grid.Screen(sample=0.0).sampled(point) for point in SPREAD)
+    assert all(grid.Screen(sample=1.0).sampled(point) for point in SPREAD)
+
+
+# predicted error
+
+def test_predicted_error_of_a_parabola():
+    # f = a x^2 + linear terms misses by a h^2 / 4 = h^2 f'' / 8 in the middle of any interval
+    a = 0.7
+    index_1 = np.array([0.0, 1.0, 3.0, 4.0, 6.0])
+    index_2 = np.array([0.0, 0.5, 1.5, 2.0])
+
+    def f(x, y):
+        return a * x ** 2 - 0.3 * x + 2.0 * y + 0.1
+
+    values = np.array([[f(x, y) for y in index_2] for x in index_1])
+    along_1, along_2, centre = grid.predicted_errors(index_1, index_2, values)
+
+    assert along_1.shape == (4, 4) and along_2.shape == (5, 3) and centre.shape == (4, 3)
+    assert np.allclose(along_1[1], a * 2.0 ** 2 / 4)
+    assert np.allclose(along_1[2], a * 1.0 ** 2 / 4)
+    missed = abs(f(2.0, 0.5) - grid.bilinear(index_1, index_2, values, 2.0, 0.5))
+    assert along_1[1, 1] == pytest.approx(missed)
+    assert np.allclose(along_2, 0.0, atol=1e-12)
+    assert np.allclose(centre[1], a * 2.0 ** 2 / 4)
+
+
+def test_three_point_axis_plays_every_candidate():
+    # end points of a three-point axis have no second difference, so nothing is screened out
+    index = [0.01, 0.1, 1.0]
+    playback = Recorder({"cell_rise": plane})
+    result = grid.refine(index, index, playback, screen=grid.Screen(sample=0.0))
+    assert result.skipped == 0 and result.played == 9 + 2 * 3 * 2 + 4
+
+
+@pytest.mark.parametrize("sample, skipped", [(0.0, 6 * 7 * 2 + 6 * 6), (1.0, 0)])
+def test_screen_counts_on_an_exact_table(sample, skipped):
+    playback = Recorder({"cell_rise": plane})
+    result = grid.refine(TRANSITIONS, LOADS, playback, screen=grid.Screen(sample=sample))
+    assert result.skipped == skipped
+    assert result.sampled == 6 * 7 * 2 + 6 * 6 - skipped
+    assert result.played == 7 * 7 + result.sampled
+    assert len(playback.calls[0]) == 7 * 7
+    assert result.added == ([], []) and result.missed == []
+
+
+def test_curvature_in_one_region_plays_only_there():
+    def curl(x, y):
+        return plane(x, y) + 2.0 * max(0.0, x - 0.3) ** 2
+
+    screened = Recorder({"cell_rise": curl})
+    result = grid.refine(TRANSITIONS, LOADS, screened, screen=grid.Screen(sample=0.0))
+    full = grid.refine(TRANSITIONS, LOADS, Recorder({"cell_rise": curl}))
+
+    assert result.added[0] and all(x > 0.3 for x in result.added[0])
+    assert np.array_equal(result.index_1, full.index_1)
+    assert np.array_equal(result.index_2, full.index_2)
+    # flat up to 0.282 ns, so the second differences see no curve below 0.122 ns
+    candidates = [p for call in screened.calls[1:] for p in call]
+    assert candidates and all(p[0] > TRANSITIONS[3] for p in candidates)
+    assert result.played < full.played
+
+
+@pytest.mark.parametrize("sample, found", [(0.0, False), (1.0, True)])
+def test_bump_the_grid_cannot_see_is_found_by_the_sample(sample, found):
+    point = (midpoint(TRANSITIONS, 2), LOADS[3])
+    bumps = {(point, "cell_rise"): bump_for(plane(*point), 1.5)}
+    playback = Recorder({"cell_rise": plane}, bumps)
+    result = grid.refine(TRANSITIONS, LOADS, playback, screen=grid.Screen(sample=sample))
+
+    assert (point in playback.requested()) is found
+    assert result.added == (([point[0]], []) if found else ([], []))
+    assert result.missed == ([point] if found else [])
+    assert result.leftover == []
+
+
+@pytest.mark.parametrize("scale, played", [(1.000001, False), (0.999999, True)])
+def test_near_decides_which_candidate_plays(scale, played):
+    def bowl(x, y):
+        return plane(x, y) + 0.2 * x ** 2
+
+    point = (midpoint(TRANSITIONS, 2), LOADS[3])
+    index_1, index_2 = np.array(TRANSITIONS), np.array(LOADS)
+    values = np.array([[bowl(x, y) for y in index_2] for x in index_1])
+    along_1, _, _ = grid.predicted_errors(index_1, index_2, values)
+    estimate = grid.bilinear(index_1, index_2, values, *point)
+    ratio = along_1[2, 3] / grid.allowed(estimate)
+
+    playback = Recorder({"cell_rise": bowl})
+    grid.refine(TRANSITIONS, LOADS, playback, screen=grid.Screen(near=scale * ratio, sample=0.0))
+    candidates = playback.calls[1] if len(playback.calls) > 1 else []
+    assert (point in candidates) is played
