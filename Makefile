@@ -3,6 +3,9 @@
 PYTHON ?= python3
 LIBS := hd hdll
 CELLS ?= inv_8 nand3_1
+# cells whose Liberty grid is refined on every build; the others replay their committed grid
+SAMPLE := inv_8 nand3_1
+REPLAY ?= $(filter-out $(SAMPLE),$(CELLS))
 CORNER ?= tt
 ALL_CELLS := inv_8 nand3_1 a21oi_2 xor2_1 mux2_1 buf_8
 TOOLS := ngspice sta yosys signoff
@@ -37,10 +40,10 @@ install:
 
 # One pool of workers over every library and cell, one ngspice thread each
 build:
-	$(PYTHON) -m hisens build --lib $(LIBS) --corner $(CORNER) --cells $(CELLS)
+	$(PYTHON) -m hisens build --lib $(LIBS) --corner $(CORNER) --cells $(CELLS) --replay $(REPLAY)
 
 $(LIBS:%=build-%): build-%:
-	$(PYTHON) -m hisens build --lib $* --corner $(CORNER) --cells $(CELLS)
+	$(PYTHON) -m hisens build --lib $* --corner $(CORNER) --cells $(CELLS) --replay $(REPLAY)
 
 unit:
 	$(PYTHON) -m pytest -q --ignore=tests/built
@@ -68,7 +71,7 @@ signoff: $(LIBS:%=signoff-%)
 test:
 	@rm -rf $(STEPS) $(VERDICTS)
 	$(call timed,unit-tests,$(MAKE) --no-print-directory unit)
-	$(call timed,build,$(MAKE) --no-print-directory build)
+	$(call timed,build,sh -c '$(MAKE) --no-print-directory build > $(STEPS)/build.log 2>&1; status=$$?; cat $(STEPS)/build.log; exit $$status')
 	$(call timed,built-tests,$(MAKE) --no-print-directory built)
 	$(call timed,signoff-hd,$(MAKE) --no-print-directory signoff-hd || touch $(VERDICTS)/hd.failed)
 	$(call timed,signoff-hdll,$(MAKE) --no-print-directory signoff-hdll || touch $(VERDICTS)/hdll.failed)
@@ -85,7 +88,7 @@ release:
 	@for lib in $(LIBS); do \
 		corners=$$($(PYTHON) -c "from hisens import kit; print(' '.join(c.name for c in kit.corners('$$lib')))") || exit 1; \
 		for corner in $$corners; do \
-			$(MAKE) --no-print-directory build-$$lib CORNER=$$corner CELLS="$(ALL_CELLS)" || exit 1; \
+			$(MAKE) --no-print-directory build-$$lib CORNER=$$corner CELLS="$(ALL_CELLS)" REPLAY= || exit 1; \
 		done; \
 	done
 	$(MAKE) --no-print-directory signoff SIGNOFF_FLAGS=--release

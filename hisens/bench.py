@@ -10,6 +10,7 @@ import argparse
 import math
 import os
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -66,6 +67,12 @@ def worst(rows, name):
 
 
 def run(lib, short, corner, header_path, netlist_path, out_dir, root=kit.ROOT):
+    """Play every arc-state and edge of a cell, then run the transistor netlist on the same points.
+
+    The transistor runs of the whole cell share one ngspice session, each
+    with the fine window its CSM playback found, so the sky130 models load
+    once per cell and corner.
+    """
     csms = model.load(model.model_path(root, lib, corner.name, short))
     thresholds, driver = timing_conventions(lib, corner)
     full = kit.cell_name(lib, short)
@@ -74,21 +81,32 @@ def run(lib, short, corner, header_path, netlist_path, out_dir, root=kit.ROOT):
     subckt = Path(netlist_path).read_text()
 
     smallest = playback.Point(float(indices.index_1[0]), float(indices.index_2[0]))
-    unseen_rows, small_rows = [], []
-    excursions = missing = 0
+    played, runs = [], []
     for number, csm in enumerate(csms):
         points = [smallest] + unseen_points(indices.index_1, indices.index_2, UNSEEN_POINTS,
                                             SEED + number)
         for edge in ("rise", "fall"):
-            folder = Path(out_dir) / f"{csm.key}_{edge}"
-            played = playback.play(csm, points, edge, thresholds, driver, folder / "csm")
-            measured = playback.reference(csm, subckt, header, points, edge, thresholds, driver,
-                                          folder / "ref", corner=corner, step_ns=played[0].step)
-            excursions += sum(len(result.excursions) for result in played)
-            missing += sum(result.missing for result in played + measured)
-            rows = compare(played, measured)
-            small_rows += rows[:1]
-            unseen_rows += rows[1:]
+            results = playback.play(csm, points, edge, thresholds, driver,
+                                    Path(out_dir) / f"{csm.key}_{edge}")
+            cases = playback.input_cases(csm, points, edge, thresholds, driver)
+            for result, case in zip(results, cases):
+                window = playback.clipped(result.window, case.stop)
+                runs.append(playback.Run(csm, replace(case, window=window)))
+            played.append(results)
+    measured = playback.reference_runs(runs, subckt, header, thresholds, Path(out_dir) / "reference",
+                                       corner=corner)
+
+    unseen_rows, small_rows = [], []
+    excursions = missing = 0
+    start = 0
+    for results in played:
+        references = measured[start:start + len(results)]
+        start += len(results)
+        excursions += sum(len(result.excursions) for result in results)
+        missing += sum(result.missing for result in results + references)
+        rows = compare(results, references)
+        small_rows += rows[:1]
+        unseen_rows += rows[1:]
     return unseen_rows, small_rows, excursions, missing
 
 

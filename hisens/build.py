@@ -1,11 +1,12 @@
 """From a kit cell to its stored CSMs: netlist, logic, elements and DC tables."""
 
 import json
-import math
 import resource
 import time
 from dataclasses import asdict
 from pathlib import Path
+
+import numpy as np
 
 from . import (characterise, elements, grid, kit, kitlib, liberty, logic, measure, model,
                netlist, playback, spice)
@@ -73,42 +74,108 @@ def timing_conventions(lib, corner):
     return measure.conventions(kitlib.header(lib, corner))
 
 
+def corners_around(played, point, reach=4):
+    """The nearest four played points that frame point, as [[x0y0, x0y1], [x1y0, x1y1]], or None.
+
+    Up to `reach` played coordinates are tried on each side of each axis, the
+    nearest first, so a played mid-point whose row was not played is passed by.
+    """
+    xs = sorted({p[0] for p in played})
+    ys = sorted({p[1] for p in played})
+    below_x = [x for x in reversed(xs) if x <= point[0]][:reach]
+    above_x = [x for x in xs if x >= point[0]][:reach]
+    below_y = [y for y in reversed(ys) if y <= point[1]][:reach]
+    above_y = [y for y in ys if y >= point[1]][:reach]
+    framings = sorted(((x0, x1, y0, y1) for x0 in below_x for x1 in above_x
+                       for y0 in below_y for y1 in above_y),
+                      key=lambda f: ((f[1] - f[0]) / max(abs(f[1]), 1e-12)
+                                     + (f[3] - f[2]) / max(abs(f[3]), 1e-12)))
+    for x0, x1, y0, y1 in framings:
+        corners = [[played.get((x0, y0)), played.get((x0, y1))],
+                   [played.get((x1, y0)), played.get((x1, y1))]]
+        if all(corner is not None for row in corners for corner in row):
+            return (x0, x1, y0, y1), corners
+    return None
+
+
+def neighbour_window(played, point):
+    """A fine window for point from the played corners around it, or None if none frame it.
+
+    The output crossings and edge time are interpolated bilinearly from the
+    corners. A point whose crossings then fall outside the window runs again
+    from a coarse run of its own.
+    """
+    framed = corners_around(played, point)
+    if framed is None:
+        return None
+    (x0, x1, y0, y1), corners = framed
+    if any(not corner.crossings or not corner.edge_time for row in corners for corner in row):
+        return None
+    tx = 0.0 if x0 == x1 else (point[0] - x0) / (x1 - x0)
+    ty = 0.0 if y0 == y1 else (point[1] - y0) / (y1 - y0)
+
+    def between(value):
+        return ((1 - tx) * (1 - ty) * value(corners[0][0]) + tx * (1 - ty) * value(corners[1][0])
+                + (1 - tx) * ty * value(corners[0][1]) + tx * ty * value(corners[1][1]))
+
+    count = len(corners[0][0].crossings)
+    crossings = [between(lambda corner: corner.crossings[k]) for k in range(count)]
+    return playback.window_around(crossings, between(lambda corner: corner.edge_time))
+
+
+def every_other(values):
+    """Every other value of a sorted list, both ends included."""
+    return sorted(set(values[::2]) | {values[-1]})
+
+
 def edge_playback(csm, edge, thresholds, driver, run_dir, log):
-    """A grid.refine playback: one ngspice process per input transition of a pass."""
+    """A grid.refine playback of one input edge, one session for the points it can frame.
+
+    Points that no played corners frame would each need a coarse run first.
+    Where there are many, every other row and column of them plays first, so
+    the rest find their windows between those.
+    """
     out = playback.output_edge(csm.sense, edge)
     delay_name, slew_name = f"cell_{out}", f"{out}_transition"
-    calls = [0]
-    edges = {}
+    played = {}
 
-    def step_guess(group):
-        """1% of the output edge of the nearest point played so far, a little faster."""
-        if not edges:
-            return None
-        target = (math.log(group[0].transition), math.log(group[0].load))
-        nearest = min(edges, key=lambda point: (math.log(point[0]) - target[0]) ** 2
-                      + (math.log(point[1]) - target[1]) ** 2)
-        return playback.STEP_SHARE * 0.8 * edges[nearest]
+    def session(points):
+        wanted = [playback.Point(x, y) for x, y in points]
+        windows = [neighbour_window(played, point) for point in points]
+        results = playback.play(csm, wanted, edge, thresholds, driver, run_dir / edge,
+                                windows=windows)
+        for result in results:
+            point = (result.point.transition, result.point.load)
+            log.append(result)
+            if result.missing or result.excursions:
+                raise playback.PlaybackError(
+                    f"{csm.cell} {csm.key} input {edge} at {point}: "
+                    f"{result.missing} missing crossings, excursions {result.excursions}")
+            played[point] = result
 
     def run(points):
-        found = {}
-        wanted = [playback.Point(x, y) for x, y in points]
-        for group in playback.groups(wanted, csm, edge, thresholds, driver):
-            calls[0] += 1
-            results = playback.play(csm, group, edge, thresholds, driver,
-                                    run_dir / f"{edge}_{calls[0]}", step_ns=step_guess(group))
-            for result in results:
-                point = (result.point.transition, result.point.load)
-                if result.edge_time:
-                    edges[point] = result.edge_time
-                log.append(result)
-                if result.missing or result.excursions:
-                    raise playback.PlaybackError(
-                        f"{csm.cell} {csm.key} input {edge} at {point}: "
-                        f"{result.missing} missing crossings, excursions {result.excursions}")
-                found[point] = {delay_name: result.delay, slew_name: result.transition}
-        return found
+        points = list(points)
+        unframed = [point for point in points if neighbour_window(played, point) is None]
+        if len(unframed) > 8:
+            rows = every_other(sorted({point[0] for point in unframed}))
+            columns = every_other(sorted({point[1] for point in unframed}))
+            seeds = [point for point in unframed if point[0] in rows and point[1] in columns]
+            session(seeds)
+            points = [point for point in points if point not in set(seeds)]
+        if points:
+            session(points)
+        return {point: {delay_name: played[point].delay, slew_name: played[point].transition}
+                for point in played}
 
     return run
+
+
+def replay(index_1, index_2, play):
+    """Values of every grid point of a committed grid, in one playback call."""
+    found = play([(x, y) for x in index_1 for y in index_2])
+    tables = sorted(next(iter(found.values())))
+    return {table: np.array([[found[(x, y)][table] for y in index_2] for x in index_1])
+            for table in tables}
 
 
 def pin_capacitance(csms, pin):
@@ -130,16 +197,39 @@ def pin_capacitance(csms, pin):
     raise model.ModelError(f"no arc-state switches pin {pin}")
 
 
-def build_liberty(lib, short, corner, root=kit.ROOT):
-    """Play back every arc of a stored cell on a refined grid and write its Liberty."""
+def committed_path(root, lib, corner_name, full):
+    return Path(root) / "liberty" / lib / corner_name / f"{full}.lib"
+
+
+def committed_grids(path, full):
+    """(index_1, index_2) per (pin, output table name) of a committed Liberty file."""
+    if not path.exists():
+        raise model.ModelError(f"no committed Liberty {path} to replay")
+    arcs = liberty.read_tables(path).get(full)
+    if arcs is None:
+        raise model.ModelError(f"{path} holds no cell {full}")
+    return {(pin, name): (tuple(float(x) for x in index_1), tuple(float(y) for y in index_2))
+            for pin, tables in arcs.items() for name, (index_1, index_2, _) in tables.items()}
+
+
+def build_liberty(lib, short, corner, root=kit.ROOT, refine=True, screen=None):
+    """Play back every arc of a stored cell and write its Liberty.
+
+    With `refine` the grid grows from the kit's index vectors by the grid rule
+    (screened when `screen` is given). Without it every table takes the grid
+    of the committed Liberty of the cell and is played point by point.
+    """
     full = kit.cell_name(lib, short)
     csms = model.load(model.model_path(root, lib, corner.name, short))
     header = kitlib.header(lib, corner)
     thresholds, driver = timing_conventions(lib, corner)
     indices = kitlib.cell_indices(lib, corner, full)
     run_root = Path(root) / "build" / "run" / lib / corner.name / short / "liberty"
+    committed = None if refine else committed_grids(
+        committed_path(root, lib, corner.name, full), full)
 
-    report = {"cell": full, "lib": lib, "corner": corner.name, "arcs": []}
+    report = {"cell": full, "lib": lib, "corner": corner.name,
+              "grid": "refined" if refine else "replayed", "arcs": []}
     by_pin = {}
     for csm in csms:
         by_pin.setdefault(csm.pin, []).append(csm)
@@ -152,20 +242,37 @@ def build_liberty(lib, short, corner, root=kit.ROOT):
         tables = {}
         for edge in ("rise", "fall"):
             log = []
+            spent = child_seconds()
             play = edge_playback(csm, edge, thresholds, driver, run_root / csm.key, log)
-            refinement = grid.refine(indices.index_1, indices.index_2, play)
-            for name, values in refinement.values.items():
-                tables[name] = (refinement.index_1, refinement.index_2, values)
-            report["arcs"].append({
-                "pin": pin, "key": csm.key, "input_edge": edge,
-                "index_1": [float(x) for x in refinement.index_1],
-                "index_2": [float(y) for y in refinement.index_2],
-                "added_index_1": [float(x) for x in refinement.added[0]],
-                "added_index_2": [float(y) for y in refinement.added[1]],
-                "over_rule": [{"point": list(entry.point), "table": entry.table,
-                               "error_ns": entry.error, "allowed_ns": entry.allowed}
-                              for entry in refinement.leftover],
-                "played": refinement.played, "passes": refinement.passes})
+            out = playback.output_edge(csm.sense, edge)
+            names = (f"cell_{out}", f"{out}_transition")
+            entry = {"pin": pin, "key": csm.key, "input_edge": edge}
+            if refine:
+                refinement = grid.refine(indices.index_1, indices.index_2, play, screen=screen)
+                index_1, index_2, values = refinement.index_1, refinement.index_2, refinement.values
+                entry |= {
+                    "added_index_1": [float(x) for x in refinement.added[0]],
+                    "added_index_2": [float(y) for y in refinement.added[1]],
+                    "over_rule": [{"point": list(over.point), "table": over.table,
+                                   "error_ns": over.error, "allowed_ns": over.allowed}
+                                  for over in refinement.leftover],
+                    "passes": refinement.passes, "skipped": refinement.skipped,
+                    "sampled": refinement.sampled,
+                    "missed": [list(point) for point in refinement.missed]}
+            else:
+                grids = {committed.get((pin, name)) for name in names}
+                if len(grids) != 1 or None in grids:
+                    raise model.ModelError(f"{full} pin {pin}: the committed Liberty has no one "
+                                           f"grid for {' and '.join(names)}")
+                index_1, index_2 = (np.array(index) for index in committed[(pin, names[0])])
+                values = replay(list(index_1), list(index_2), play)
+            for name, array in values.items():
+                tables[name] = (index_1, index_2, array)
+            entry |= {"index_1": [float(x) for x in index_1],
+                      "index_2": [float(y) for y in index_2],
+                      "played": len(log), "steps": sum(result.steps for result in log),
+                      "core_seconds": round(child_seconds() - spent, 2)}
+            report["arcs"].append(entry)
         timing.append(liberty.Timing(pin, csm.sense, tables))
 
     inputs = []
