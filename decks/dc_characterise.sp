@@ -1,12 +1,11 @@
-* hisens DC characterisation of $cell at corner $corner
+* hisens DC characterisation of $cell element $element at corner $corner
 $header
 vpwr vpwr 0 $vdd
 
-* model elements, each forced by its own sources
-$elements
+$netlist
 
 .control
-$sweeps
+$commands
 quit
 .endc
 .end

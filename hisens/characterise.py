@@ -1,24 +1,22 @@
 """DC characterisation of model elements: current and charge tables.
 
-Every element of every arc-state of a cell is placed in one deck with its own
-forcing sources, so the sky130 models load once per cell and corner. DC sweeps
-give the current drawn out of each model node; an AC analysis at 10 MHz at each
-point of a coarser grid gives the small-signal capacitance matrix, which is
-integrated over the grid into port charges. Pull-up tables are indexed by
-VPWR - v, pull-down tables by v.
+Every distinct element of a cell's arc-states is characterised alone, in its
+own ngspice process, so that a sweep evaluates that element's devices and no
+others. DC sweeps give the current drawn out of each model node. An AC analysis
+near 10 MHz at each point of a coarser grid gives the small-signal capacitance
+matrix, which is integrated over the grid into port charges. Pull-up tables
+are indexed by VPWR - v, pull-down tables by v.
 """
 
 import math
-import re
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 from scipy.sparse import coo_matrix
 from scipy.sparse.linalg import lsqr
 
 from . import decks, spice
-from .elements import RAIL_OF
 
 # Table margin beyond the rails. hd inv_8 driven by a 0.01 ns edge into
 # 0.5 fF kicks its output to 2.218 V at 1.80 V, past a 0.4 V margin.
@@ -68,11 +66,16 @@ def axis(vdd, step):
     return np.round(values, 9)
 
 
+def element_key(element):
+    """Elements with the same devices, held nets and axes give the same tables."""
+    return (element.network, tuple(element.axes), tuple(element.currents),
+            tuple(sorted(element.held.items())), tuple(device.line() for device in element.devices))
+
+
 # Deck
 
-def node_names(arc_index, element_index, element):
+def node_names(prefix, element):
     """Deck node of every net an element touches; nets inside the element stay private."""
-    prefix = f"e{arc_index}_{element_index}"
     names = {}
     for net in element.nets:
         if net in element.axes:
@@ -83,24 +86,31 @@ def node_names(arc_index, element_index, element):
             names[net] = RAIL_NODES[net]
         else:
             names[net] = f"{prefix}_n{len(names)}"
-    return prefix, names
+    return names
 
 
-def element_lines(arc_index, element_index, element):
-    prefix, names = node_names(arc_index, element_index, element)
+def source(prefix, index):
+    """The source that forces one axis and carries its current."""
+    return f"v{prefix}_x{index}"
+
+
+def element_lines(prefix, element, charge_values):
+    """The element's devices, a source on each axis and the AC bias behind it."""
+    names = node_names(prefix, element)
     lines = [f"* {prefix}: {element.network} element {element.name}"]
     for device in element.devices:
         lines.append(device.line(name=f"{device.name}_{prefix}", nodes=names))
     for index in range(element.rank):
-        lines.append(f"v{prefix}_x{index} {prefix}_x{index} 0 dc 0 ac 0")
-    return prefix, lines
+        lines.append(f"{source(prefix, index)} {prefix}_x{index} {prefix}_b{index} dc 0 ac 0")
+    lines += ac_bias_lines(prefix, element.rank, charge_values)
+    return lines
 
 
 def sweep_commands(prefix, element, axes_values, data_name):
     """Control lines for a DC sweep of one element over the given absolute-voltage axes."""
-    sources = [f"v{prefix}_x{index}" for index in range(element.rank)]
+    sources = [source(prefix, index) for index in range(element.rank)]
     # wrdata reads "-i(a) -i(b)" as one difference, so each current gets its own vector
-    write = [f"let cur{k} = -i(v{prefix}_x{element.axes.index(net)})"
+    write = [f"let cur{k} = -i({sources[element.axes.index(net)]})"
              for k, net in enumerate(element.currents)]
     write.append(f"wrdata {data_name} " + " ".join(f"cur{k}" for k in range(len(element.currents))))
     lines = []
@@ -136,31 +146,47 @@ def step_of(values):
     return float(steps[0])
 
 
-def ac_commands(prefix, element, values, tag):
-    """Nested loops over the charge grid with one AC analysis per axis at each point."""
-    rank = element.rank
-    sources = [f"v{prefix}_x{index}" for index in range(rank)]
+def ac_bias_lines(prefix, rank, values):
+    """B-sources that move every axis to its charge grid point from the AC frequency.
+
+    A B-source that reads `hertz` makes ngspice solve the operating point again
+    at each frequency of an AC sweep, so one sweep of count**rank points, one
+    hertz apart from AC_FREQUENCY, visits the whole charge grid (point k at
+    AC_FREQUENCY + k, axis 0 outermost). We use this instead of a loop in the
+    control language, whose commands cost more than the analyses of a small
+    element, because ngspice reads /proc twice before each command.
+
+    Each bias sits in series with its axis source and is 0 while hertz is 0,
+    so the DC sweeps see their own sources alone as long as they run before
+    the first AC analysis. u(0) is 0.5 in ngspice, hence u(hertz - 1).
+    """
+    offset = f"(hertz - {AC_FREQUENCY:.9g} + 0.5)"
     lines = []
-    for level in range(rank):
-        lines.append(f"let i{level} = 0")
-        lines.append(f"while i{level} < {len(values)}")
-        lines.append(f"alter {sources[level]} dc = {values[0]:.9g} + {step_of(values):.9g} * i{level}")
-    indices = " ".join(f"$&i{level}" for level in range(rank))
+    for index in range(rank):
+        inner = len(values) ** (rank - 1 - index)
+        position = f"(floor({offset} / {inner}) - {len(values)} * floor({offset} / {inner * len(values)}))"
+        lines.append(f"b{prefix}_x{index} {prefix}_b{index} 0 v = u(hertz - 1) * "
+                     f"({values[0]:.9g} + {step_of(values):.9g} * {position})")
+    return lines
+
+
+def ac_frequencies(count):
+    return AC_FREQUENCY + np.arange(count)
+
+
+def ac_commands(prefix, element, values):
+    """One AC sweep over the charge grid per axis, with the stimulus on that axis."""
+    rank = element.rank
+    sources = [source(prefix, index) for index in range(rank)]
+    count = len(values) ** rank
+    last = ac_frequencies(count)[-1]
+    lines = []
     for column in range(rank):
-        for index, source in enumerate(sources):
-            lines.append(f"alter {source} ac = {1 if index == column else 0}")
-        lines.append(f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}")
-        for index, source in enumerate(sources):
-            lines.append(f"let c{index} = imag(i({source}))")
-        readings = " ".join(f"$&c{index}" for index in range(rank))
-        lines.append(f"echo {tag} {column} {indices} {readings}")
+        for index, name in enumerate(sources):
+            lines.append(f"alter {name} ac = {1 if index == column else 0}")
+        lines.append(f"ac lin {count} {AC_FREQUENCY:.9g} {last:.9g}")
+        lines.append(f"wrdata {prefix}_ac{column}.dat " + " ".join(f"i({name})" for name in sources))
         lines.append("destroy")
-    for level in reversed(range(rank)):
-        lines.append(f"let i{level} = i{level} + 1")
-        lines.append("end")
-    for source in sources:
-        lines.append(f"alter {source} ac = 0")
-        lines.append(f"alter {source} dc = 0")
     return lines
 
 
@@ -241,109 +267,127 @@ def read_sweep(path, count, shape):
     return arrays
 
 
-def read_capacitances(log, tag, rank, count):
-    """C[i][j] on the charge grid from the AC echo lines of one element."""
+def read_capacitances(paths, rank, count):
+    """C[i][j] on the charge grid from the AC sweeps of one element, one file per column j."""
+    if len(paths) != rank:
+        raise CharacteriseError(f"{len(paths)} AC sweeps for an element of rank {rank}")
     shape = (count,) * rank
-    matrix = np.full((rank, rank) + shape, np.nan)
-    pattern = re.compile(rf"^{re.escape(tag)} (.*)$", re.M)
-    seen = 0
-    for match in pattern.finditer(log):
-        words = match.group(1).split()
-        if len(words) != 1 + 2 * rank:
-            raise CharacteriseError(f"garbled capacitance line: {match.group(0)!r}")
-        try:
-            column = int(words[0])
-            point = tuple(int(float(word)) for word in words[1:1 + rank])
-            readings = [float(word) for word in words[1 + rank:]]
-        except ValueError as err:
-            raise CharacteriseError(f"garbled capacitance line: {match.group(0)!r}") from err
-        if not 0 <= column < rank or any(not 0 <= index < count for index in point):
-            raise CharacteriseError(f"capacitance line out of range: {match.group(0)!r}")
+    expected = ac_frequencies(count ** rank)
+    matrix = np.empty((rank, rank) + shape)
+    for column, path in enumerate(paths):
+        frequencies, currents = spice.read_wrdata(path, rank, complex_values=True)
+        if len(frequencies) != len(expected) or np.max(np.abs(frequencies - expected)) > 1e-3:
+            raise CharacteriseError(f"{path}: {len(frequencies)} AC points, expected {len(expected)} "
+                                    f"one hertz apart from {AC_FREQUENCY:g} Hz")
+        # Im(Y) of the quasi-static device models is omega C, so each point takes its own omega
+        omega = 2 * math.pi * frequencies
         for row in range(rank):
             # the source current flows into its + node, so the element takes -i
-            matrix[(row, column) + point] = -readings[row] / (2 * math.pi * AC_FREQUENCY)
-        seen += 1
-    if seen != rank * count ** rank or not np.all(np.isfinite(matrix)):
-        raise CharacteriseError(f"{tag}: {seen} capacitance readings, expected {rank * count ** rank}")
+            matrix[(row, column)] = (-currents[:, row].imag / omega).reshape(shape)
     return matrix
 
 
-def characterise_cell(arc_models, corner, run_dir, name="dc"):
-    """Tables of every element of every arc-state, from one ngspice process."""
+def element_deck(cell, prefix, element, corner, sweeps, charge_values, ac):
+    """One element's deck: the given DC sweeps, then the AC sweeps over the charge grid if `ac`."""
+    commands = ["save " + " ".join(f"i({source(prefix, index)})" for index in range(element.rank))]
+    for label, axes_values in sweeps.items():
+        commands += sweep_commands(prefix, element, axes_values, f"{prefix}_{label}.dat")
+        commands.append("destroy all")
+    if ac:
+        commands += ac_commands(prefix, element, charge_values)
+    return decks.render("dc_characterise", cell=cell, element=prefix,
+                        corner=corner.name, header=spice.header(corner).rstrip(), vdd=f"{corner.vdd:g}",
+                        netlist=element_lines(prefix, element, charge_values), commands=commands)
+
+
+def run_element(cell, prefix, element, corner, run_dir, deck_name, sweeps, charge_values, ac):
+    """Sweep currents by label, and the capacitance matrix if `ac`, from one ngspice process."""
+    rank = element.rank
+    sweep_files = {label: run_dir / f"{prefix}_{label}.dat" for label in sweeps}
+    ac_files = [run_dir / f"{prefix}_ac{column}.dat" for column in range(rank)] if ac else []
+
+    # wrdata appends under appendwrite, so files left by an earlier run would be read as ours
+    for path in [*sweep_files.values(), *ac_files]:
+        path.unlink(missing_ok=True)
+
+    deck = element_deck(cell, prefix, element, corner, sweeps, charge_values, ac)
+    log = spice.run(deck, run_dir, deck_name)
+    spice.check_temperature(log, corner)
+
+    measured = {}
+    for label, axes_values in sweeps.items():
+        shape = tuple(len(values) for values in axes_values)
+        measured[label] = read_sweep(sweep_files[label], len(element.currents), shape)
+    capacitance = read_capacitances(ac_files, rank, len(charge_values)) if ac else None
+    for path in [*sweep_files.values(), *ac_files]:
+        path.unlink()
+    return measured, capacitance
+
+
+def element_tables(cell, prefix, element, corner, run_dir, name):
+    """Current and charge tables of one element, in the table frame."""
     vdd = corner.vdd
     grid = axis(vdd, CURRENT_STEP)
     mids = np.round(0.5 * (grid[:-1] + grid[1:]), 9)
     charge_grid = axis(vdd, CHARGE_STEP)
+    rank = element.rank
 
-    netlist = []
-    control = []
-    plans = []
-    for arc_index, model in enumerate(arc_models):
-        for element_index, element in enumerate(model.elements):
-            prefix, lines = element_lines(arc_index, element_index, element)
-            netlist += lines
-            rank = element.rank
-            sweeps = {"grid": [grid] * rank}
-            if rank == 2:
-                sweeps["mid0"] = [mids, grid]
-                sweeps["mid1"] = [grid, mids]
-                sweeps["centre"] = [mids, mids]
-            for label, axes_values in sweeps.items():
-                control += sweep_commands(prefix, element, axes_values, f"{prefix}_{label}.dat")
-                control.append("destroy all")
-            tag = f"CAP_{prefix}"
-            control += ac_commands(prefix, element, charge_grid, tag)
-            plans.append((model, element, prefix, sweeps, tag))
-    deck = decks.render("dc_characterise", cell=arc_models[0].cell, corner=corner.name,
-                        header=spice.header(corner).rstrip(), vdd=f"{vdd:g}", elements=netlist,
-                        sweeps=control)
+    sweeps = {"grid": [grid] * rank}
+    if rank == 2:
+        sweeps["mid0"] = [mids, grid]
+        sweeps["mid1"] = [grid, mids]
+    measured, capacitance = run_element(cell, prefix, element, corner, run_dir, f"{name}_{prefix}", sweeps,
+                                        charge_grid, ac=True)
 
+    currents_abs = {net: measured["grid"][k] for k, net in enumerate(element.currents)}
+    check = {}
+    axes_abs = [grid.copy() for _ in range(rank)]
+    if rank == 2:
+        def centre():
+            found, _ = run_element(cell, prefix, element, corner, run_dir, f"{name}_{prefix}_centre",
+                                   {"centre": [mids, mids]}, charge_grid, ac=False)
+            return found["centre"]
+        currents_abs, axes_abs, check = refine_planes(element, grid, mids, measured, currents_abs, centre)
+
+    charges_abs = {}
+    for row, net in enumerate(element.axes):
+        gradient = [capacitance[row, column] * 1e15 for column in range(rank)]
+        charges_abs[net] = integrate([charge_grid] * rank, gradient)
+
+    axes, currents = to_table_frame(element, axes_abs, currents_abs, vdd)
+    charge_axes, charges = to_table_frame(element, [charge_grid] * rank, charges_abs, vdd)
+    return ElementTables(element.name, element.network, list(element.axes),
+                         {net: Table(axes, currents[net]) for net in element.currents},
+                         {net: Table(charge_axes, charges[net]) for net in element.axes},
+                         check)
+
+
+def characterise_cell(arc_models, corner, run_dir, name="dc"):
+    """Tables of every element of every arc-state, one ngspice process per distinct element."""
     started = time.process_time()
     run_dir = spice.prepare(run_dir)
-    for stale in run_dir.glob("*.dat"):
-        stale.unlink()
-    log = spice.run(deck, run_dir, name)
-    spice.check_temperature(log, corner)
+    cell = arc_models[0].cell
 
+    measured = {}
     results = {}
-    for model, element, prefix, sweeps, tag in plans:
-        rank = element.rank
-        count = len(element.currents)
-        measured = {}
-        for label, axes_values in sweeps.items():
-            shape = tuple(len(values) for values in axes_values)
-            measured[label] = read_sweep(run_dir / f"{prefix}_{label}.dat", count, shape)
-        for label in sweeps:
-            (run_dir / f"{prefix}_{label}.dat").unlink()
-        capacitance = read_capacitances(log, tag, rank, len(charge_grid))
-
-        currents_abs = {net: measured["grid"][k] for k, net in enumerate(element.currents)}
-        check = {}
-        axes_abs = [grid.copy() for _ in range(rank)]
-        if rank == 2:
-            currents_abs, axes_abs, check = refine_planes(element, grid, mids, measured, currents_abs)
-
-        charges_abs = {}
-        for row, net in enumerate(element.axes):
-            gradient = [capacitance[row, column] * 1e15 for column in range(rank)]
-            charges_abs[net] = integrate([charge_grid] * rank, gradient)
-
-        axes, currents = to_table_frame(element, axes_abs, currents_abs, vdd)
-        charge_axes, charges = to_table_frame(element, [charge_grid] * rank, charges_abs, vdd)
-        results[(model.key, element.name)] = ElementTables(
-            element.name, element.network, list(element.axes),
-            {net: Table(axes, currents[net]) for net in element.currents},
-            {net: Table(charge_axes, charges[net]) for net in element.axes},
-            check)
+    for arc_index, model in enumerate(arc_models):
+        for element_index, element in enumerate(model.elements):
+            key = element_key(element)
+            if key not in measured:
+                measured[key] = element_tables(cell, f"e{arc_index}_{element_index}", element, corner,
+                                               run_dir, name)
+            results[(model.key, element.name)] = replace(measured[key], name=element.name)
     return results, time.process_time() - started
 
 
-def refine_planes(element, grid, mids, measured, currents):
+def refine_planes(element, grid, mids, measured, currents, centre=None):
     """Edge mid-point check of a 2D table and one pass of planes on the failing axes.
 
     An interval whose mid-point misses by more than CHECK_SHARE of the table's
     peak current gets a plane at its mid-point, worst first, within the point
-    limit. The measured mid-point sweeps supply the new planes' values.
+    limit. The measured mid-point sweeps supply the new planes' values. The
+    cell-centre sweep is read only when both axes gain planes, from
+    measured["centre"] or else from calling `centre`.
     """
     peak = max(float(np.max(np.abs(values))) for values in currents.values())
     worst = {0: np.zeros(len(mids)), 1: np.zeros(len(mids))}
@@ -378,12 +422,16 @@ def refine_planes(element, grid, mids, measured, currents):
     full_axis = np.sort(np.concatenate([grid, mids]))
     keep0 = sorted(set(range(0, len(full_axis), 2)) | {2 * i + 1 for i in chosen[0]})
     keep1 = sorted(set(range(0, len(full_axis), 2)) | {2 * i + 1 for i in chosen[1]})
+    # centres that no plane reaches stay NaN, which Table refuses should one slip through
+    centres = [np.full((len(mids), len(mids)), np.nan)] * len(element.currents)
+    if chosen[0] and chosen[1]:
+        centres = measured["centre"] if "centre" in measured else centre()
     refined = {}
     for k, net in enumerate(element.currents):
         full = np.empty((len(full_axis), len(full_axis)))
         full[0::2, 0::2] = currents[net]
         full[1::2, 0::2] = measured["mid0"][k]
         full[0::2, 1::2] = measured["mid1"][k]
-        full[1::2, 1::2] = measured["centre"][k]
+        full[1::2, 1::2] = centres[k]
         refined[net] = full[np.ix_(keep0, keep1)]
     return refined, [full_axis[keep0], full_axis[keep1]], check

@@ -1,6 +1,7 @@
-"""Kit paths, library names and corners."""
+"""Kit paths, library names, corners and the model header of our decks."""
 
 import os
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,6 +11,11 @@ ROOT = Path(__file__).resolve().parent.parent
 LIBRARIES = ("hd", "hdll")
 CELLS = ("inv_8", "nand3_1", "a21oi_2", "xor2_1", "mux2_1", "buf_8")
 KIT_NAMES = {"hd": "sky130hd", "hdll": "sky130hdll"}
+
+# Includes of a model library section that our decks keep, each of which must be there
+CONTINUOUS_MODELS = (r"continuous/parameters_fet_\w+\.spice", r"continuous/parameters_res_\w+\.spice",
+                     r"continuous/parameters_cap_\w+\.spice", r"continuous/models_global\.spice",
+                     r"continuous/models_fet\.spice")
 
 
 class KitError(Exception):
@@ -128,8 +134,54 @@ def locked_cells(lib, root=ROOT):
         return list(tomllib.load(handle)["library"]["cells"])
 
 
-def model_header(corner_):
-    """Device models and temperature of a corner, as every deck we write starts."""
-    return (f".lib {models_lib()} {corner_.process}\n"
-            f".temp {corner_.temp:g}\n"
-            f".param vdd={corner_.vdd:g}\n")
+def model_section(process, path=None):
+    """The .param and .include lines of one section of the kit's model library.
+
+    Only the section's parameters and the continuous models that the cells use
+    are kept, with absolute paths. The legacy discrete models (corners/,
+    rescap/) define devices that no standard cell holds, and they take almost
+    all of the 6.4 s that ngspice spends loading the whole section.
+    """
+    path = Path(path) if path else models_lib()
+    if not path.is_file():
+        raise KitError(f"no model library {path}")
+    section, inside = [], False
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.lower().split()
+        if not inside:
+            inside = words == [".lib", process.lower()]
+        elif words[:1] == [".endl"]:
+            break
+        elif words:
+            section.append(line.split())
+    else:
+        raise KitError(f"{path}: section {process!r} has no .endl" if inside
+                       else f"{path} has no section {process!r}")
+
+    kept, included = [], []
+    for words in section:
+        keyword = words[0].lower()
+        if keyword == ".param":
+            kept.append(" ".join(words))
+        elif keyword in (".include", ".inc") and len(words) == 2:
+            name = words[1].strip("\"'")
+            if any(re.fullmatch(pattern, name) for pattern in CONTINUOUS_MODELS):
+                kept.append(f".include {path.parent / name}")
+                included.append(name)
+    for pattern in CONTINUOUS_MODELS:
+        if not any(re.fullmatch(pattern, name) for name in included):
+            raise KitError(f"{path}: section {process!r} includes no file matching {pattern}")
+    return kept
+
+
+def model_header(corner_, whole=False):
+    """Device models and temperature of a corner, as every deck we write starts.
+
+    `whole` gives the kit's own .lib line instead of the lean section, for
+    checking one against the other.
+    """
+    if whole:
+        models = f".lib {models_lib()} {corner_.process}\n"
+    else:
+        models = "".join(line + "\n" for line in model_section(corner_.process))
+    return models + f".temp {corner_.temp:g}\n.param vdd={corner_.vdd:g}\n"

@@ -106,8 +106,12 @@ def check_temperature(log, corner):
     return found
 
 
-def read_wrdata(path, columns):
-    """Columns of an ngspice wrdata file; each vector is written as (scale, value) pairs."""
+def read_wrdata(path, columns, complex_values=False):
+    """Columns of an ngspice wrdata file.
+
+    wrdata writes each real vector as (scale, value) pairs and each complex one
+    as (scale, real, imaginary) triples.
+    """
     path = Path(path)
     if not path.exists():
         raise SpiceError(f"no data file {path}")
@@ -115,12 +119,16 @@ def read_wrdata(path, columns):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as err:
         raise SpiceError(f"{path}: {err}") from err
-    if data.shape[0] == 0 or data.shape[1] != 2 * columns:
-        raise SpiceError(f"{path}: expected {2 * columns} columns, found {data.shape[1]}")
+    width = 3 if complex_values else 2
+    if data.shape[0] == 0 or data.shape[1] != width * columns:
+        raise SpiceError(f"{path}: expected {width * columns} columns, found {data.shape[1]}")
     if not np.all(np.isfinite(data)):
         raise SpiceError(f"{path}: holds a value that is not finite")
+    if complex_values:
+        return data[:, 0], data[:, 1::3] + 1j * data[:, 2::3]
     return data[:, 0], data[:, 1::2]
 
 
-def header(corner):
-    return kit.model_header(corner) + ".option num_threads=1\n"
+def header(corner, whole=False):
+    """Models, temperature and supply of a corner; `whole` loads the kit's entire library section."""
+    return kit.model_header(corner, whole) + ".option num_threads=1\n"

@@ -1,12 +1,13 @@
-"""Axes, charge integration, sweep and capacitance reading, plane refinement and the pull-up frame."""
+"""DC characterisation: axes, charges, ngspice sweeps and AC grids, planes and distinct elements."""
 
 import math
+import re
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from hisens import characterise, kit, spice
+from hisens import characterise, elements, kit, logic, netlist, spice
 from hisens.characterise import (AC_FREQUENCY, CharacteriseError, axis, integrate, read_capacitances,
                                  read_sweep, refine_planes, to_table_frame)
 
@@ -132,24 +133,25 @@ def test_read_sweep_garbled_or_missing(tmp_path):
         read_sweep(tmp_path / "missing.dat", 1, (2,))
 
 
-# Capacitance echo lines
+# Capacitance files
 
-def capacitance_log(matrix, tag, count, drop=None, replace=None):
-    """Echo lines as ngspice prints them, with the log chatter between them."""
-    rank = matrix.shape[0]
-    omega = 2 * math.pi * AC_FREQUENCY
-    lines = ["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"]
-    for point in np.ndindex(*(count,) * rank):
-        for column in range(rank):
-            readings = [-matrix[(row, column) + point] * omega for row in range(rank)]
-            words = [tag, str(column), *(str(i) for i in point), *(f"{r:.6E}" for r in readings)]
-            line = " ".join(words)
-            if (column, point) == drop:
-                continue
-            if replace and (column, point) == replace[0]:
-                line = replace[1]
-            lines += [line, "No. of Data Rows : 1"]
-    return "\n".join(lines) + "\n"
+def write_ac(path, matrix, column, drop=None, frequencies=None):
+    """One AC sweep as wrdata writes it: frequency, real and imaginary part for every vector."""
+    rank, count = matrix.shape[0], matrix.shape[2]
+    points = list(np.ndindex(*(count,) * rank))
+    if frequencies is None:
+        frequencies = AC_FREQUENCY + np.arange(len(points))
+    rows = []
+    for k, point in enumerate(points):
+        if k == drop:
+            continue
+        omega = 2 * math.pi * frequencies[k]
+        words = []
+        for row in range(rank):
+            words += [f"{frequencies[k]:.10e}", "1.0e-9", f"{-matrix[(row, column) + point] * omega:.10e}"]
+        rows.append(" ".join(words))
+    path.write_text("\n".join(rows) + "\n")
+    return path
 
 
 def synthetic_capacitances(rank, count):
@@ -157,71 +159,77 @@ def synthetic_capacitances(rank, count):
     return np.random.default_rng(5).uniform(0.1e-15, 2e-15, shape)
 
 
-@pytest.mark.parametrize("rank", [2, 3])
-def test_read_capacitances(rank):
+@pytest.mark.parametrize("rank", [1, 2, 3])
+def test_read_capacitances(tmp_path, rank):
     matrix = synthetic_capacitances(rank, 3)
-    log = capacitance_log(matrix, "CAP_e0_1", 3)
-    # another element whose tag starts the same way
-    log += capacitance_log(2 * matrix, "CAP_e0_10", 3)
-    found = read_capacitances(log, "CAP_e0_1", rank, 3)
-    assert np.allclose(found, matrix, rtol=1e-6)
+    paths = [write_ac(tmp_path / f"ac{column}.dat", matrix, column) for column in range(rank)]
+    assert np.allclose(read_capacitances(paths, rank, 3), matrix, rtol=1e-9)
 
 
-def test_read_capacitances_missing_reading():
+def test_read_capacitances_missing_point(tmp_path):
     matrix = synthetic_capacitances(2, 3)
-    log = capacitance_log(matrix, "CAP_e0_1", 3, drop=(1, (2, 0)))
-    with pytest.raises(CharacteriseError, match="17 capacitance readings, expected 18"):
-        read_capacitances(log, "CAP_e0_1", 2, 3)
+    paths = [write_ac(tmp_path / "ac0.dat", matrix, 0), write_ac(tmp_path / "ac1.dat", matrix, 1, drop=4)]
+    with pytest.raises(CharacteriseError, match="8 AC points, expected 9"):
+        read_capacitances(paths, 2, 3)
 
 
-def test_read_capacitances_repeated_point_leaves_a_hole():
+def test_read_capacitances_point_off_its_frequency(tmp_path):
+    # a point one hertz off belongs to another grid point
     matrix = synthetic_capacitances(2, 3)
-    log = capacitance_log(matrix, "CAP_e0_1", 3, replace=((0, (2, 2)), "CAP_e0_1 0 1 1 1E-05 1E-05"))
-    with pytest.raises(CharacteriseError, match="expected 18"):
-        read_capacitances(log, "CAP_e0_1", 2, 3)
+    frequencies = AC_FREQUENCY + np.arange(9.0)
+    frequencies[5] += 1
+    paths = [write_ac(tmp_path / "ac0.dat", matrix, 0, frequencies=frequencies),
+             write_ac(tmp_path / "ac1.dat", matrix, 1)]
+    with pytest.raises(CharacteriseError, match="one hertz apart"):
+        read_capacitances(paths, 2, 3)
 
 
-def test_read_capacitances_short_line():
+def test_read_capacitances_missing_sweep(tmp_path):
     matrix = synthetic_capacitances(2, 3)
-    log = capacitance_log(matrix, "CAP_e0_1", 3, replace=((1, (0, 1)), "CAP_e0_1 1 0 1 -3.1E-05"))
-    with pytest.raises(CharacteriseError, match="garbled capacitance line"):
-        read_capacitances(log, "CAP_e0_1", 2, 3)
+    with pytest.raises(CharacteriseError, match="1 AC sweeps for an element of rank 2"):
+        read_capacitances([write_ac(tmp_path / "ac0.dat", matrix, 0)], 2, 3)
+    with pytest.raises(spice.SpiceError, match="no data file"):
+        read_capacitances([tmp_path / "ac0.dat", tmp_path / "absent.dat"], 2, 3)
 
 
-def test_read_capacitances_garbled_number():
+def test_read_capacitances_short_line(tmp_path):
     matrix = synthetic_capacitances(2, 3)
-    log = capacitance_log(matrix, "CAP_e0_1", 3,
-                          replace=((1, (0, 1)), "CAP_e0_1 1 0 1 -3.1E-05 $&c1"))
-    with pytest.raises((CharacteriseError, ValueError)):
-        read_capacitances(log, "CAP_e0_1", 2, 3)
+    path = write_ac(tmp_path / "ac0.dat", matrix, 0)
+    lines = path.read_text().splitlines()
+    lines[3] = " ".join(lines[3].split()[:-1])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(spice.SpiceError):
+        read_capacitances([path, write_ac(tmp_path / "ac1.dat", matrix, 1)], 2, 3)
 
 
-# Sweep order and capacitance sign in ngspice
+# Sweep order, AC grid and capacitance sign in ngspice
 
 def test_sweep_order_and_capacitance_sign_in_ngspice():
     rank2 = SimpleNamespace(rank=2, axes=["g", "d"], currents=["d"])
     rank3 = SimpleNamespace(rank=3, axes=["g", "a", "b"], currents=["a", "b"])
     first, second, third = np.array([0.0, 0.5, 1.0]), np.array([0.0, 0.25, 0.5, 0.75]), np.array([-0.2, 0.3])
-    netlist = [
+    charge_values = np.array([0.0, 0.9])
+    deck_lines = [
         "* hisens test: sweep order and capacitance sign",
         "vp_x0 p0 0 dc 0 ac 0", "vp_x1 p1 0 dc 0 ac 0",
         "bp p1 0 i = 1e-3 * (10 * v(p0) + v(p1))",
         "vq_x0 q0 0 dc 0 ac 0", "vq_x1 q1 0 dc 0 ac 0", "vq_x2 q2 0 dc 0 ac 0",
         "bqa q1 0 i = 1e-3 * (100 * v(q0) + 10 * v(q1) + v(q2))",
         "bqb q2 0 i = -1e-3 * (100 * v(q0) + 10 * v(q1) + v(q2))",
-        "vc_x0 c0 0 dc 0 ac 0", "vc_x1 c1 0 dc 0 ac 0",
+        "vc_x0 c0 cb0 dc 0 ac 0", "vc_x1 c1 cb1 dc 0 ac 0",
+        *characterise.ac_bias_lines("c", 2, charge_values),
         "c0 c0 0 2p", "cm c0 c1 0.5p", "c1 c1 0 3p",
     ]
     control = [".control"]
     control += characterise.sweep_commands("p", rank2, [first, second], "p.dat") + ["destroy all"]
     control += characterise.sweep_commands("q", rank3, [first, second, third], "q.dat") + ["destroy all"]
-    control += characterise.ac_commands("c", rank2, np.array([0.0, 0.9]), "CAP_c")
+    control += characterise.ac_commands("c", rank2, charge_values)
     control += ["quit", ".endc", ".end"]
 
     folder = spice.prepare(RUNS / "sweep_order")
     for stale in folder.glob("*.dat"):
         stale.unlink()
-    log = spice.run("\n".join(netlist + control) + "\n", folder, "order")
+    spice.run("\n".join(deck_lines + control) + "\n", folder, "order")
 
     # currents come out as drawn from the model node into ground
     [current] = read_sweep(folder / "p.dat", 1, (3, 4))
@@ -232,10 +240,43 @@ def test_sweep_order_and_capacitance_sign_in_ngspice():
     assert np.allclose(into_b, -1e-3 * (100 * i + 10 * j + k), atol=1e-12)
 
     # dQ0/dv0 = c0 + cm, dQ0/dv1 = -cm, dQ1/dv1 = c1 + cm
-    found = read_capacitances(log, "CAP_c", 2, 2)
+    found = read_capacitances([folder / "c_ac0.dat", folder / "c_ac1.dat"], 2, 2)
     expected = np.array([[2.5e-12, -0.5e-12], [-0.5e-12, 3.5e-12]])
     for point in np.ndindex(2, 2):
-        assert np.allclose(found[(slice(None), slice(None)) + point], expected, rtol=1e-5)
+        assert np.allclose(found[(slice(None), slice(None)) + point], expected, rtol=1e-9)
+
+
+def test_ac_sweep_visits_the_charge_grid():
+    """Every AC point of the swept bias against its own operating point and AC analysis."""
+    device = netlist.Device("X1", "D", "G", "VGND", "VNB", "sky130_fd_pr__nfet_01v8",
+                            {"w": "650000u", "l": "150000u"})
+    element = elements.Element("dn0", "dn", [device], ["G", "D"], ["D"], {})
+    # drain values clear of 0 V, where vds = 0 leaves BSIM4's charge partition to rounding
+    values = np.array([0.3, 0.9, 1.5])
+    corner = kit.corner("hd", "tt")
+    folder = spice.prepare(RUNS / "ac_grid")
+    for stale in folder.glob("*.dat"):
+        stale.unlink()
+    spice.run(characterise.element_deck("probe", "e", element, corner, {}, values, ac=True), folder, "swept")
+    swept = read_capacitances([folder / "e_ac0.dat", folder / "e_ac1.dat"], 2, len(values))
+
+    lines = ["* hisens test: AC at each point", spice.header(corner).rstrip(), f"vpwr vpwr 0 {corner.vdd:g}",
+             device.line(nodes={"D": "d", "G": "g", "VGND": "0", "VNB": "0"}),
+             "vg g 0 dc 0 ac 0", "vd d 0 dc 0 ac 0", ".control"]
+    for i, gate in enumerate(values):
+        for j, drain in enumerate(values):
+            lines += [f"alter vg dc = {gate}", f"alter vd dc = {drain}"]
+            for column in range(2):
+                lines += [f"alter vg ac = {int(column == 0)}", f"alter vd ac = {int(column == 1)}",
+                          "ac lin 1 1e7 1e7", f"print imag(i(vg)) imag(i(vd)) > point_{i}_{j}_{column}.txt",
+                          "destroy"]
+    lines += ["quit", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", folder, "points")
+    for i, j, column in np.ndindex(len(values), len(values), 2):
+        text = (folder / f"point_{i}_{j}_{column}.txt").read_text()
+        readings = [float(value) for value in re.findall(r"= (\S+)", text)]
+        point = -np.array(readings) / (2 * math.pi * AC_FREQUENCY)
+        assert np.allclose(swept[:, column, i, j], point, rtol=1e-6), (i, j, column)
 
 
 # Plane refinement
@@ -334,6 +375,78 @@ def test_refine_planes_worst_first_across_axes(monkeypatch, misses0, misses1, ax
     added = [0, 0]
     added[axis_chosen] = 1
     assert check["planes_added"] == added
+
+
+def without_centre(measured):
+    return {label: values for label, values in measured.items() if label != "centre"}
+
+
+def test_refine_planes_on_one_axis_needs_no_centre_sweep():
+    currents, measured = sweeps(misses0=[(2, 0.05)], misses1=[])
+    expected = refine_planes(ELEMENT, GRID, MIDS, measured, currents)
+
+    def centre():
+        raise AssertionError("the centre sweep was asked for")
+
+    found = refine_planes(ELEMENT, GRID, MIDS, without_centre(measured), currents, centre)
+    assert found[2] == expected[2]
+    assert all(np.array_equal(a, b) for a, b in zip(found[1], expected[1]))
+    assert np.array_equal(found[0]["Y"], expected[0]["Y"])
+
+
+def test_refine_planes_on_both_axes_measures_the_centre_once():
+    currents, measured = sweeps(misses0=[(2, 0.05)], misses1=[(7, 0.02)])
+    calls = []
+
+    def centre():
+        calls.append(1)
+        return measured["centre"]
+
+    tables, axes, check = refine_planes(ELEMENT, GRID, MIDS, without_centre(measured), currents, centre)
+    assert calls == [1]
+    assert check["planes_added"] == [1, 1]
+    # the new row and column cross at a cell centre
+    row = int(np.argmin(np.abs(axes[0] - MIDS[2])))
+    column = int(np.argmin(np.abs(axes[1] - MIDS[7])))
+    assert tables["Y"][row, column] == measured["centre"][0][2, 7]
+
+
+# Distinct elements
+
+def nand3_arc_models():
+    cell = netlist.read_cell("hd", "nand3_1")
+    arcs = [logic.Arc("A", "Y", {"B": 1, "C": 1}, "negative_unate"),
+            logic.Arc("B", "Y", {"A": 1, "C": 1}, "negative_unate"),
+            logic.Arc("C", "Y", {"A": 1, "B": 1}, "negative_unate")]
+    return [elements.arc_model(cell, arc) for arc in arcs]
+
+
+def test_element_key_merges_only_identical_elements():
+    models = nand3_arc_models()
+    keys = {(model.key, element.name): characterise.element_key(element)
+            for model in models for element in model.elements}
+    assert len(keys) == 9
+    # the A transistor between Y and the upper stack node, gate held high in arcs B and C
+    assert keys[("B_A1_C1", "dn1")] == keys[("C_A1_B1", "dn2")]
+    assert len(set(keys.values())) == 8
+
+
+def test_characterise_cell_measures_each_distinct_element_once(monkeypatch, tmp_path):
+    models = nand3_arc_models()
+    measured = []
+
+    def fake_tables(cell, prefix, element, corner, run_dir, name):
+        measured.append(prefix)
+        return characterise.ElementTables(element.name, element.network, list(element.axes), {}, {},
+                                          {"prefix": prefix})
+
+    monkeypatch.setattr(characterise, "element_tables", fake_tables)
+    results, _ = characterise.characterise_cell(models, kit.corner("hd", "tt"), tmp_path)
+    assert len(measured) == 8 and len(set(measured)) == 8
+    assert set(results) == {(model.key, element.name) for model in models for element in model.elements}
+    for (key, name), tables in results.items():
+        assert tables.name == name
+    assert results[("C_A1_B1", "dn2")].check == results[("B_A1_C1", "dn1")].check
 
 
 # Pull-up frame

@@ -1,6 +1,7 @@
 """The kit's own threshold offsets, a deflection on top of them, and kit lookups."""
 
 import re
+from pathlib import Path
 
 import pytest
 
@@ -141,3 +142,76 @@ def test_kit_files_exist(lib):
     assert kit.netlist_path(lib).exists()
     assert kit.liberty_path(lib, kit.corner(lib, "tt")).exists()
     assert kit.models_lib().exists()
+
+
+# lean model header
+
+SECTION = """* a model library
+.lib tt
+.param mc_mm_switch=0
+.include continuous/parameters_fet_tt.spice
+.include continuous/parameters_res_nom.spice
+.include continuous/parameters_cap_nom.spice
+.include continuous/models_global.spice
+.include continuous/models_fet.spice
+.include continuous/models_diodes.spice
+.include corners/tt.spice
+.include rescap/res_typical__cap_typical.spice
+.endl tt
+"""
+
+
+@pytest.mark.parametrize("process", ["tt", "ss", "ff"])
+def test_model_section_keeps_parameters_and_fet_models(process):
+    lines = kit.model_section(process)
+    params = [line for line in lines if line.startswith(".param")]
+    includes = [line.split()[1] for line in lines if line.startswith(".include")]
+    assert params and len(params) + len(includes) == len(lines)
+    names = [include.split("/continuous/")[-1] for include in includes]
+    assert names == [f"parameters_fet_{process}.spice", "parameters_res_nom.spice",
+                     "parameters_cap_nom.spice", "models_global.spice", "models_fet.spice"]
+    for include in includes:
+        assert include.startswith("/") and Path(include).is_file()
+
+
+def test_corners_of_the_limits_files_have_lean_sections():
+    for lib in kit.LIBRARIES:
+        for corner in kit.corners(lib):
+            assert kit.model_section(corner.process)
+
+
+def test_model_header_of_a_corner():
+    corner = kit.corner("hd", "tt")
+    lean = kit.model_header(corner).splitlines()
+    whole = kit.model_header(corner, whole=True).splitlines()
+    assert whole == [f".lib {kit.models_lib()} tt", ".temp 25", ".param vdd=1.8"]
+    assert lean[-2:] == whole[-2:]
+    assert not any(line.startswith(".lib") or "corners/" in line for line in lean)
+
+
+def test_model_section_of_a_written_library(tmp_path):
+    path = tmp_path / "sky130.lib.spice"
+    path.write_text(SECTION)
+    lines = kit.model_section("TT", path)
+    assert lines[0] == ".param mc_mm_switch=0"
+    assert lines[-1] == f".include {tmp_path}/continuous/models_fet.spice"
+    assert len(lines) == 6
+
+
+@pytest.mark.parametrize("text, message", [
+    (SECTION.replace(".lib tt", ".lib ss").replace(".endl tt", ".endl ss"), "no section 'tt'"),
+    (SECTION.replace(".endl tt\n", ""), "no .endl"),
+    (SECTION.replace(".include continuous/models_fet.spice\n", ""), r"models_fet"),
+    (SECTION.replace(".include continuous/parameters_fet_tt.spice\n", ""), r"parameters_fet"),
+    (SECTION.replace(".include continuous/models_global.spice\n", ""), r"models_global"),
+])
+def test_model_section_missing_parts_raise(tmp_path, text, message):
+    path = tmp_path / "sky130.lib.spice"
+    path.write_text(text)
+    with pytest.raises(kit.KitError, match=message):
+        kit.model_section("tt", path)
+
+
+def test_model_section_without_library_raises(tmp_path):
+    with pytest.raises(kit.KitError, match="no model library"):
+        kit.model_section("tt", tmp_path / "absent.lib.spice")

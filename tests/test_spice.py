@@ -93,3 +93,18 @@ def test_wrdata_missing_or_short_raises():
     np.savetxt(folder / "three.dat", np.ones((2, 3)))
     with pytest.raises(spice.SpiceError):
         spice.read_wrdata(folder / "three.dat", 2)
+
+
+def test_wrdata_of_complex_vectors():
+    deck = ("rc\nv1 a 0 dc 0 ac 1\nr1 a b 1k\nc1 b 0 1n\n.control\nac lin 3 1e5 3e5\n"
+            "wrdata rc.dat v(b) i(v1)\n.endc\n.end\n")
+    folder = RUNS / "wrdata_complex"
+    (folder / "rc.dat").unlink(missing_ok=True)
+    spice.run(deck, folder, "rc")
+    frequencies, values = spice.read_wrdata(folder / "rc.dat", 2, complex_values=True)
+    assert np.allclose(frequencies, [1e5, 2e5, 3e5])
+    expected = 1 / (1 + 2j * np.pi * frequencies * 1e-6)
+    assert np.allclose(values[:, 0], expected, rtol=1e-8)
+    assert np.allclose(values[:, 1], -(1 - expected) / 1e3, rtol=1e-8)
+    with pytest.raises(spice.SpiceError, match="expected 9 columns"):
+        spice.read_wrdata(folder / "rc.dat", 3, complex_values=True)

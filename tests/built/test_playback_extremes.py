@@ -5,7 +5,7 @@ from hisens.playback import Point
 
 CORNER = "tt"
 
-# Step refinement that stands for an exact playback
+# Step refinement that stands for an exact playback, for both step controls
 FINE = 20
 
 # Largest allowed error of a recorded node extreme, a tenth of the table margin
@@ -21,9 +21,9 @@ def arc_state(lib, cell, key):
 
 # Stack node kick at the playback step
 
-# The step follows the slow output edge at this load, while the stack node
-# between the B and C transistors is kicked by the 0.0125 ns input ramp. The
-# transistor netlist peaks at 1.728 V on that node.
+# The fine window follows the slow output edge at this load, while the stack
+# node between the B and C transistors is kicked by the 0.0125 ns input ramp
+# long before it. The transistor netlist peaks at 1.728 V on that node.
 def test_stack_node_extreme_at_playback_step(tmp_path):
     csm = arc_state("hdll", "nand3_1", "C_A1_B1")
     corner = kit.corner("hdll", CORNER)
@@ -32,12 +32,12 @@ def test_stack_node_extreme_at_playback_step(tmp_path):
 
     chosen = playback.play(csm, point, "rise", thresholds, driver, tmp_path / "chosen")[0]
     fine = playback.play(csm, point, "rise", thresholds, driver, tmp_path / "fine",
-                         step_ns=chosen.step / FINE)[0]
+                         windows=[chosen.window], step_scale=1 / FINE)[0]
 
     peak, exact = chosen.extremes["sndB"][1], fine.extremes["sndB"][1]
+    assert fine.steps > 5 * chosen.steps
     assert abs(peak - exact) < EXTREME_TOLERANCE_V, (
-        f"sndB peak {peak:.3f} V at step {chosen.step * 1e3:.2f} ps, "
-        f"{exact:.3f} V at step {fine.step * 1e3:.3f} ps")
+        f"sndB peak {peak:.3f} V in {chosen.steps} steps, {exact:.3f} V in {fine.steps} steps")
 
 
 # Output kick against the table margin
