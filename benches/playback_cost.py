@@ -22,6 +22,7 @@ CELLS = ("inv_8", "nand3_1")
 TRANSITIONS = (0.02, 0.1, 0.5)
 LOADS = (0.002, 0.01, 0.05)
 FINER = 0.1
+REPEATS = 3
 
 
 def core_seconds():
@@ -39,6 +40,19 @@ def worst_step_share(ruled, finer):
     shares = [playback.step_share(getattr(a, name), getattr(b, name))
               for a, b in zip(ruled, finer) for name in ("delay", "transition")]
     return max(shares)
+
+
+def start_up(deck_of, uic, folder, count=21):
+    """Core-seconds a run spends before its first step: many one-step runs less one, per run.
+
+    The median of REPEATS such differences.
+    """
+    def session(runs, tag):
+        deck = deck_of(["tran 1e-14 1e-14" + (" uic" if uic else ""), "destroy all"] * runs)
+        return timed(lambda: spice.run(deck, folder / tag, "startup"))[1]
+
+    return statistics.median((session(count, f"many{k}") - session(1, f"one{k}")) / (count - 1)
+                             for k in range(REPEATS))
 
 
 def arc_costs(csm, edge, subckt, header, corner, thresholds, driver, folder):
@@ -59,22 +73,35 @@ def arc_costs(csm, edge, subckt, header, corner, thresholds, driver, folder):
                                                 windows=[windows[points.index(p)] for p in chosen],
                                                 step_scale=scale))
 
-    single = points[:1]
-    csm_all, csm_all_seconds = csm_run(points, "csm_all")
-    _, csm_one_seconds = csm_run(single, "csm_one")
+    def marginal(run, tag):
+        """Median over REPEATS of (every point less one point) over the points added."""
+        found, costs = None, []
+        for repeat in range(REPEATS):
+            found, every = run(points, f"{tag}_all{repeat}")
+            _, one = run(points[:1], f"{tag}_one{repeat}")
+            costs.append((every - one) / (len(points) - 1))
+        return found, statistics.median(costs)
+
+    csm_all, csm_point = marginal(csm_run, "csm")
     csm_finer, _ = csm_run(points, "csm_finer", FINER)
-    reference_all, reference_all_seconds = reference_run(points, "ref_all")
-    _, reference_one_seconds = reference_run(single, "ref_one")
+    reference_all, reference_point = marginal(reference_run, "ref")
     reference_finer, _ = reference_run(points, "ref_finer", FINER)
 
-    extra = len(points) - 1
+    wave = playback.ramp_points(points[0], csm, thresholds, driver, edge)
+    inputs = list(csm.meta["inputs"])
+    csm_start_up = start_up(
+        lambda runs: playback.csm_deck(csm, edge, wave, folder / "tables", runs)[0], True,
+        folder / "csm_start")
+    reference_start_up = start_up(
+        lambda runs: playback.reference_deck(csm.cell, inputs, csm.output, subckt, header,
+                                             csm.vdd, runs), False, folder / "ref_start")
+
     return {
+        "csm_start_up_s": csm_start_up,
+        "reference_start_up_s": reference_start_up,
         "points": len(points),
-        "csm_point_s": (csm_all_seconds - csm_one_seconds) / extra,
-        "csm_start_s": csm_one_seconds - (csm_all_seconds - csm_one_seconds) / extra,
-        "reference_point_s": (reference_all_seconds - reference_one_seconds) / extra,
-        "reference_start_s": (reference_one_seconds
-                              - (reference_all_seconds - reference_one_seconds) / extra),
+        "csm_point_s": csm_point,
+        "reference_point_s": reference_point,
         "csm_steps": statistics.mean(result.steps for result in csm_all),
         "reference_steps": statistics.mean(result.steps for result in reference_all),
         "csm_step_share": worst_step_share(csm_all, csm_finer),
@@ -112,7 +139,8 @@ def main(argv=None):
     folder = kit.ROOT / "build" / "run" / "benches" / "playback_cost"
     print("# Playback cost at tt\n")
     print("Core-seconds are user plus system CPU of the ngspice processes. A point's cost is "
-          "marginal: a session of every point less a session of one, over the points added.\n")
+          "marginal: a session of every point less a session of one, over the points added, "
+          f"the median of {REPEATS} repeats.\n")
 
     print("| lib | header | model load core-s |")
     print("|---|---|---|")
@@ -136,10 +164,13 @@ def main(argv=None):
     print(f"Points: transitions {TRANSITIONS} ns by loads {LOADS} pF. The step share is the worst "
           f"|value - finer| over max({playback.STEP_CHECK_PCT}%, "
           f"{playback.STEP_CHECK_NS * 1e3:g} ps) against a run at a ten times finer step.\n")
+    print("A run's start-up is what it costs before its first step (table files read by the "
+          "XSPICE code models, or the transistors' operating point). The cost a step is what "
+          "is left of a point's cost over its steps.\n")
     print("| lib | cell | arc-state | edge | CSM ms a point | transistor ms a point | ratio | "
-          "CSM steps | transistor steps | CSM session start ms | transistor session start ms | "
-          "CSM step share | transistor step share |")
-    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+          "CSM steps | transistor steps | CSM start-up ms a run | transistor start-up ms a run | "
+          "CSM us a step | transistor us a step | CSM step share | transistor step share |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
     ratios = {}
     for lib in args.lib:
         corner = kit.corner(lib, "tt")
@@ -153,10 +184,16 @@ def main(argv=None):
                                       folder / lib / short / f"{csm.key}_{edge}")
                     ratio = costs["reference_point_s"] / costs["csm_point_s"]
                     ratios.setdefault((lib, short), []).append(ratio)
+                    csm_step = ((costs["csm_point_s"] - costs["csm_start_up_s"])
+                                / costs["csm_steps"])
+                    reference_step = ((costs["reference_point_s"] - costs["reference_start_up_s"])
+                                      / costs["reference_steps"])
                     print(f"| {lib} | {short} | {csm.key} | {edge} | "
                           f"{1e3 * costs['csm_point_s']:.1f} | {1e3 * costs['reference_point_s']:.1f} | "
                           f"{ratio:.1f} | {costs['csm_steps']:.0f} | {costs['reference_steps']:.0f} | "
-                          f"{1e3 * costs['csm_start_s']:.0f} | {1e3 * costs['reference_start_s']:.0f} | "
+                          f"{1e3 * costs['csm_start_up_s']:.1f} | "
+                          f"{1e3 * costs['reference_start_up_s']:.1f} | "
+                          f"{1e6 * csm_step:.0f} | {1e6 * reference_step:.0f} | "
                           f"{costs['csm_step_share']:.3f} | {costs['reference_step_share']:.3f} |")
                     sys.stdout.flush()
 

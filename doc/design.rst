@@ -42,23 +42,47 @@ check measure arc B like the others.
 DC tables
 ---------
 
-All elements of all arc-states of one cell share one deck and one ngspice
-process, so the sky130 models load once per cell and corner. Each element is
-forced by its own voltage sources. A 2D DC sweep at 50 mV gives the current
-drawn out of each model node, from 0.6 V below ground to 0.6 V above the
-supply. The margin is 0.6 V rather than the planned 0.4 V because hd inv_8,
-driven by a 0.01 ns edge into 0.5 fF, kicks its output to 2.218 V
-(``tests/built/test_playback_extremes.py`` runs the transistors at that point),
-and a table held flat beyond its edge then loses the node's capacitance. Pull-up tables
-are indexed by ``VPWR - v``, pull-down tables by ``v``.
+Each element is characterised alone, in its own deck and ngspice process, so
+that a sweep evaluates that element's devices and no others. Elements with the
+same devices, held nets and axes are characterised once (the A transistor of
+nand3_1 appears in arcs B and C). Each element is forced by its own voltage
+sources. A 2D DC sweep at 50 mV gives the current drawn out of each model
+node, from 0.6 V below ground to 0.6 V above the supply. The margin is 0.6 V
+rather than the planned 0.4 V because hd inv_8, driven by a 0.01 ns edge into
+0.5 fF, kicks its output to 2.218 V (``tests/built/test_playback_extremes.py``
+runs the transistors at that point), and a table held flat beyond its edge then
+loses the node's capacitance. Pull-up tables are indexed by ``VPWR - v``,
+pull-down tables by ``v``.
 
-Three more sweeps in the same deck measure the table at its edge mid-points and
-cell centres. An interval whose mid-point misses by more than 1% of the peak
-current gets a plane there, worst first, within the point limit of 8,000.
+Two more sweeps in the same deck measure the table at its edge mid-points. An
+interval whose mid-point misses by more than 1% of the peak current gets a
+plane there, worst first, within the point limit of 8,000. The cell centres
+enter the table only where a new row crosses a new column, so they are swept,
+in a second deck, only when both axes gain planes.
 
-Charges come from an AC analysis at 10 MHz at every point of a 100 mV grid,
-one analysis per table axis, which gives the small-signal capacitance matrix.
-Integrating it over the grid by least squares gives the port charges in fC.
+Charges come from an AC analysis near 10 MHz at every point of a 100 mV grid,
+which gives the small-signal capacitance matrix. A B-source that reads
+``hertz`` makes ngspice solve the operating point again at every frequency, so
+the element's axes are biased from the frequency, and one AC sweep per axis
+with points 1 Hz apart visits the whole grid. A loop in the control language
+would cost more than the analyses, because ngspice reads ``/proc`` before
+every command. Integrating the matrix over the grid by least squares gives the
+port charges in fC.
+
+Where both channel ends of an element sit at the same voltage (an output at
+its own rail, or both ends of a stack transistor equal), every device has
+vds = 0, and rounding decides which end BSIM4 takes as the source, and with
+it the side of its charge partition. The capacitance at those 31 points of
+each element moves by up to 45% between two decks whose matrices are ordered
+differently, and the charge tables near them by about 2% of their peak. Away
+from those points, separate decks reproduce the capacitance of a shared deck
+to 5e-6.
+
+Our decks load only the ``.param`` lines and the continuous MOSFET models of
+the kit's model library section (``kit.model_section``), in 0.1 s instead of
+the 6.4 s that the whole section takes with its legacy discrete models.
+``tests/built/test_model_header.py`` holds operating points of kit cells under
+both to 1e-9.
 
 Playback
 --------
@@ -69,24 +93,71 @@ to a zero-volt source carries ``dQ/dt``, and a current-controlled source draws
 that current out of the model node. The charge of the switching input is left
 out of playback, because an ideal source drives that node.
 
-A deck holds one copy of the CSM per point of one input edge and starts from
-``.ic`` at the DC levels of the truth table, with ``uic``. The step limit is 1%
-of the fastest output edge of the deck. The first run estimates it from the
-drive resistance and the load (or a fiftieth of a slow input ramp), and a deck
-whose measured edge is faster runs again at the finer step. The input ramp
-does not set the step limit. Each of its segments is cut into 20 collinear
-pieces, and ngspice steps onto every corner, so the step while the input moves
-is at most a twentieth of the ramp. Without the pieces, hdll nand3_1 arc C
-(0.01 ns into 0.0996 pF) sampled its stack node peak at 1.549 V against
-1.731 V at a twenty times finer step, in short runs made outside the
-repository while the changes to the plan were searched for faults;
-``tests/built/test_playback_extremes.py`` repeats the comparison. A deck stops a few drive time constants
-after its ramp, and one with a missing crossing runs again with its stop time
-doubled, at most three times.
+A playback deck holds one copy of the CSM, which starts from ``.ic`` at the DC
+levels of the truth table with ``uic``. Its control block plays many points in
+one ngspice session: before each transient it alters the input PWL, the load
+capacitor and a breakpoint source, then runs ``tran`` and writes the waveform.
+A session plays one arc-state and input edge, so the table files are parsed by
+one process and every point keeps its own step and stop time.
+
+Every point runs twice. The coarse run is left to ngspice's own step control
+(at most a hundredth of the stop time) and finds the output's threshold
+crossings and its edge time E (the time between the slew thresholds). The fine
+run then places breakpoints every 0.15 E from 2 E before the first crossing to
+1 E after the last, so the step is bounded only while the output moves. Each
+breakpoint cuts ngspice's step to a tenth of the next gap, so the window holds
+about five steps a gap. The breakpoints come from a PULSE source on a dummy
+node whose corners fall every 0.15 E (four corners a period, a count of
+periods), because ngspice silently drops an ``alter`` line of about 8 kB, which
+a PWL of breakpoints soon reaches. Control lines are held under 4,000
+characters, and every run checks that its recorded input crosses mid-supply
+where its own edge does, so an alter that did not take cannot pass unseen.
+
+The old rule bounded the step at 1% of the fastest output edge for the whole
+run, ramp and settle included. ngspice's own control alone was cheap but missed
+by up to 3.5 times the measurement share of the error budget (hd inv_8 at
+1.5 ns and 0.5 fF: slew 104.5 ps against 102.7 ps at a fine step). With the
+window, delay and slew of 128 points (eight arc-states and edges of inv_8 and
+nand3_1 in both libraries, transitions 0.01 to 1.5 ns, loads 0.5 to 200 fF)
+stayed within 0.3 of max(0.5%, 0.1 ps) of a run whose breakpoints were every
+0.01 E over the whole run. A lead of 0.5 E was not enough: hd nand3_1 arc C at
+1.5 ns and 0.5 fF moved by 0.17 ps, because its stack nodes share charge before
+the output moves. These runs were made outside the repository while the rule
+was chosen; ``tests/built/test_reference_step.py`` and
+``benches/playback_cost.py`` repeat the comparison at a ten times finer step.
+
+A point whose window is known beforehand skips the coarse run. In grid
+refinement a new point is framed by four played points (the nearest that frame
+it), and its crossings and edge time are interpolated bilinearly between them.
+The transistor reference takes the window of the CSM playback of the same
+point. A point whose crossings then fall outside the window it was given, or
+that misses one, runs again coarse and fine. A coarse run with a missing
+crossing runs again with its stop time doubled, at most three times, and keeps
+its result after that, so the miss is counted.
+
+The input edge is cut into 20 collinear pieces in all, shared among its
+segments by duration, and ngspice steps onto every corner. The pieces bound the
+step while the input moves: without them, hdll nand3_1 arc C (0.01 ns into
+0.0996 pF) sampled its stack node peak at 1.549 V against 1.731 V at a twenty
+times finer step, in short runs made outside the repository while the changes
+to the plan were searched for faults; ``tests/built/test_playback_extremes.py``
+repeats the comparison.
 
 Every model node's extreme voltage is recorded, and a node outside the range
 that its tables cover counts as an excursion. A measurement with no crossing
 counts as a missing crossing. Neither is ever given a value.
+
+What a point costs
+~~~~~~~~~~~~~~~~~~
+
+The ``table2D`` code model reads and parses its file at the start of every
+analysis, so every transient pays for its tables again, about 1 us an entry.
+hd inv_8 (four table instances) pays about 10 ms a run before its first step,
+and hd nand3_1 arc C (twelve instances) about 20 ms. A step costs about 13 us
+on inv_8 and 40 us on nand3_1 arc C. A run of about 300 steps therefore costs
+15 to 35 ms, and the tables' own start-up is a third to two thirds of it.
+Several copies in one deck do not share it, because every instance reads its
+own file. ``benches/playback_cost.py`` prints these figures for every arc-state.
 
 Liberty
 -------
@@ -97,20 +168,47 @@ vectors from the same cell in the kit's Liberty. The grid gains points from
 playback alone. At every edge mid-point and cell centre, bilinear
 interpolation is compared with a playback, and the worst point with
 ``|bilinear - playback| > 0.3 max(5% of playback, 2 ps)`` is added, until no
-point is over the rule or an axis holds 16 points. The points still over the
-rule are written to ``build/reports/LIB/CORNER/CELL.liberty.json``. Pin
-capacitance is the input's charge difference between the two end states over
-the supply, so the rise and fall figures are equal.
+point is over the rule or an axis holds 16 points.
+
+Most candidates interpolate well, so a build plays only those that the grid's
+own curvature puts near the rule. Linear interpolation over an interval h
+misses by h^2 |f''| / 8 at its middle, and f'' of an interval is taken as the
+larger second difference of its two end points (from three grid points each).
+A cell centre adds the two directions. A candidate is played where this
+prediction reaches 0.7 of the rule, or where a draw fixed by its coordinates
+and a seed picks it (10% of the others). A sampled candidate found over the
+rule is counted and listed as missed in ``build/reports/LIB/CORNER/CELL.liberty.json``
+and joins the ranking like any other. ``hisens build --full-check`` plays every
+candidate. The points still over the rule are written to the same report.
+Pin capacitance is the input's charge difference between the two end states
+over the supply, so the rise and fall figures are equal.
+
+Grid points are played before candidates in each pass, so the candidates find
+their windows between played points. The first pass has no played points, so
+every other row and column of the kit grid plays first, coarse and fine, and
+the rest of it is framed by those.
+
+CI refines the grids of a fixed sample, inv_8 and nand3_1 of both libraries.
+Every other cell is characterised afresh and its Liberty is rebuilt by
+replaying the grid of its committed Liberty (``hisens build --replay CELL``),
+so the code that writes Liberty runs for every cell on every landing, and
+``[[rebuilt]]`` holds each fresh file to its committed copy. ``make release``
+refines every cell. ``tests/built/test_replay.py`` replays hdll inv_8's
+committed grid and holds it to the committed tables by the same rule as
+``[[rebuilt]]``, because no cell outside the sample is built yet.
 
 The sign-off bench
 ------------------
 
-``python3 -m hisens.bench`` runs under ``signoff run`` once per corner. For every
-arc-state and both input edges it plays back the CSM and runs the transistor
-netlist from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` at the smallest
+``python3 -m hisens.bench`` runs under ``signoff run`` once per corner. For
+every arc-state and both input edges it plays back the CSM at the smallest
 transition and load of the kit's grid and at three points drawn log-uniform
-over the grid's range with a fixed seed, which are never grid points. It
-prints:
+over the grid's range with a fixed seed, which are never grid points. The
+transistor netlist from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` then runs
+every one of those points in one ngspice session, with a source on every input
+pin (the switching pin takes its edge, the others a flat level) and the window
+that the CSM playback found, so the sky130 models load once per cell and
+corner. It prints:
 
 ==================================  ==============================================  =====
 Figure                              Meaning                                         Bound

@@ -353,6 +353,18 @@ def waveforms(path, count):
     return times * 1e9, columns
 
 
+def csm_deck(csm, edge, first_wave, tables, runs):
+    """A playback deck of one arc-state and input edge around the given control lines."""
+    cards, names = write_models(csm, tables)
+    body, nodes, initial = csm_lines(csm, names, csm.states[start_vector(csm, edge)])
+    circuit = [f"vin in 0 {pwl(first_wave)}", f"cl {nodes[csm.output]} 0 1e-15"] + body
+    return decks.render("csm_playback", cell=csm.cell, arc=csm.key, edge=edge,
+                        temp=f"{float(csm.corner['temp']):g}", vdd=f"{csm.vdd:g}",
+                        models=[card.rstrip() for card in cards], circuit=circuit,
+                        initial=" ".join(f"v({node})={value:.9g}" for node, value in initial.items()),
+                        runs=runs), nodes
+
+
 def csm_session(csm, cases, run_dir, name):
     """Play every case of one arc-state and input edge in one ngspice process.
 
@@ -363,19 +375,12 @@ def csm_session(csm, cases, run_dir, name):
         raise PlaybackError(f"a CSM session plays one input edge, got {sorted(edges)}")
     edge = edges.pop()
     run_dir = session_start(run_dir, name)
-    cards, names = write_models(csm, run_dir.parent / "tables")
-    body, nodes, initial = csm_lines(csm, names, csm.states[start_vector(csm, edge)])
+    nodes = {node: f"n{index}" for index, node in enumerate(csm.nodes)}
     probes = "v(in) " + " ".join(f"v({nodes[node]})" for node in csm.nodes)
     runs = []
     for number, case in enumerate(cases):
         runs += run_lines(case, number, [("vin", pwl_corners(case.wave))], "cl", True, probes)
-    output = nodes[csm.output]
-    circuit = [f"vin in 0 {pwl(cases[0].wave)}", f"cl {output} 0 1e-15"] + body
-    deck = decks.render("csm_playback", cell=csm.cell, arc=csm.key, edge=edge,
-                        temp=f"{float(csm.corner['temp']):g}", vdd=f"{csm.vdd:g}",
-                        models=[card.rstrip() for card in cards], circuit=circuit,
-                        initial=" ".join(f"v({node})={value:.9g}" for node, value in initial.items()),
-                        runs=runs)
+    deck, _ = csm_deck(csm, edge, cases[0].wave, run_dir.parent / "tables", runs)
     spice.run(deck, run_dir, name)
     return [waveforms(run_dir / data_name(number), 1 + len(csm.nodes))
             for number in range(len(cases))]
@@ -597,14 +602,8 @@ def flat(level, stop):
     return [(0.0, level), (stop, level)]
 
 
-def reference_session(cell, inputs, output, subckt, header, vdd, runs, run_dir, name, corner):
-    """Run every case on one copy of the cell netlist, in one ngspice process.
-
-    Each input pin has its own source. The switching pin of a case takes its
-    edge and every other input a flat level, so one deck serves every arc-state
-    and edge of the cell, and the models load once.
-    """
-    run_dir = session_start(run_dir, name)
+def reference_deck(cell, inputs, output, subckt, header, vdd, runs):
+    """A transistor deck of one cell copy, a source on every input, around the given control lines."""
     connect = []
     for port in subckt_ports(subckt, cell):
         if port in ("VPWR", "VPB"):
@@ -619,6 +618,18 @@ def reference_session(cell, inputs, output, subckt, header, vdd, runs, run_dir, 
             raise PlaybackError(f"{cell}: port {port} has no connection")
     circuit = [f"xdut {' '.join(connect)} {cell}", "cl out 0 1e-15"]
     circuit += [f"vin_{pin} in_{pin} 0 pwl(0 0 1e-9 0)" for pin in inputs]
+    return decks.render("transistor_reference", cell=cell, header=header.rstrip(),
+                        subckt=subckt.rstrip(), vdd=f"{vdd:g}", circuit=circuit, runs=runs)
+
+
+def reference_session(cell, inputs, output, subckt, header, vdd, runs, run_dir, name, corner):
+    """Run every case on one copy of the cell netlist, in one ngspice process.
+
+    Each input pin has its own source. The switching pin of a case takes its
+    edge and every other input a flat level, so one deck serves every arc-state
+    and edge of the cell, and the models load once.
+    """
+    run_dir = session_start(run_dir, name)
     control = []
     for number, run in enumerate(runs):
         csm, case = run.csm, run.case
@@ -632,8 +643,7 @@ def reference_session(cell, inputs, output, subckt, header, vdd, runs, run_dir, 
                 raise PlaybackError(f"{cell} {csm.key}: input {pin} is neither switched nor held")
         probes = f"v(in_{csm.pin}) v(out)"
         control += run_lines(case, number, sources, "cl", False, probes)
-    deck = decks.render("transistor_reference", cell=cell, header=header.rstrip(),
-                        subckt=subckt.rstrip(), vdd=f"{vdd:g}", circuit=circuit, runs=control)
+    deck = reference_deck(cell, inputs, output, subckt, header, vdd, control)
     log = spice.run(deck, run_dir, name)
     if corner is not None:
         spice.check_temperature(log, corner)

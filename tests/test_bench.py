@@ -1,8 +1,11 @@
 """Allowance, unseen points, comparison and printed figures of the sign-off bench."""
 
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
+from hisens import bench, playback
 from hisens.bench import allowance, compare, figures, unseen_points, worst
 from hisens.playback import Point, Result
 
@@ -153,3 +156,47 @@ def test_figures_leave_out_a_share_with_no_measurement():
 
 def test_figures_with_nothing_measured():
     assert figures([], [], 0, 3) == {"excursions": 0, "missing_crossings": 3}
+
+
+# One transistor session a cell
+
+class Arc:
+    def __init__(self, key):
+        self.key = key
+
+
+def test_run_sends_every_point_of_a_cell_to_one_reference_call(monkeypatch, tmp_path):
+    arcs = [Arc("A_B1_C1"), Arc("B_A1_C1"), Arc("C_A1_B1")]
+    calls = {"play": 0, "reference": []}
+    index = SimpleNamespace(index_1=[0.01, 0.1, 1.5], index_2=[0.0005, 0.01, 0.5])
+    header, netlist = tmp_path / "header.sp", tmp_path / "netlist.sp"
+    header.write_text("* models\n")
+    netlist.write_text("* cells\n")
+
+    def play(csm, points, edge, *args, **kwargs):
+        calls["play"] += 1
+        return [Result(point, edge, 0.05, 0.04, edge_time=0.04,
+                       window=playback.Window(0.01, 0.2, 0.006)) for point in points]
+
+    def reference_runs(runs, subckt, text, thresholds, run_dir, corner=None):
+        calls["reference"].append(len(runs))
+        return [Result(run.case.point, run.case.edge, 0.05, 0.04) for run in runs]
+
+    monkeypatch.setattr(bench.model, "load", lambda path: arcs)
+    monkeypatch.setattr(bench, "timing_conventions", lambda lib, corner: (None, None))
+    monkeypatch.setattr(bench.kitlib, "cell_indices", lambda lib, corner, cell: index)
+    monkeypatch.setattr(bench.playback, "play", play)
+    monkeypatch.setattr(bench.playback, "input_cases",
+                        lambda csm, points, edge, thresholds, driver: [
+                            playback.Case(point, edge, [(0.02, 0.0), (0.05, 1.8)], 1.0)
+                            for point in points])
+    monkeypatch.setattr(bench.playback, "reference_runs", reference_runs)
+    corner = SimpleNamespace(name="tt", temp=25.0)
+    unseen, small, excursions, missing = bench.run("hd", "nand3_1", corner, header, netlist,
+                                                   tmp_path / "out")
+
+    points = 1 + bench.UNSEEN_POINTS
+    assert calls["play"] == len(arcs) * 2
+    assert calls["reference"] == [len(arcs) * 2 * points]
+    assert len(small) == len(arcs) * 2 and len(unseen) == len(arcs) * 2 * bench.UNSEEN_POINTS
+    assert excursions == 0 and missing == 0
