@@ -91,4 +91,5 @@ release:
 			$(MAKE) --no-print-directory build-$$lib CORNER=$$corner CELLS="$(ALL_CELLS)" REPLAY= || exit 1; \
 		done; \
 	done
+	$(PYTHON) benches/playback_cost.py
 	$(MAKE) --no-print-directory signoff SIGNOFF_FLAGS=--release

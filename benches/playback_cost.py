@@ -43,12 +43,12 @@ def worst_step_share(ruled, finer):
 
 
 def start_up(deck_of, uic, folder, count=21):
-    """Core-seconds a run spends before its first step: many one-step runs less one, per run.
+    """Core-seconds a run spends before its first step: many ten-step runs less one, per run.
 
     The median of REPEATS such differences.
     """
     def session(runs, tag):
-        deck = deck_of(["tran 1e-14 1e-14" + (" uic" if uic else ""), "destroy all"] * runs)
+        deck = deck_of(["tran 1e-12 1e-11" + (" uic" if uic else ""), "destroy all"] * runs)
         return timed(lambda: spice.run(deck, folder / tag, "startup"))[1]
 
     return statistics.median((session(count, f"many{k}") - session(1, f"one{k}")) / (count - 1)

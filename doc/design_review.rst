@@ -1,9 +1,10 @@
 Design review findings
 ======================
 
-This table keeps every finding on the plan (DR-1 to DR-13) and every case
-raised on it later (R2-1, R2-2) with the test or run that covers it in this
-project. A finding whose part is not built yet says so, and its part stands on
+This table keeps every finding on the plan (DR-1 to DR-13), on the change of
+the plan after the first landing (DR-14 to DR-18) and every case raised on it
+later (R2-1 and onwards) with the test or run that covers it in this project.
+A finding whose part is not built yet says so, and its part stands on
 ``signoff/pending``.
 
 Findings on the plan
@@ -68,9 +69,12 @@ Findings on the plan
      - Playback from ``.ic`` with ``uic``; excursions and missing crossings are
        printed figures bounded at 0; a bench exits non-zero only when ngspice
        fails.
-     - Faults ``axes_swapped_crossings`` (caught by ``missing_crossings``) and
+     - Faults ``axes_swapped_delay`` (caught by ``delay_share``),
+       ``axes_swapped_crossings`` (caught by ``missing_crossings``) and
        ``axes_swapped_excursions`` (not caught, listed in ``signoff/pending``
-       with its measured reason).
+       with its measured reason). A coarse run that misses a crossing after
+       its stop doublings keeps its result, so the miss is counted
+       (``tests/test_playback.py``).
    * - DR-7
      - medium
      - With the threshold step scaled by 1000 or the p sign flipped, a loose
@@ -92,9 +96,9 @@ Findings on the plan
      - medium
      - Dropping the charge term moves large-load delays by under 2%.
      - A bench row at the smallest load and slew of every arc.
-     - Fault ``charge_dropped`` is caught by ``inv_8_small_load_share``.
-       The second catch by ``arcs`` needs a Liberty rebuilt under the patch
-       and is not run.
+     - Fault ``charge_dropped`` is caught by ``inv_8_small_load_share``, and
+       fault ``charge_dropped_arcs``, whose build replays hd inv_8's committed
+       grid under the same patch, is aimed at ``arcs`` (DR-17).
    * - DR-10
      - high
      - A relative grid rule never passes where delays cross zero, so the
@@ -117,8 +121,10 @@ Findings on the plan
      - high
      - CI time was set by transistor transients the plan never counted.
      - Per-step core-seconds printed in CI.
-     - ``.ci/run`` prints the core-seconds of each step; the run pinned to two
-       cores is reported in ``reports/``.
+     - ``.ci/run`` prints the core-seconds of each step against its budget
+       line and their total against 6,000, and every cell's own models and
+       Liberty figures; the run pinned to two cores is reported in
+       ``reports/``.
    * - DR-13
      - low
      - The kit's own ``delvto`` is not 0 (hd pfets -14 mV at tt).
@@ -126,6 +132,66 @@ Findings on the plan
      - ``tests/test_kit.py`` reads ``delvto`` of every device of hd inv_8 and
        nand3_1 at tt before and after a +10 mV deflection. The ss corner is
        not characterised yet, so its reading is not run.
+
+Findings on the change after the first landing
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run here
+   * - DR-14
+     - high
+     - The budget lines were not recomputed with the measured costs, and a
+       bench that starts one transistor deck per arc-state and edge loads the
+       sky130 models 160 times at tt and droop.
+     - Lines recomputed to add up to 6,000 core-seconds; the bench runs every
+       transistor point of a cell in one session.
+     - ``.ci/run`` prints every step against the new lines and the total;
+       ``tests/test_bench.py`` shows that the bench makes one reference call
+       for all arc-states, edges and points of a cell, and
+       ``playback.reference_runs`` plays a call in one session unless a point
+       misses its window. The closing figures of the run pinned to two cores
+       are in ``reports/``.
+   * - DR-15
+     - high
+     - With Liberty rebuilt only for a sample, a change to a cell outside it
+       passes CI unseen.
+     - Every cell outside the sample replays the grid of its committed
+       Liberty (``hisens build --replay``), and ``[[rebuilt]]`` holds every
+       fresh file to its committed copy.
+     - ``[[rebuilt]]`` in both sign-off configurations;
+       ``tests/built/test_replay.py`` runs the replay path on hdll inv_8 in CI,
+       because no cell outside the sample is built yet; ``tests/test_build.py``.
+   * - DR-16
+     - high
+     - A compiled Verilog-A CSM wins on cost a point but loses on compile
+       time per model.
+     - A cheaper form replaces XSPICE only if its compiled code does not
+       depend on the table values or its compiles fit the budget.
+     - ``benches/playback_cost.py`` prints the XSPICE playback's cost a point,
+       its start-up a run and its cost a step. A Verilog-A form was not built
+       or measured here (see the design notes, Playback).
+   * - DR-17
+     - medium
+     - If sign-off judged committed Liberty, a fault whose build rebuilds a
+       cell could never fail ``arcs``.
+     - ``signoff run`` judges ``build/lib``, and the fault's build replays that
+       cell.
+     - Fault ``charge_dropped_arcs`` (build:
+       ``hisens build --lib hd --cells inv_8 --liberty-only --replay inv_8``).
+   * - DR-18
+     - medium
+     - Under the swapped-axes patch every slew crossing goes missing, so
+       ``slew_share`` has no value to fail on.
+     - The fault is aimed at ``delay_share``.
+     - Fault ``axes_swapped_delay`` against ``inv_8_delay_share``; the value the
+       patched copy printed is in ``reports/``.
 
 Later cases on the plan
 -----------------------
@@ -198,4 +264,5 @@ named here repeat the cases that failed.
      - The weakest peak is multiplied by the number of elements in the
        network, and a deck with a missing crossing runs again with its stop
        time doubled.
-     - ``tests/test_playback.py`` (settle-time grouping).
+     - ``tests/test_playback.py`` (drive resistance of the weaker element
+       times the element count, and stop doublings).

@@ -52,13 +52,18 @@ def grid_rows(lib, corner, cells, root):
     rows = []
     for cell in cells:
         report = read_json(Path(root) / "build" / "reports" / lib / corner / f"{cell}.liberty.json")
+        kind = report.get("grid", "refined")
         for arc in report["arcs"]:
-            added_1 = ", ".join(f"{x:.4g}" for x in sorted(arc["added_index_1"])) or "none"
-            added_2 = ", ".join(f"{1000 * y:.3g}" for y in sorted(arc["added_index_2"])) or "none"
-            over = len({tuple(entry["point"]) for entry in arc["over_rule"]})
-            rows.append([lib, cell, arc["key"], arc["input_edge"],
+            added_1 = ", ".join(f"{x:.4g}" for x in sorted(arc.get("added_index_1", []))) or "none"
+            added_2 = ", ".join(f"{1000 * y:.3g}" for y in sorted(arc.get("added_index_2", []))) or "none"
+            over = len({tuple(entry["point"]) for entry in arc.get("over_rule", [])})
+            screened = (f"{arc['skipped']} / {arc['sampled']} / {len(arc['missed'])}"
+                        if "skipped" in arc else "not screened")
+            seconds = arc.get("core_seconds")
+            rows.append([lib, cell, arc["key"], arc["input_edge"], kind,
                          f"{len(arc['index_1'])} x {len(arc['index_2'])}", added_1, added_2,
-                         str(over), str(arc["played"])])
+                         str(over), str(arc["played"]), screened,
+                         "not measured" if seconds is None else f"{seconds:.1f}"])
     return rows
 
 
@@ -122,10 +127,14 @@ def render(root, corner, cells, note):
     lines += table(["lib", "verdict", f"kit median error at {corner} (%)",
                     "per cell, from the compared entries (%)"], medians)
     lines += ["", "## Liberty grids", "",
-              "Added transitions are in ns, added loads in fF. Points over rule counts the check "
-              "points still above 0.3 of the allowance when an axis reached 16 points.", ""]
-    lines += table(["lib", "cell", "arc-state", "input edge", "grid", "added transitions",
-                    "added loads", "points over rule", "played"], grids)
+              "Added transitions are in ns, added loads in fF. Points over rule counts the "
+              "played check points still above 0.3 of the allowance when an axis reached 16 "
+              "points. Screened gives the candidates of the last pass left unplayed, those "
+              "played as the seeded sample, and the sampled ones found over the rule in any "
+              "pass. Core-seconds are the ngspice and Python time of the table's playbacks.", ""]
+    lines += table(["lib", "cell", "arc-state", "input edge", "grid", "size", "added transitions",
+                    "added loads", "points over rule", "played", "skipped / sampled / missed",
+                    "core-seconds"], grids)
     lines += ["", "## Steps", "", "Core-seconds are user plus system CPU of the step.", ""]
     lines += table(["step", "core-seconds", "wall s"], steps(root))
     return "\n".join(lines) + "\n"

@@ -16,7 +16,9 @@ The other one sets up, runs the unit tests, builds the models afresh and runs bo
 make install test
 ```
 
-Other cells and corners are chosen on the command line, for example `make build CELLS="inv_8 buf_8" CORNER=tt`. `make release` runs every cell at every corner and applies the release bars, and is meant for runs outside CI.
+Other cells and corners are chosen on the command line, for example `make build CELLS="inv_8 buf_8" CORNER=tt`. The build refines the Liberty grids of a fixed sample (inv_8 and nand3_1) and replays the committed grid of every other cell it builds (`hisens build --replay CELL`). `make release` refines every cell at every corner and applies the release bars, and is meant for runs outside CI.
+
+`python3 benches/playback_cost.py` prints, after a build, what playback costs per Liberty table and per point against the transistor netlist at the same points. It is run by hand and in `make release`, never as a test.
 
 ## Tools
 
@@ -26,7 +28,7 @@ Other cells and corners are chosen on the command line, for example `make build 
 | ngspice 45 | every characterisation, playback and transistor run, one thread per run |
 | OpenSTA (`sta`) | reading the written Liberty, timing paths |
 | Yosys | reading the written Liberty, mapping a small design |
-| `signoff` | the project's sign-off, run on `signoff/hd.toml` and `signoff/hdll.toml` |
+| `signoff` | the project's sign-off, run on `signoff/hd.toml` and `signoff/hdll.toml`; only a last line of `SIGNOFF PASS` is signed off |
 | GNU time (`/usr/bin/time`) | the core-seconds of each step |
 
 The kit is found under `$PDK_ROOT` (default `/opt/pdk`). `make install` fails when one of these tools is missing from `PATH`.
@@ -39,7 +41,7 @@ Only a run of `signoff run` whose last line reads `SIGNOFF PASS` is signed off. 
 |---|---|
 | `hisens/` | the package: netlists, characterisation, model store, playback, Liberty, benches |
 | `decks/` | ngspice deck templates, filled by `hisens/decks.py` |
-| `benches/` | probe scripts whose figures the design notes quote |
+| `benches/` | the playback cost benchmark and probe scripts whose figures the design notes quote |
 | `tests/` | unit tests, with test inputs we write in `tests/cases/`, files taken from elsewhere in `tests/fixtures/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, their locked limits and the pending list |
 | `liberty/` | samples of the written Liberty, made by `make build`; sign-off checks that a fresh build equals them |
