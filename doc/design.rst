@@ -150,95 +150,20 @@ counts as a missing crossing. Neither is ever given a value.
 What a point costs
 ~~~~~~~~~~~~~~~~~~
 
-The ``table2D`` code model reads and parses its file at the start of every
-analysis, so every transient pays for its tables again, about 1 us an entry.
-hd inv_8 (four table instances) pays about 10 ms a run before its first step,
-and hd nand3_1 arc C (twelve instances) about 20 ms. A step costs about 13 us
-on inv_8 and 40 us on nand3_1 arc C. A run of about 300 steps therefore costs
-15 to 35 ms, and the tables' own start-up is a third to two thirds of it.
-Several copies in one deck do not share it, because every instance reads its
-own file. ``benches/playback_cost.py`` prints these figures for every arc-state.
+The ``table2D`` code model reads and parses its table file at the start of
+every analysis, and every instance reads its own. Every transient therefore
+pays for its tables again before its first step, and several copies in one
+deck do not share that cost. ``benches/playback_cost.py`` measures it apart
+from the steps: in ``reports/playback_cost.md`` a CSM run starts up in about
+8 to 35 ms (four table instances on inv_8, twelve on nand3_1 arc C), which is
+half or more of a point's cost. A transistor run of the same cell starts up in
+1 to 10 ms, and at the same step rule both take about 300 steps a point. So
+the CSM of these small cells is no cheaper than their transistors in ngspice:
+the ratio of a point's cost, transistors over CSM, lies between about 0.5 and
+3. The architecture's measurement at the old rule, which forced both sides
+to the same small step for the whole run, gave 14 for inv_8 and 1.7 for
+nand3_1 arc C (Hisens architecture, Playback), because the transistor side
+then paid for thousands of steps a point. A table element that kept its tables across analyses (a
+code model of our own, or a compiled element that reads its file once) would
+remove the start-up. Neither was built or measured here.
 
-Liberty
--------
-
-Units, thresholds, slew derate, driver waveform, operating conditions and
-voltage map come from the kit's Liberty header of the corner, and the index
-vectors from the same cell in the kit's Liberty. The grid gains points from
-playback alone. At every edge mid-point and cell centre, bilinear
-interpolation is compared with a playback, and the worst point with
-``|bilinear - playback| > 0.3 max(5% of playback, 2 ps)`` is added, until no
-point is over the rule or an axis holds 16 points.
-
-Most candidates interpolate well, so a build plays only those that the grid's
-own curvature puts near the rule. Linear interpolation over an interval h
-misses by h^2 |f''| / 8 at its middle, and f'' of an interval is taken as the
-larger second difference of its two end points (from three grid points each).
-A cell centre adds the two directions. A candidate is played where this
-prediction reaches 0.7 of the rule, or where a draw fixed by its coordinates
-and a seed picks it (10% of the others). A sampled candidate found over the
-rule is counted and listed as missed in ``build/reports/LIB/CORNER/CELL.liberty.json``
-and joins the ranking like any other. ``hisens build --full-check`` plays every
-candidate. The points still over the rule are written to the same report.
-Pin capacitance is the input's charge difference between the two end states
-over the supply, so the rise and fall figures are equal.
-
-Grid points are played before candidates in each pass, so the candidates find
-their windows between played points. The first pass has no played points, so
-every other row and column of the kit grid plays first, coarse and fine, and
-the rest of it is framed by those.
-
-CI refines the grids of a fixed sample, inv_8 and nand3_1 of both libraries.
-Every other cell is characterised afresh and its Liberty is rebuilt by
-replaying the grid of its committed Liberty (``hisens build --replay CELL``),
-so the code that writes Liberty runs for every cell on every landing, and
-``[[rebuilt]]`` holds each fresh file to its committed copy. ``make release``
-refines every cell. ``tests/built/test_replay.py`` replays hdll inv_8's
-committed grid and holds it to the committed tables by the same rule as
-``[[rebuilt]]``, because no cell outside the sample is built yet.
-
-The sign-off bench
-------------------
-
-``python3 -m hisens.bench`` runs under ``signoff run`` once per corner. For
-every arc-state and both input edges it plays back the CSM at the smallest
-transition and load of the kit's grid and at three points drawn log-uniform
-over the grid's range with a fixed seed, which are never grid points. The
-transistor netlist from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` then runs
-every one of those points in one ngspice session, with a source on every input
-pin (the switching pin takes its edge, the others a flat level) and the window
-that the CSM playback found, so the sky130 models load once per cell and
-corner. It prints:
-
-==================================  ==============================================  =====
-Figure                              Meaning                                         Bound
-==================================  ==============================================  =====
-``delay_share``, ``slew_share``     worst ``|error| / max(5%, 2 ps)`` over the       1
-                                    unseen points
-``small_load_share``                the same at the smallest load and transition     1
-``excursions``                      model nodes that left the table range            0
-``missing_crossings``               measurements with no crossing, CSM or            0
-                                    transistor
-``*_error_pct``, ``*_error_ps``     the error at the worst point, for the report     none
-==================================  ==============================================  =====
-
-Parts not built yet
--------------------
-
-These parts stand on ``signoff/pending``. Their rules are fixed here so that
-the parts are built to them.
-
-Parametric model
-    Threshold shift is set through ``delvto``, added to each device's own value.
-    The model states one valid range: plus and minus 100 mV for the n and for
-    the p threshold shift, and 0 to 15% supply droop. The range is stored in
-    the model metadata, the 50 parameter vectors are drawn across all of it
-    with a fixed seed, and playback refuses a vector outside it. A shift near
-    the 10 mV step alone would not test the model, because it moves a short
-    delay by less than the 2 ps floor (see the design review table, R2-1).
-
-Timed paths
-    A ``path_error_pct`` spec row with bound 10 takes the worst of a fixed list
-    of paths in each library and written corner, each timed by OpenSTA against
-    a transistor run of the whole path. Its bench gets its own line in the CI
-    budget.

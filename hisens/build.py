@@ -257,7 +257,7 @@ def build_liberty(lib, short, corner, root=kit.ROOT, refine=True, screen=None):
                                    "error_ns": over.error, "allowed_ns": over.allowed}
                                   for over in refinement.leftover],
                     "passes": refinement.passes, "skipped": refinement.skipped,
-                    "sampled": refinement.sampled,
+                    "sampled": refinement.sampled, "full_passes": refinement.full_passes,
                     "missed": [list(point) for point in refinement.missed]}
             else:
                 grids = {committed.get((pin, name)) for name in names}
@@ -284,7 +284,31 @@ def build_liberty(lib, short, corner, root=kit.ROOT, refine=True, screen=None):
                         liberty.OutputPin(output, csms[0].meta["function"][output]), timing)
     path = Path(root) / "build" / "lib" / lib / corner.name / f"{full}.lib"
     liberty.write(path, f"hisens_{full}_{corner.name}", header, [cell])
-    report_path = Path(root) / "build" / "reports" / lib / corner.name / f"{short}.liberty.json"
+    report_path = liberty_report_path(root, lib, corner.name, short)
     report_path.parent.mkdir(parents=True, exist_ok=True)
     report_path.write_text(json.dumps(report, indent=1))
     return path
+
+
+def liberty_report_path(root, lib, corner_name, short):
+    return Path(root) / "build" / "reports" / lib / corner_name / f"{short}.liberty.json"
+
+
+def liberty_report(root, lib, corner_name, short):
+    path = liberty_report_path(root, lib, corner_name, short)
+    try:
+        return json.loads(path.read_text())
+    except (OSError, ValueError) as err:
+        raise model.ModelError(f"cannot read the Liberty report {path}: {err}") from err
+
+
+def grid_summary(report):
+    """One line on a Liberty report: points over the rule, and what the screen missed."""
+    over = sum(len({tuple(entry["point"]) for entry in arc.get("over_rule", [])})
+               for arc in report["arcs"])
+    missed = sum(len(arc.get("missed", [])) for arc in report["arcs"])
+    full = sum(arc.get("full_passes", 0) for arc in report["arcs"])
+    if report.get("grid") == "replayed":
+        return "committed grid replayed"
+    return (f"{over} check points over the rule, {missed} sampled candidates missed by the "
+            f"screen, {full} passes played in full after a miss")

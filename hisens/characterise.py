@@ -58,12 +58,15 @@ class ElementTables:
 
 
 def axis(vdd, step):
+    """Uniform from -MARGIN to the first whole step at or past vdd + MARGIN.
+
+    The sweeps and the AC bias take a uniform axis, so at a supply that is
+    not a whole number of steps (1.44 V, 1.53 V, 1.95 V) the top end goes up
+    to the next step rather than being cut short.
+    """
     low, high = -MARGIN, vdd + MARGIN
-    count = int(math.floor((high - low) / step + 1e-9))
-    values = low + step * np.arange(count + 1)
-    if values[-1] < high - 1e-9:
-        values = np.append(values, high)
-    return np.round(values, 9)
+    count = int(math.ceil((high - low) / step - 1e-9))
+    return np.round(low + step * np.arange(count + 1), 9)
 
 
 def element_key(element):

@@ -32,6 +32,8 @@ def build_one(lib, short, corner_name, liberty_too, refine=True, full_check=Fals
         grid_kind = "refined" if refine else "replayed"
         lines.append(f"{tag}: Liberty {lib_path.relative_to(kit.ROOT)} ({grid_kind} grid), "
                      f"{build.child_seconds() - spent_models:.0f} core-seconds")
+        report = build.liberty_report(kit.ROOT, lib, corner.name, short)
+        lines.append(f"{tag}: {build.grid_summary(report)}")
     lines.append(f"{tag}: {time.time() - started:.0f} s wall, "
                  f"{build.child_seconds() - spent_before:.0f} core-seconds")
     return "\n".join(lines)

@@ -126,6 +126,7 @@ class Refinement:
     skipped: int = 0
     sampled: int = 0
     missed: list = field(default_factory=list)
+    full_passes: int = 0
 
     @property
     def tables_over(self):
@@ -205,18 +206,29 @@ def second_differences(index, values):
     return found
 
 
+def interval_curvature(curve):
+    """Per interval along axis 0, the largest |f''| of its end points and their outer neighbours.
+
+    The end points alone under-predicted the transition tables by about 1.7
+    times where the curvature changes fast across a coarse interval.
+    """
+    padded = np.concatenate([curve[:1], curve, curve[-1:]])
+    return np.maximum.reduce([padded[:-3], padded[1:-2], padded[2:-1], padded[3:]])
+
+
 def predicted_errors(index_1, index_2, values):
     """Bilinear error predicted at every candidate from the grid's own curvature.
 
     Linear interpolation over an interval h misses by h^2 |f''| / 8 at its
-    middle. The curvature of an interval is the larger of its two end points'.
+    middle. The curvature of an interval is the largest of its end points' and
+    of the points next to them.
     """
-    curve_1 = second_differences(index_1, values)
-    curve_2 = second_differences(index_2, values.T).T
+    curve_1 = interval_curvature(second_differences(index_1, values))
+    curve_2 = interval_curvature(second_differences(index_2, values.T)).T
     width_1 = np.diff(index_1)
     width_2 = np.diff(index_2)
-    along_1 = width_1[:, None] ** 2 / 8 * np.maximum(curve_1[:-1], curve_1[1:])
-    along_2 = width_2[None, :] ** 2 / 8 * np.maximum(curve_2[:, :-1], curve_2[:, 1:])
+    along_1 = width_1[:, None] ** 2 / 8 * curve_1
+    along_2 = width_2[None, :] ** 2 / 8 * curve_2
     centre = (np.maximum(along_1[:, :-1], along_1[:, 1:])
               + np.maximum(along_2[:-1, :], along_2[1:, :]))
     return along_1, along_2, centre
@@ -326,6 +338,7 @@ def refine(index_1, index_2, playback, limit=16, share=0.3, pct=5.0, floor=0.002
     missed = []
     values, over, counts = evaluate(player, *axes, share, pct, floor, screen)
     missed += counts["missed"]
+    full_passes = 0
     passes = 1
     while over and all(len(a) < limit for a in axes):
         worst = over[0]
@@ -336,10 +349,13 @@ def refine(index_1, index_2, playback, limit=16, share=0.3, pct=5.0, floor=0.002
         if worst.kind != KINDS[0]:
             axes[1] = sorted(axes[1] + [y])
             added[1].append(y)
-        values, over, counts = evaluate(player, *axes, share, pct, floor, screen)
+        # a sampled candidate the prediction missed puts the next pass on every candidate
+        full = screen is not None and bool(counts["missed"])
+        values, over, counts = evaluate(player, *axes, share, pct, floor, None if full else screen)
         missed += [point for point in counts["missed"] if point not in missed]
+        full_passes += full
         passes += 1
 
     return Refinement(np.array(axes[0]), np.array(axes[1]), values, added, over,
                       played=len(player.cache), passes=passes, skipped=counts["skipped"],
-                      sampled=counts["sampled"], missed=missed)
+                      sampled=counts["sampled"], missed=missed, full_passes=full_passes)

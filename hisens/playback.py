@@ -33,6 +33,8 @@ COARSE_STEPS = 100
 WINDOW_LEAD = 2.0
 WINDOW_TRAIL = 1.0
 WINDOW_SPACING = 0.15
+# a window from elsewhere keeps at least this share of its lead and trail
+FRAME_SHARE = 0.75
 BREAKPOINT_LIMIT = 4000
 
 
@@ -91,6 +93,23 @@ class Window:
     def holds(self, times):
         """True when there are crossing times and every one lies inside the window."""
         return bool(times) and all(self.start <= time <= self.end for time in times)
+
+    def frames(self, times, edge_time, stop):
+        """True when the window holds the crossings with most of its lead and trail.
+
+        A given window is a guess, so it must keep at least FRAME_SHARE of the
+        lead and trail that `window_around` gives; the lead may be cut by the
+        start of the run and the trail by its stop.
+        """
+        if not self.holds(times) or not edge_time or not math.isfinite(edge_time):
+            return False
+        # slack for rounding only, far below any step (ns)
+        slack = 1e-12
+        lead = (self.start == 0.0
+                or min(times) - self.start >= FRAME_SHARE * WINDOW_LEAD * edge_time - slack)
+        trail = (self.end >= stop
+                 or self.end - max(times) >= FRAME_SHARE * WINDOW_TRAIL * edge_time - slack)
+        return lead and trail
 
 
 @dataclass
@@ -533,8 +552,9 @@ def two_runs(runs, session, locate):
 def windowed_runs(runs, session, locate):
     """Runs that bring a window go straight to a fine session; the rest run coarse first.
 
-    A run whose fine crossings fall outside the window it brought, or that
-    misses one, runs again through coarse and fine sessions of its own.
+    A run whose fine crossings fall outside the window it brought or too
+    close to its ends, or that misses one, runs again through coarse and fine
+    sessions of its own.
     """
     results = [None] * len(runs)
     given = [k for k, run in enumerate(runs) if run.case.window is not None]
@@ -542,7 +562,8 @@ def windowed_runs(runs, session, locate):
     if given:
         found = checked(session([runs[k] for k in given], "given"), len(given), "given")
         for k, result in zip(given, found):
-            if result.missing or not runs[k].case.window.holds(result.crossings):
+            case = runs[k].case
+            if result.missing or not case.window.frames(result.crossings, result.edge_time, case.stop):
                 again.append(k)
             else:
                 results[k] = result

@@ -299,3 +299,26 @@ def test_committed_grids_of_a_garbled_file(tmp_path):
     path.write_text("library (hisens_fake) { cell (fake_inv) {\n")
     with pytest.raises(liberty.LibertyError):
         build.committed_grids(path, "fake_inv")
+
+
+# Grid summary of a Liberty report
+
+def test_grid_summary_counts_points_misses_and_full_passes():
+    report = {"grid": "refined", "arcs": [
+        {"over_rule": [{"point": [0.1, 0.2]}, {"point": [0.1, 0.2]}, {"point": [0.3, 0.2]}],
+         "missed": [[0.1, 0.2]], "full_passes": 1},
+        {"over_rule": [], "missed": [], "full_passes": 0}]}
+    assert build.grid_summary(report) == ("2 check points over the rule, 1 sampled candidates "
+                                          "missed by the screen, 1 passes played in full after "
+                                          "a miss")
+    assert build.grid_summary({"grid": "replayed", "arcs": []}) == "committed grid replayed"
+
+
+def test_liberty_report_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="cannot read"):
+        build.liberty_report(tmp_path, "hd", "tt", "inv_8")
+    path = build.liberty_report_path(tmp_path, "hd", "tt", "inv_8")
+    path.parent.mkdir(parents=True)
+    path.write_text("{not json")
+    with pytest.raises(model.ModelError, match="cannot read"):
+        build.liberty_report(tmp_path, "hd", "tt", "inv_8")

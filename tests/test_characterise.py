@@ -21,20 +21,23 @@ Z = np.array([-0.6, 0.0, 0.9, 1.3, 2.4])
 
 # Axis
 
-@pytest.mark.parametrize("vdd, step, count, last_step", [
-    (1.8, 0.05, 61, 0.05),
-    (1.8, 0.1, 31, 0.1),
-    (1.53, 0.1, 29, 0.03),
-    (1.8001, 0.05, 62, 0.0001),
+@pytest.mark.parametrize("vdd, step, count, top", [
+    (1.8, 0.05, 61, 2.4),
+    (1.8, 0.1, 31, 2.4),
+    (1.53, 0.1, 29, 2.2),
+    (1.44, 0.05, 54, 2.05),
+    (1.95, 0.1, 33, 2.6),
+    (1.8001, 0.05, 62, 2.45),
+    (1.7999, 0.05, 61, 2.4),
 ])
-def test_axis_ends_and_step(vdd, step, count, last_step):
+def test_axis_ends_on_a_whole_step(vdd, step, count, top):
     values = axis(vdd, step)
     assert values[0] == pytest.approx(-characterise.MARGIN)
-    assert values[-1] == pytest.approx(vdd + characterise.MARGIN)
+    assert values[-1] == pytest.approx(top)
+    assert vdd + characterise.MARGIN <= values[-1] + 1e-9 < vdd + characterise.MARGIN + step
     assert len(values) == count
-    steps = np.diff(values)
-    assert np.allclose(steps[:-1], step)
-    assert steps[-1] == pytest.approx(last_step)
+    assert np.allclose(np.diff(values), step)
+    assert characterise.step_of(values) == pytest.approx(step)
 
 
 # Charge integration

@@ -35,6 +35,7 @@ def burning_build_one(lib, short, corner_name, liberty_too, *options):
     # not reach (it does not under spawn), so we swap the build steps here.
     build.build_models = burning_models
     build.build_liberty = burning_liberty
+    build.liberty_report = lambda root, lib, corner, short: {"grid": "refined", "arcs": []}
     return REAL_BUILD_ONE(lib, short, corner_name, liberty_too, *options)
 
 

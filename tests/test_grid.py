@@ -353,3 +353,58 @@ def test_near_decides_which_candidate_plays(scale, played):
     grid.refine(TRANSITIONS, LOADS, playback, screen=grid.Screen(near=scale * ratio, sample=0.0))
     candidates = playback.calls[1] if len(playback.calls) > 1 else []
     assert (point in candidates) is played
+
+
+# Curvature of an interval
+
+def test_interval_curvature_reaches_the_points_next_to_its_ends():
+    curve = np.array([np.inf, 0.0, 0.0, 5.0, 0.0, 0.0, 0.0, np.inf])[:, None]
+    found = grid.interval_curvature(curve).ravel()
+    # point 3 is an end of intervals 2 and 3 and next to an end of intervals 1 and 4;
+    # interval 1 and interval 5 reach an unknown end point as well
+    assert list(found) == [np.inf, np.inf, 5.0, 5.0, 5.0, np.inf, np.inf]
+
+
+@pytest.mark.parametrize("spike", [2, 4])
+def test_interval_curvature_takes_the_largest(spike):
+    curve = np.zeros((8, 1))
+    curve[spike] = 3.0
+    curve[3] = 1.0
+    found = grid.interval_curvature(curve).ravel()
+    assert found[spike - 1] == 3.0 and found[spike] == 3.0
+    assert found[0] == (3.0 if spike == 2 else 0.0)
+    assert found[1] == (3.0 if spike == 2 else 1.0)
+
+
+# A miss of the screen puts the next pass on every candidate
+
+class OneSample(grid.Screen):
+    """A screen whose sample is exactly one point."""
+
+    def __init__(self, point):
+        super().__init__(sample=0.0)
+        object.__setattr__(self, "point", point)
+
+    def sampled(self, point):
+        return point == self.point
+
+
+def test_a_sampled_miss_plays_every_candidate_of_the_next_pass():
+    point = (midpoint(TRANSITIONS, 2), LOADS[3])
+    bumps = {(point, "cell_rise"): bump_for(plane(*point), 1.5)}
+    playback = Recorder({"cell_rise": plane}, bumps)
+    result = grid.refine(TRANSITIONS, LOADS, playback, screen=OneSample(point))
+
+    assert result.missed == [point] and result.full_passes == 1
+    assert result.added == ([point[0]], [])
+    # the second pass plays every candidate of the grid that holds the added transition
+    index_1 = sorted(TRANSITIONS + [point[0]])
+    every = {p for p, _ in grid.candidates(index_1, LOADS)}
+    assert every <= set(playback.requested())
+
+
+def test_no_miss_keeps_the_screen_on():
+    playback = Recorder({"cell_rise": plane})
+    result = grid.refine(TRANSITIONS, LOADS, playback, screen=OneSample((0.0, 0.0)))
+    assert result.full_passes == 0 and result.missed == []
+    assert len(set(playback.requested())) == 7 * 7

@@ -588,20 +588,36 @@ def test_two_runs_need_a_run():
         playback.two_runs([], Bench({}), Locator())
 
 
-def test_windowed_runs_with_holding_windows_take_one_session():
+# Bench crossings run from 1.0 to 1.1 ns with an edge of 0.1 ns, so a given window
+# must start by 0.85 ns (three quarters of a 0.2 ns lead) and end from 1.175 ns on.
+FRAMING = [Window(0.8, 1.2, 0.01), Window(0.85, 1.175, 0.02)]
+
+
+def test_windowed_runs_with_framing_windows_take_one_session():
     bench = Bench({Point(1.0, k): 2.0 for k in range(2)})
     locator = Locator()
-    runs = runs_of(2.0, 2.0, windows=[Window(0.9, 1.2, 0.01), Window(1.0, 1.1, 0.02)])
-    results = playback.windowed_runs(runs, bench, locator)
+    results = playback.windowed_runs(runs_of(2.0, 2.0, windows=FRAMING), bench, locator)
 
     assert bench.tags() == ["given"] and locator.calls == []
-    assert [result.window for result in results] == [Window(0.9, 1.2, 0.01), Window(1.0, 1.1, 0.02)]
+    assert [result.window for result in results] == FRAMING
+
+
+def test_windows_cut_at_the_start_or_the_stop_frame():
+    bench = Bench({Point(1.0, 0): 1.15, Point(1.0, 1): 1.15})
+    windows = [Window(0.0, 1.15, 0.01), Window(0.95, 1.2, 0.01)]
+    results = playback.windowed_runs(runs_of(1.15, 1.15, windows=windows), bench, Locator())
+    # the first window runs from the start and ends at the stop; the second has too short a lead
+    assert bench.points("given") == [[Point(1.0, 0), Point(1.0, 1)]]
+    assert bench.points("coarse0") == [[Point(1.0, 1)]]
+    assert results[0].window == windows[0]
 
 
 @pytest.mark.parametrize("window", [
     Window(1.0 + 1e-9, 1.1, 0.01),
     Window(0.9, 1.1 - 1e-9, 0.01),
     Window(1.2, 1.5, 0.01),
+    Window(0.85 + 1e-9, 1.2, 0.01),
+    Window(0.8, 1.175 - 1e-9, 0.01),
 ])
 def test_windowed_runs_rerun_a_window_that_does_not_hold(window):
     bench = Bench({Point(1.0, 0): 2.0})
@@ -621,7 +637,7 @@ def test_windowed_runs_rerun_a_miss():
 
 
 def test_windowed_runs_keep_the_order_of_a_mixed_batch():
-    holds, fails = Window(0.9, 1.2, 0.01), Window(1.05, 1.2, 0.01)
+    holds, fails = Window(0.8, 1.2, 0.01), Window(1.05, 1.2, 0.01)
     bench = Bench({Point(1.0, k): 2.0 for k in range(5)})
     runs = runs_of(2.0, 2.0, 2.0, 2.0, 2.0, windows=[None, fails, holds, None, holds])
     results = playback.windowed_runs(runs, bench, Locator())
@@ -682,7 +698,7 @@ def test_play_with_windows(monkeypatch, tmp_path):
     monkeypatch.setattr(playback, "csm_session", stand_in(calls, {FAST: 0.2, SLOW: 0.2}))
     # windows are cut at the stop, and one past the stop is dropped, so that point runs coarse
     model = csm([1e-3])
-    windows = [Window(0.1, 0.5, 0.02), Window(30.0, 40.0, 0.5)]
+    windows = [Window(0.05, 0.5, 0.02), Window(30.0, 40.0, 0.5)]
     results = playback.play(model, [FAST, SLOW], "rise", THRESHOLDS, None, tmp_path,
                             windows=windows)
 
@@ -690,8 +706,8 @@ def test_play_with_windows(monkeypatch, tmp_path):
                                             ("csm_fine", [SLOW])]
     wave = playback.ramp_points(FAST, model, THRESHOLDS, None, "rise")
     stop = playback.stop_time(model, "rise", FAST, wave[-1][0] - wave[0][0])
-    assert calls[0][2] == [Window(0.1, stop, 0.02)] and calls[1][2] == [None]
-    assert results[0].window == Window(0.1, stop, 0.02)
+    assert calls[0][2] == [Window(0.05, stop, 0.02)] and calls[1][2] == [None]
+    assert results[0].window == Window(0.05, stop, 0.02)
 
 
 @pytest.mark.parametrize("count", [1, 3])
