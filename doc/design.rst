@@ -47,7 +47,9 @@ that a sweep evaluates that element's devices and no others. Elements with the
 same devices, held nets and axes are characterised once (the A transistor of
 nand3_1 appears in arcs B and C). Each element is forced by its own voltage
 sources. A 2D DC sweep at 50 mV gives the current drawn out of each model
-node, from 0.6 V below ground to 0.6 V above the supply. The margin is 0.6 V
+node, from 0.6 V below ground to 0.6 V above the supply, the top end rounded
+up to a whole step so that the axis stays uniform at any supply (1.44 V ends
+at 2.05 V). The margin is 0.6 V
 rather than the planned 0.4 V because hd inv_8, driven by a 0.01 ns edge into
 0.5 fF, kicks its output to 2.218 V (``tests/built/test_playback_extremes.py``
 runs the transistors at that point), and a table held flat beyond its edge then
@@ -130,8 +132,11 @@ A point whose window is known beforehand skips the coarse run. In grid
 refinement a new point is framed by four played points (the nearest that frame
 it), and its crossings and edge time are interpolated bilinearly between them.
 The transistor reference takes the window of the CSM playback of the same
-point. A point whose crossings then fall outside the window it was given, or
-that misses one, runs again coarse and fine. A coarse run with a missing
+point. A given window must still hold the point's own crossings with three
+quarters of its lead and trail (unless the start of the run or its stop cuts
+them), because a lead of 0.5 E moved hd nand3_1 arc C at 1.5 ns and 0.5 fF by
+0.10 of the allowance. A point that fails this, or that misses a crossing,
+runs again coarse and fine. A coarse run with a missing
 crossing runs again with its stop time doubled, at most three times, and keeps
 its result after that, so the miss is counted.
 
@@ -163,7 +168,102 @@ the ratio of a point's cost, transistors over CSM, lies between about 0.5 and
 3. The architecture's measurement at the old rule, which forced both sides
 to the same small step for the whole run, gave 14 for inv_8 and 1.7 for
 nand3_1 arc C (Hisens architecture, Playback), because the transistor side
-then paid for thousands of steps a point. A table element that kept its tables across analyses (a
-code model of our own, or a compiled element that reads its file once) would
-remove the start-up. Neither was built or measured here.
+then paid for thousands of steps a point. A table element that kept its
+tables across analyses (a code model of our own, or a compiled element that
+reads its file once) would remove the start-up. Neither was built or measured
+here.
 
+Liberty
+-------
+
+Units, thresholds, slew derate, driver waveform, operating conditions and
+voltage map come from the kit's Liberty header of the corner, and the index
+vectors from the same cell in the kit's Liberty. The grid gains points from
+playback alone. At every edge mid-point and cell centre, bilinear
+interpolation is compared with a playback, and the worst point with
+``|bilinear - playback| > 0.3 max(5% of playback, 2 ps)`` is added, until no
+point is over the rule or an axis holds 16 points.
+
+Most candidates interpolate well, so a build plays only those that the grid's
+own curvature puts near the rule. Linear interpolation over an interval h
+misses by h^2 |f''| / 8 at its middle, and f'' of an interval is taken as the
+largest second difference (from three grid points each) of its two end points
+and the points next to them. The end points alone under-predicted the
+transition tables by about 1.7 times. A cell centre adds the two directions. A
+candidate is played where this prediction reaches 0.7 of the rule, or where a
+draw fixed by its coordinates and a seed picks it (10% of the others). A
+sampled candidate found over the rule is counted and listed as missed in
+``build/reports/LIB/CORNER/CELL.liberty.json``, joins the ranking like any
+other, and puts the next pass of that table on every candidate. The build
+prints per cell the check points still over the rule, the misses and the
+passes played in full. ``hisens build --full-check`` plays every candidate.
+Pin capacitance is the input's charge difference between the two end states
+over the supply, so the rise and fall figures are equal.
+
+On the 16 tables of inv_8 and nand3_1 in both libraries at tt, the screened
+build played 7,133 points and the full check 11,858, and both ended on the
+same grids with the same points over the rule (53 on hd inv_8 input rise, 15
+on hdll inv_8 input rise and 1 on hd nand3_1 arc A input rise, each at the
+16-point limit). The screen missed three sampled candidates, each on a
+transition table. These runs were made outside the repository with
+``build.build_liberty`` at both settings on the models of commit cccd55b.
+
+Grid points are played before candidates in each pass, so the candidates find
+their windows between played points. The first pass has no played points, so
+every other row and column of the kit grid plays first, coarse and fine, and
+the rest of it is framed by those.
+
+CI refines the grids of a fixed sample, inv_8 and nand3_1 of both libraries.
+Every other cell is characterised afresh and its Liberty is rebuilt by
+replaying the grid of its committed Liberty (``hisens build --replay CELL``),
+so the code that writes Liberty runs for every cell on every landing, and
+``[[rebuilt]]`` holds each fresh file to its committed copy. ``make release``
+refines every cell. ``tests/built/test_replay.py`` replays hdll inv_8's
+committed grid and holds it to the committed tables by the same rule as
+``[[rebuilt]]``, because no cell outside the sample is built yet.
+
+The sign-off bench
+------------------
+
+``python3 -m hisens.bench`` runs under ``signoff run`` once per corner. For
+every arc-state and both input edges it plays back the CSM at the smallest
+transition and load of the kit's grid and at three points drawn log-uniform
+over the grid's range with a fixed seed, which are never grid points. The
+transistor netlist from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` then runs
+every one of those points in one ngspice session, with a source on every input
+pin (the switching pin takes its edge, the others a flat level) and the window
+that the CSM playback found, so the sky130 models load once per cell and
+corner. It prints:
+
+==================================  ==============================================  =====
+Figure                              Meaning                                         Bound
+==================================  ==============================================  =====
+``delay_share``, ``slew_share``     worst ``|error| / max(5%, 2 ps)`` over the       1
+                                    unseen points
+``small_load_share``                the same at the smallest load and transition     1
+``excursions``                      model nodes that left the table range            0
+``missing_crossings``               measurements with no crossing, CSM or            0
+                                    transistor
+``*_error_pct``, ``*_error_ps``     the error at the worst point, for the report     none
+==================================  ==============================================  =====
+
+Parts not built yet
+-------------------
+
+These parts stand on ``signoff/pending``. Their rules are fixed here so that
+the parts are built to them.
+
+Parametric model
+    Threshold shift is set through ``delvto``, added to each device's own value.
+    The model states one valid range: plus and minus 100 mV for the n and for
+    the p threshold shift, and 0 to 15% supply droop. The range is stored in
+    the model metadata, the 50 parameter vectors are drawn across all of it
+    with a fixed seed, and playback refuses a vector outside it. A shift near
+    the 10 mV step alone would not test the model, because it moves a short
+    delay by less than the 2 ps floor (see the design review table, R2-1).
+
+Timed paths
+    A ``path_error_pct`` spec row with bound 10 takes the worst of a fixed list
+    of paths in each library and written corner, each timed by OpenSTA against
+    a transistor run of the whole path. Its bench gets its own line in the CI
+    budget.

@@ -247,7 +247,7 @@ named here repeat the cases that failed.
        the fast input ramp: hdll nand3_1 arc C, input rise at 0.01 ns into
        0.0996 pF, node sndB peaked at 1.549 V against 1.731 V at a twenty
        times finer step, so the excursion check saw a peak 0.18 V low.
-     - The input edge is cut into 20 collinear pieces, whose corners bound the
+     - The input edge is cut into 20 collinear pieces in all, whose corners bound the
        step while the input moves.
      - ``tests/built/test_playback_extremes.py``.
    * - R3-2
@@ -266,3 +266,60 @@ named here repeat the cases that failed.
        time doubled.
      - ``tests/test_playback.py`` (drive resistance of the weaker element
        times the element count, and stop doublings).
+
+Cases on the playback change
+----------------------------
+
+The change of playback, grid refinement, bench and characterisation described
+in the design notes was searched for failing cases by a reviewer with no part
+in it, who had the specification, the plan and the changed code, and ran short
+ngspice and Python probes outside the repository on the models of commit
+2f41780. The figures below come from those probes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 24 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run here
+   * - R4-1
+     - medium
+     - The committed Liberty samples of hd nand3_1 came from the old playback,
+       whose grid differed from a fresh build (an index_2 point of 1.09 fF
+       against 1.80 fF, and one more row for arc B), so ``[[rebuilt]]`` would
+       fail although every shared value agreed within 0.77 of its rule.
+     - The samples are renewed with every change that moves playback or
+       characterisation; the sign-off configurations say so beside
+       ``[[rebuilt]]``.
+     - ``[[rebuilt]]`` in CI.
+   * - R4-2
+     - low
+     - The second differences under-predicted transition tables by about 1.7
+       times; three sampled candidates were over the rule at 1.04 to 1.25 of
+       it where 0.62 to 0.68 was predicted, and a miss only reached the JSON
+       report.
+     - An interval's curvature reaches the points next to its ends, a sampled
+       miss puts the table's next pass on every candidate, and the build
+       prints misses and full passes per cell.
+     - ``tests/test_grid.py`` (curvature reach, full pass after a miss); the
+       screened and full-check builds of all 16 tables end on the same grids
+       (design notes, Liberty).
+   * - R4-3
+     - low
+     - ``Window.holds`` accepted a given window whose lead was 0.5 E, and such a
+       window moved hd nand3_1 arc C at 1.5 ns and 0.5 fF by 0.102 of the
+       allowance, past the measurement share.
+     - A given window must keep three quarters of its lead and trail, unless
+       the run's start or stop cuts them (``Window.frames``).
+     - ``tests/test_playback.py`` (a window just inside and just past each
+       limit, windows cut at the start and at the stop).
+   * - R4-4
+     - low
+     - At 1.44 V, 1.53 V and 1.95 V the axes ended on a short last step, which
+       the DC sweeps and the AC bias refuse, so ss, ff and the droop corner
+       could not be characterised.
+     - Axes end on the first whole step at or past VDD + 0.6 V.
+     - ``tests/test_characterise.py`` (axis ends at five supplies).
