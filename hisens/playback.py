@@ -488,6 +488,16 @@ def output_first(csm):
     return [csm.output] + [node for node in csm.nodes if node != csm.output]
 
 
+def windowed_cases(csm, points, edge, thresholds, driver, windows, step_scale):
+    """input_cases with a given window each (None where unknown), cut at each stop."""
+    cases = input_cases(csm, points, edge, thresholds, driver, step_scale)
+    if windows is None:
+        return cases
+    if len(windows) != len(cases):
+        raise PlaybackError(f"{len(windows)} windows for {len(cases)} points")
+    return [replace(case, window=clipped(window, case.stop)) for case, window in zip(cases, windows)]
+
+
 def input_cases(csm, points, edge, thresholds, driver, step_scale=1.0):
     cases = []
     for point in points:
@@ -588,12 +598,7 @@ def play(csm, points, edge, thresholds, driver, run_dir, name="csm", windows=Non
     out_edge = output_edge(csm.sense, edge)
     bounds = table_range(csm)
     nodes = output_first(csm)
-    cases = input_cases(csm, points, edge, thresholds, driver, step_scale)
-    if windows is not None:
-        if len(windows) != len(cases):
-            raise PlaybackError(f"{len(windows)} windows for {len(cases)} points")
-        cases = [replace(case, window=clipped(window, case.stop))
-                 for case, window in zip(cases, windows)]
+    cases = windowed_cases(csm, points, edge, thresholds, driver, windows, step_scale)
 
     def session(batch, tag):
         traces = csm_session(csm, [run.case for run in batch], run_dir / f"{name}_{tag}", name)
@@ -707,11 +712,6 @@ def reference(csm, subckt, header, points, edge, thresholds, driver, run_dir, na
     costly transistor run happen once; without them each point runs coarse
     and fine as in `play`.
     """
-    cases = input_cases(csm, points, edge, thresholds, driver, step_scale)
-    if windows is not None:
-        if len(windows) != len(cases):
-            raise PlaybackError(f"{len(windows)} windows for {len(cases)} points")
-        cases = [replace(case, window=clipped(window, case.stop))
-                 for case, window in zip(cases, windows)]
+    cases = windowed_cases(csm, points, edge, thresholds, driver, windows, step_scale)
     return reference_runs([Run(csm, case) for case in cases], subckt, header, thresholds, run_dir,
                           name, corner)
