@@ -159,19 +159,19 @@ The ``table2D`` code model reads and parses its table file at the start of
 every analysis, and every instance reads its own. Every transient therefore
 pays for its tables again before its first step, and several copies in one
 deck do not share that cost. ``benches/playback_cost.py`` measures it apart
-from the steps: in ``reports/playback_cost.md`` a CSM run starts up in about
-8 to 35 ms (four table instances on inv_8, twelve on nand3_1 arc C), which is
-half or more of a point's cost. A transistor run of the same cell starts up in
-1 to 10 ms, and at the same step rule both take about 300 steps a point. So
+from the steps. In ``reports/playback_cost.md`` a CSM run starts up in 7 to
+33 ms (four table instances on inv_8, twelve on nand3_1 arc C), which is half
+to nine tenths of a point's cost of 13 to 63 ms. A transistor run of the same
+cell starts up in 2 to 9 ms, and at their own step rules both take 280 to 310
+steps a point, within 0.32 of max(0.5%, 0.1 ps) of a ten times finer step. So
 the CSM of these small cells is no cheaper than their transistors in ngspice:
-the ratio of a point's cost, transistors over CSM, lies between about 0.5 and
-3. The architecture's measurement at the old rule, which forced both sides
-to the same small step for the whole run, gave 14 for inv_8 and 1.7 for
-nand3_1 arc C (Hisens architecture, Playback), because the transistor side
-then paid for thousands of steps a point. A table element that kept its
-tables across analyses (a code model of our own, or a compiled element that
-reads its file once) would remove the start-up. Neither was built or measured
-here.
+the ratio of a point's cost, transistors over CSM, lies between 0.4 and 2.5.
+The architecture's measurement at the old rule, which forced both sides to
+the same small step for the whole run, gave 14 for inv_8 and 1.7 for nand3_1
+arc C (Hisens architecture, Playback), because the transistor side then paid
+for thousands of steps a point. A table element that kept its tables across
+analyses (a code model of our own, or a compiled element that reads its file
+once) would remove the start-up. Neither was built or measured here.
 
 Liberty
 -------

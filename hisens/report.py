@@ -86,6 +86,14 @@ def cell_medians(lib, corner, root):
     return {cell: 100 * statistics.median(values) for cell, values in errors.items()}
 
 
+def fault_rows(lib, signoff):
+    """Each planted fault of a sign-off run: its status and what caught it, as printed."""
+    faults = signoff.get("checks", {}).get("faults")
+    if faults is None:
+        raise ReportError(f"the {lib} sign-off report has no faults check")
+    return [[lib, item["name"], item["status"], item["text"]] for item in faults.get("items", [])]
+
+
 def steps(root):
     rows = []
     for step in STEPS:
@@ -105,10 +113,11 @@ def table(header, rows):
 
 
 def render(root, corner, cells, note):
-    bench, grids, medians = [], [], []
+    bench, grids, medians, faults = [], [], [], []
     for lib in kit.LIBRARIES:
         signoff = read_json(Path(root) / "build" / "signoff" / lib / "report.json")
         bench += bench_rows(lib, cells, signoff)
+        faults += fault_rows(lib, signoff)
         grids += grid_rows(lib, corner, cells, root)
         median = signoff.get("figures", {}).get(f"kit_median_error_{corner}_plain_pct")
         per_cell = cell_medians(lib, corner, root)
@@ -135,6 +144,11 @@ def render(root, corner, cells, note):
     lines += table(["lib", "cell", "arc-state", "input edge", "grid", "size", "added transitions",
                     "added loads", "points over rule", "played", "skipped / sampled / missed",
                     "core-seconds"], grids)
+    lines += ["", "## Planted faults", "",
+              "What the sign-off command printed for each fault of the run; a fault that "
+              "passes was caught on the named row.", ""]
+    lines += table(["lib", "fault", "status", "sign-off text"],
+                   faults or [["all", "none", "", "no fault is listed"]])
     lines += ["", "## Steps", "", "Core-seconds are user plus system CPU of the step.", ""]
     lines += table(["step", "core-seconds", "wall s"], steps(root))
     return "\n".join(lines) + "\n"

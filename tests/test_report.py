@@ -34,3 +34,20 @@ def test_empty_reference_file_fails(tmp_path):
     (folder / "reference.tt.csv").write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n")
     with pytest.raises(report.ReportError, match="no entry"):
         report.cell_medians("hd", "tt", tmp_path)
+
+
+def test_fault_rows_keep_what_sign_off_printed():
+    signoff = {"checks": {"faults": {"items": [
+        {"name": "axes_swapped_delay", "status": "pass",
+         "text": "caught by spec:inv_8_delay_share: 74.2 (at most 1) at tt"},
+        {"name": "axes_swapped_excursions", "status": "fail", "text": "no item went from pass to fail"}]}}}
+    rows = report.fault_rows("hd", signoff)
+    assert rows == [["hd", "axes_swapped_delay", "pass",
+                     "caught by spec:inv_8_delay_share: 74.2 (at most 1) at tt"],
+                    ["hd", "axes_swapped_excursions", "fail", "no item went from pass to fail"]]
+    assert report.fault_rows("hdll", {"checks": {"faults": {"status": "n/a"}}}) == []
+
+
+def test_fault_rows_without_the_check_fail():
+    with pytest.raises(report.ReportError, match="no faults check"):
+        report.fault_rows("hd", {"checks": {}})
