@@ -767,3 +767,28 @@ def test_padded():
 
     axes, values = padded(CHARGE)
     assert axes is CHARGE.axes and values is CHARGE.values
+
+
+# Agreement with a ten times finer step
+
+@pytest.mark.parametrize("value, finer, inside", [
+    # 0.5% of 100 ps is 0.5 ps
+    (0.1004999, 0.1, True),
+    (0.1005001, 0.1, False),
+    (0.0995001, 0.1, True),
+    (0.0994999, 0.1, False),
+    # under 20 ps the 0.1 ps floor sets the limit
+    (0.0100999, 0.01, True),
+    (0.0101001, 0.01, False),
+    (-0.0050999, -0.005, True),
+    (-0.0051001, -0.005, False),
+])
+def test_step_share_limit(value, finer, inside):
+    assert (playback.step_share(value, finer) <= 1) is inside
+    assert playback.step_share(finer, finer) == 0
+
+
+@pytest.mark.parametrize("value, finer", [(None, 0.1), (0.1, None), (math.nan, 0.1), (0.1, math.inf)])
+def test_step_share_needs_two_values(value, finer):
+    with pytest.raises(PlaybackError):
+        playback.step_share(value, finer)
