@@ -13,7 +13,6 @@ import math
 import resource
 import statistics
 import sys
-from pathlib import Path
 
 from hisens import build, kit, model, netlist, playback, spice
 from hisens.playback import Point

@@ -290,7 +290,6 @@ def evaluate(player, index_1, index_2, share, pct, floor, screen=None):
 
     judged = [(order, point, kind) for order, (point, kind) in enumerate(points)
               if point in player.cache]
-    ratios = {}
     errors = {}
     limits = {}
     if judged:
