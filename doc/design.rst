@@ -78,11 +78,14 @@ it the side of its charge partition. The capacitance at those 31 points of
 each element moves by up to 45% between two decks whose matrices are ordered
 differently, and the charge tables near them by about 2% of their peak. Away
 from those points, separate decks reproduce the capacitance of a shared deck
-to 5e-6.
+to 5e-6. These figures come from runs made outside the repository on hd and
+hdll inv_8 and nand3_1 at tt, against the models of commit 6d7cb97, while the
+element decks were built.
 
 Our decks load only the ``.param`` lines and the continuous MOSFET models of
-the kit's model library section (``kit.model_section``), in 0.1 s instead of
-the 6.4 s that the whole section takes with its legacy discrete models.
+the kit's model library section (``kit.model_section``), in 0.15 s instead of
+the 9 to 10 s that the whole section takes with its legacy discrete models
+(``reports/playback_cost.md``).
 ``tests/built/test_model_header.py`` holds operating points of kit cells under
 both to 1e-9.
 
@@ -108,10 +111,12 @@ crossings and its edge time E (the time between the slew thresholds). The fine
 run then places breakpoints every 0.15 E from 2 E before the first crossing to
 1 E after the last, so the step is bounded only while the output moves. Each
 breakpoint cuts ngspice's step to a tenth of the next gap, so the window holds
-about five steps a gap. The breakpoints come from a PULSE source on a dummy
+about five steps a gap (553 steps over 125 gaps in a short run made outside
+the repository). The breakpoints come from a PULSE source on a dummy
 node whose corners fall every 0.15 E (four corners a period, a count of
-periods), because ngspice silently drops an ``alter`` line of about 8 kB, which
-a PWL of breakpoints soon reaches. Control lines are held under 4,000
+periods), because ngspice silently dropped an ``alter`` line of 9 kB (500 PWL
+corners, in a short run made outside the repository), which a PWL of
+breakpoints soon reaches. Control lines are held under 4,000
 characters, and every run checks that its recorded input crosses mid-supply
 where its own edge does, so an alter that did not take cannot pass unseen.
 
@@ -135,7 +140,7 @@ The transistor reference takes the window of the CSM playback of the same
 point. A given window must still hold the point's own crossings with three
 quarters of its lead and trail (unless the start of the run or its stop cuts
 them), because a lead of 0.5 E moved hd nand3_1 arc C at 1.5 ns and 0.5 fF by
-0.10 of the allowance. A point that fails this, or that misses a crossing,
+0.10 of the allowance in the review probes (R4-3 in the design review table). A point that fails this, or that misses a crossing,
 runs again coarse and fine. A coarse run with a missing
 crossing runs again with its stop time doubled, at most three times, and keeps
 its result after that, so the miss is counted.
@@ -189,7 +194,7 @@ own curvature puts near the rule. Linear interpolation over an interval h
 misses by h^2 |f''| / 8 at its middle, and f'' of an interval is taken as the
 largest second difference (from three grid points each) of its two end points
 and the points next to them. The end points alone under-predicted the
-transition tables by about 1.7 times. A cell centre adds the two directions. A
+transition tables by about 1.7 times in the review probes (R4-2). A cell centre adds the two directions. A
 candidate is played where this prediction reaches 0.7 of the rule, or where a
 draw fixed by its coordinates and a seed picks it (10% of the others). A
 sampled candidate found over the rule is counted and listed as missed in

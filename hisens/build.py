@@ -302,10 +302,14 @@ def liberty_report(root, lib, corner_name, short):
         raise model.ModelError(f"cannot read the Liberty report {path}: {err}") from err
 
 
+def over_rule_points(arc):
+    """Check points of one table of a Liberty report still over the rule (a point may hold two tables)."""
+    return len({tuple(entry["point"]) for entry in arc.get("over_rule", [])})
+
+
 def grid_summary(report):
     """One line on a Liberty report: points over the rule, and what the screen missed."""
-    over = sum(len({tuple(entry["point"]) for entry in arc.get("over_rule", [])})
-               for arc in report["arcs"])
+    over = sum(over_rule_points(arc) for arc in report["arcs"])
     missed = sum(len(arc.get("missed", [])) for arc in report["arcs"])
     full = sum(arc.get("full_passes", 0) for arc in report["arcs"])
     if report.get("grid") == "replayed":

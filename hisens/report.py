@@ -9,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import kit
+from . import build, kit
 
 BENCH_FIGURES = ("delay_share", "slew_share", "small_load_share", "excursions", "missing_crossings",
                  "delay_error_pct", "delay_error_ps", "slew_error_pct", "slew_error_ps")
@@ -56,7 +56,7 @@ def grid_rows(lib, corner, cells, root):
         for arc in report["arcs"]:
             added_1 = ", ".join(f"{x:.4g}" for x in sorted(arc.get("added_index_1", []))) or "none"
             added_2 = ", ".join(f"{1000 * y:.3g}" for y in sorted(arc.get("added_index_2", []))) or "none"
-            over = len({tuple(entry["point"]) for entry in arc.get("over_rule", [])})
+            over = build.over_rule_points(arc)
             screened = (f"{arc['skipped']} / {arc['sampled']} / {len(arc['missed'])}"
                         if "skipped" in arc else "not screened")
             seconds = arc.get("core_seconds")
