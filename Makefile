@@ -2,13 +2,19 @@
 
 PYTHON ?= python3
 LIBS := hd hdll
-CELLS ?= inv_8 nand3_1
+# costliest build first, so that a pool of two workers ends together
+ALL_CELLS := xor2_1 mux2_1 a21oi_2 nand3_1 buf_8 inv_8
+CELLS ?= $(ALL_CELLS)
 # cells whose Liberty grid is refined on every build; the others replay their committed grid
 SAMPLE := inv_8 nand3_1
 REPLAY ?= $(filter-out $(SAMPLE),$(CELLS))
 CORNER ?= tt
-ALL_CELLS := inv_8 nand3_1 a21oi_2 xor2_1 mux2_1 buf_8
 TOOLS := ngspice sta yosys signoff
+# One BLAS thread a process, as the hisens package sets it; a script or test
+# that loads numpy before hisens would otherwise start one thread a core.
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
+export MKL_NUM_THREADS := 1
 TIME := /usr/bin/time
 STEPS := build/steps
 VERDICTS := build/verdicts

@@ -1,5 +1,9 @@
 * hisens CSM playback of $cell $arc, input $edge
 .temp $temp
+* A node that both its transistors leave floating has no conductance in the
+* tables, and ngspice stopped on one with a timestep too small; 1 Tohm to
+* ground on every node draws at most 2.4 pA.
+.option rshunt=1e12
 vpwr vpwr 0 $vdd
 
 * table models

@@ -18,13 +18,49 @@ characterise is the one sign-off runs again. A DC evaluation of the netlist
 over every input vector gives the truth table, the Liberty ``function``, the
 arc-states and the DC voltage of every net in each state.
 
-For one arc-state the output stage is split into its pull-down (nfet) and
-pull-up (pfet) networks. Each network is cut at the rails, the output and
-every kept stack node, and each piece becomes one table element. A stack node
-is kept when it lies between the output and a switching transistor, because a
-quasi-static table of the whole stack cannot follow the charge it holds.
-Pieces between the same model nodes merge, so the eight parallel fingers of hd
-inv_8 form one element. For nand3_1 this gives:
+For one arc-state we model every stage that the pin's edge passes on its way
+to the output, and the output of each such stage is a model node. An earlier
+stage's output is an internal node with its own currents and charges (buf_8's
+middle node, xor2_1's NOR output, mux2_1's select inverter and complex gate).
+A stage the edge does not reach is left out, and its output is held at its
+logic level wherever it gates a modelled stage (mux2_1's select inverter in
+the data arcs).
+
+Each network of a modelled stage (pull-down nfets, pull-up pfets) is cut at
+the rails, the stage output and every kept stack node, and each piece becomes
+one table element. A transistor switches when its gate is a moving net, that
+is the pin or a modelled stage output. The others are held on or held off by
+the side inputs and the held internal nets. A stack node is kept in two cases:
+
+* it lies on a channel path from the output to the far end of a switching
+  transistor, through transistors that are held on or switch on another gate
+  net. The path may pass another switching transistor, so in xor2_1 the node
+  between the NOR-gated pfet and the pin's pfet is kept. A held-off
+  transistor ends the path, so a node it cuts off from the output stays
+  inside its element and is solved by DC;
+* it is joined to the output through transistors that are held on. Its
+  charge follows the output through a channel and lags a fast edge. In
+  a21oi_2 B1 with A1 high and A2 low, the nodes below the A1 nfets are kept.
+
+A quasi-static table of a whole stack cannot follow the charge such a node
+holds. The probes behind these rules ran the sign-off bench's points on hd and
+hdll at tt, outside the repository, while the rules were built. With only the
+plain rule of the first cells (a path through held transistors alone), hd
+xor2_1 reached a delay share of 1.76 and a small-load share of 2.50, and its
+output dipped to -0.64 V against -0.37 V in the transistors. Without the
+second case, a21oi_2 reached small-load shares of 1.60 (hd) and 1.45 (hdll),
+and mux2_1 slew shares of 1.01, where the complex gate's node beside a
+held-on data transistor was lumped into the output. A path through held-off
+transistors, which an earlier version allowed, kept floating nodes such as
+hdll mux2_1's node between its select pfet and the A0 pfet, which a 0.01 ns
+select edge kicked past the table (R5-1 in the design review table).
+
+An element's axes are the moving nets that gate it (the pin first), then its
+model nodes on the channel. Pieces in parallel between the same model nodes
+merge when the moving nets of one include those of the other, so the eight
+fingers of hd inv_8 form one element, while in xor2_1 arc B the nfet gated by
+the NOR output stays apart from the B stack and both stay 2D. An element of
+rank above 3 is refused. For nand3_1 this gives:
 
 ============  ==============================  ====================================
 Arc-state     Kept stack nodes                Elements (all 2D)
@@ -34,10 +70,14 @@ B (A, C high) the node next to Y              A transistor (Y, n1), B and C (B, 
 C (A, B high) both                            A (Y, n1), B (n1, n2), C (C, n2), pull-up (C, Y)
 ============  ==============================  ====================================
 
-The architecture expects a 3D element for arc B. By its own rule the node
-between the B and C transistors lies beyond the switching transistor, so it is
-not kept and the B element stays 2D. The bench and the sign-off ``arcs``
-check measure arc B like the others.
+The architecture expects a 3D element for nand3_1 arc B, and for mux2_1's
+complex gate under S. By the rules above the node between the B and C
+transistors lies beyond the switching transistor, so it is not kept and the B
+element stays 2D. In mux2_1 S every node between the complex gate's output
+and a select transistor is kept, so each transistor of the complex gate is its
+own 2D element, on its gate where the gate moves and on its model nodes.
+The 3D elements are xor2_1's NOR-gated pfet, between the output and the kept
+node below it, in every xor2_1 arc-state of both libraries.
 
 DC tables
 ---------
@@ -46,21 +86,49 @@ Each element is characterised alone, in its own deck and ngspice process, so
 that a sweep evaluates that element's devices and no others. Elements with the
 same devices, held nets and axes are characterised once (the A transistor of
 nand3_1 appears in arcs B and C). Each element is forced by its own voltage
-sources. A 2D DC sweep at 50 mV gives the current drawn out of each model
+sources. A 2D DC sweep at 40 mV gives the current drawn out of each model
 node, from 0.6 V below ground to 0.6 V above the supply, the top end rounded
 up to a whole step so that the axis stays uniform at any supply (1.44 V ends
-at 2.05 V). The margin is 0.6 V
-rather than the planned 0.4 V because hd inv_8, driven by a 0.01 ns edge into
-0.5 fF, kicks its output to 2.218 V (``tests/built/test_playback_extremes.py``
-runs the transistors at that point), and a table held flat beyond its edge then
-loses the node's capacitance. Pull-up tables are indexed by ``VPWR - v``,
-pull-down tables by ``v``.
+at 2.04 V). The margin is 0.6 V rather than the planned 0.4 V because hd
+inv_8, driven by a 0.01 ns edge into 0.5 fF, kicks its output to 2.218 V
+(``tests/built/test_playback_extremes.py`` runs the transistors at that
+point), and a table held flat beyond its edge then loses the node's
+capacitance. Pull-up tables are indexed by ``VPWR - v``, pull-down tables by
+``v``.
+
+The step is 40 mV rather than the planned 50 mV. At 50 mV the bench put hd
+a21oi_2 arc A2 at a delay share of 1.004, at its unseen point of 1.43 ns and
+0.99 fF, where the output switches while the input is still moving slowly and
+a few millivolts of error in the balance of the two networks move the delay
+by picoseconds. The edge check did not see it, because every mid-point was
+within 0.2% of the peak current. The same point gave 0.81 at 40 mV, 0.67 at
+30 mV and 0.62 at 25 mV. Two other draws of unseen points (seeds 20261301
+and 20261302) gave 0.27 to 0.69 at both 50 and 40 mV, so the finer step did
+not trade one point for another. These runs were made outside the repository
+on the working tree of this change. At 1.80 V a 2D table holds 76 by 76
+points, inside the limit of 8,000.
 
 Two more sweeps in the same deck measure the table at its edge mid-points. An
 interval whose mid-point misses by more than 1% of the peak current gets a
 plane there, worst first, within the point limit of 8,000. The cell centres
 enter the table only where a new row crosses a new column, so they are swept,
 in a second deck, only when both axes gain planes.
+
+A 3D element starts at 100 mV (31 points an axis at 1.80 V, 29,791 in all)
+and gets the same check with one mid-point sweep per axis, and planes on the
+failing axes within 60,000 points. Where planes are added on two or three
+axes, the lines where they cross are swept in one more deck per set of axes.
+The only 3D element of the six cells is xor2_1's NOR-gated pfet, between the
+output and the kept node below it. Its size, planes and cost are in
+``reports/table_sizes.md``. With its charge tables on a 200 mV grid instead
+of 100 mV, a point of playback cost about a third less but the bench's delay
+share of hd xor2_1 rose from 0.74 to 1.08, so the charge grid stays at 100 mV.
+
+Every playback deck carries ``.option rshunt=1e12``, which puts 1 Tohm from
+every node to ground and draws at most 2.4 pA. ngspice stopped with a
+timestep too small on a floating stack node of hdll mux2_1 under the earlier
+keep rule, and the option keeps any node that both its transistors leave
+floating solvable.
 
 Charges come from an AC analysis near 10 MHz at every point of a 100 mV grid,
 which gives the small-signal capacitance matrix. A B-source that reads
@@ -205,6 +273,14 @@ passes played in full. ``hisens build --full-check`` plays every candidate.
 Pin capacitance is the input's charge difference between the two end states
 over the supply, so the rise and fall figures are equal.
 
+Each pin gets one timing group per sense. Where a pin has several side states
+of one sense (a21oi_2 B1 has three, each data input of mux2_1 two), every
+point is played in every state and each table entry takes the largest value,
+the slowest state, so the group needs no ``when``. A pin with two senses
+(xor2_1 A and B, mux2_1 S) gets one group per sense, with the side states of
+that sense as its ``when`` and ``sdf_cond`` (``!A0&A1`` and
+``A0==1'b0&&A1==1'b1`` for the positive-unate S group of mux2_1).
+
 On the 16 tables of inv_8 and nand3_1 in both libraries at tt, the screened
 build played 7,133 points and the full check 11,858, and both ended on the
 same grids with the same points over the rule (53 on hd inv_8 input rise, 15
@@ -225,7 +301,7 @@ so the code that writes Liberty runs for every cell on every landing, and
 ``[[rebuilt]]`` holds each fresh file to its committed copy. ``make release``
 refines every cell. ``tests/built/test_replay.py`` replays hdll inv_8's
 committed grid and holds it to the committed tables by the same rule as
-``[[rebuilt]]``, because no cell outside the sample is built yet.
+``[[rebuilt]]``, so the replay path of a sample cell is checked too.
 
 The sign-off bench
 ------------------

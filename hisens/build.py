@@ -3,7 +3,7 @@
 import json
 import resource
 import time
-from dataclasses import asdict
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
@@ -19,25 +19,37 @@ def child_seconds():
 
 
 def element_record(element):
-    return {"name": element.name, "network": element.network, "axes": list(element.axes),
-            "currents": list(element.currents), "held": dict(element.held),
-            "devices": [device.name for device in element.devices]}
+    record = {"name": element.name, "network": element.network, "axes": list(element.axes),
+              "currents": list(element.currents), "held": dict(element.held),
+              "devices": [device.name for device in element.devices]}
+    if element.whole:
+        record["whole"] = True
+    return record
 
 
-def arc_states(cell, table):
+def arc_states(cell, table, form="full"):
     found = []
     for output in cell.outputs:
         for arc in logic.arcs(table, output):
-            found.append((arc, elements.arc_model(cell, arc)))
+            # internal nets that the edge does not move are held at their level before it
+            voltages = table.row(arc.before()).voltages
+            levels = {net: int(voltages[net] > table.corner.vdd / 2) for net in cell.internal_nets}
+            found.append((arc, elements.arc_model(cell, arc, levels, form)))
     return found
 
 
-def build_models(lib, short, corner, root=kit.ROOT):
-    """Characterise one cell at one corner and store its CSMs; returns the store path."""
+def build_models(lib, short, corner, root=kit.ROOT, form="full"):
+    """Characterise one cell at one corner and store its CSMs; returns the store path.
+
+    `form` is one of elements.FORMS and is recorded in the model metadata.
+    """
+    if form not in elements.FORMS:
+        raise elements.ElementError(f"unknown model form {form!r}: expected one of "
+                                    f"{', '.join(elements.FORMS)}")
     cell = netlist.read_cell(lib, short)
     run_root = Path(root) / "build" / "run" / lib / corner.name / short
     table = logic.evaluate(cell, corner, run_root / "logic")
-    states = arc_states(cell, table)
+    states = arc_states(cell, table, form)
     if not states:
         raise elements.ElementError(f"{cell.name}: no input toggles an output")
 
@@ -59,9 +71,10 @@ def build_models(lib, short, corner, root=kit.ROOT):
     meta = {"netlist": str(cell.source), "ngspice": spice.ngspice_version(),
             "function": {output: logic.function(table, output) for output in cell.outputs},
             "inputs": list(cell.inputs), "outputs": list(cell.outputs),
-            "current_step_v": characterise.CURRENT_STEP, "charge_step_v": characterise.CHARGE_STEP,
+            "current_step_v": characterise.CURRENT_STEP,
+            "current_step_3d_v": characterise.CURRENT_STEP_3D, "charge_step_v": characterise.CHARGE_STEP,
             "margin_v": characterise.MARGIN, "charge_unit": "fC", "current_unit": "A",
-            "wall_seconds": round(time.time() - started, 1)}
+            "form": form, "wall_seconds": round(time.time() - started, 1)}
     path = model.model_path(root, lib, corner.name, short)
     model.save(csms, path, meta)
     return path
@@ -197,6 +210,65 @@ def pin_capacitance(csms, pin):
     raise model.ModelError(f"no arc-state switches pin {pin}")
 
 
+@dataclass
+class TimingGroup:
+    """Arc-states written as one timing group: one pin, one sense, every entry the slowest state."""
+    pin: str
+    sense: str
+    csms: list
+    when: str | None = None
+    sdf_cond: str | None = None
+
+    @property
+    def key(self):
+        return "+".join(csm.key for csm in self.csms)
+
+
+def side_condition(sides, pin_order):
+    """Liberty `when` and `sdf_cond` of a set of side states, e.g. "!A0&A1" and "A0==1'b0&&A1==1'b1"."""
+    products, conditions = [], []
+    for side in sides:
+        names = [name for name in pin_order if name in side]
+        products.append("&".join(name if side[name] else f"!{name}" for name in names))
+        conditions.append("&&".join(f"{name}==1'b{side[name]}" for name in names))
+    if len(products) == 1:
+        return products[0], conditions[0]
+    return (" | ".join(f"({product})" for product in products),
+            " || ".join(f"({condition})" for condition in conditions))
+
+
+def timing_groups(csms):
+    """One group per pin and sense. A pin with two senses gets `when` and `sdf_cond` on each group."""
+    pin_order = list(csms[0].meta["inputs"])
+    groups = []
+    for pin in dict.fromkeys(csm.pin for csm in csms):
+        states = [csm for csm in csms if csm.pin == pin]
+        senses = list(dict.fromkeys(csm.sense for csm in states))
+        for sense in senses:
+            members = [csm for csm in states if csm.sense == sense]
+            group = TimingGroup(pin, sense, members)
+            if len(senses) > 1:
+                group.when, group.sdf_cond = side_condition([csm.side for csm in members], pin_order)
+            groups.append(group)
+    return groups
+
+
+def group_playback(csms, edge, thresholds, driver, run_root, log):
+    """A grid.refine playback of a timing group: per point, each table's slowest side state."""
+    plays = [edge_playback(csm, edge, thresholds, driver, run_root / csm.key, log) for csm in csms]
+    if len(plays) == 1:
+        return plays[0]
+
+    def run(points):
+        found = [play(points) for play in plays]
+        common = set(found[0]).intersection(*found[1:])
+        return {point: {name: max(values[point][name] for values in found)
+                        for name in found[0][point]}
+                for point in common}
+
+    return run
+
+
 def committed_path(root, lib, corner_name, full):
     return Path(root) / "liberty" / lib / corner_name / f"{full}.lib"
 
@@ -230,23 +302,18 @@ def build_liberty(lib, short, corner, root=kit.ROOT, refine=True, screen=None):
 
     report = {"cell": full, "lib": lib, "corner": corner.name,
               "grid": "refined" if refine else "replayed", "arcs": []}
-    by_pin = {}
-    for csm in csms:
-        by_pin.setdefault(csm.pin, []).append(csm)
     timing = []
-    for pin, group in by_pin.items():
-        if len(group) != 1:
-            raise model.ModelError(f"{full}: pin {pin} has {len(group)} side states; "
-                                   f"one timing group per pin is written for single-state pins only")
-        csm = group[0]
+    for group in timing_groups(csms):
         tables = {}
         for edge in ("rise", "fall"):
             log = []
             spent = child_seconds()
-            play = edge_playback(csm, edge, thresholds, driver, run_root / csm.key, log)
-            out = playback.output_edge(csm.sense, edge)
+            play = group_playback(group.csms, edge, thresholds, driver, run_root, log)
+            out = playback.output_edge(group.sense, edge)
             names = (f"cell_{out}", f"{out}_transition")
-            entry = {"pin": pin, "key": csm.key, "input_edge": edge}
+            entry = {"pin": group.pin, "key": group.key, "input_edge": edge}
+            if group.when is not None:
+                entry["when"] = group.when
             if refine:
                 refinement = grid.refine(indices.index_1, indices.index_2, play, screen=screen)
                 index_1, index_2, values = refinement.index_1, refinement.index_2, refinement.values
@@ -260,11 +327,12 @@ def build_liberty(lib, short, corner, root=kit.ROOT, refine=True, screen=None):
                     "sampled": refinement.sampled, "full_passes": refinement.full_passes,
                     "missed": [list(point) for point in refinement.missed]}
             else:
-                grids = {committed.get((pin, name)) for name in names}
+                related = liberty.arc_key(group.pin, group.when)
+                grids = {committed.get((related, name)) for name in names}
                 if len(grids) != 1 or None in grids:
-                    raise model.ModelError(f"{full} pin {pin}: the committed Liberty has no one "
+                    raise model.ModelError(f"{full} pin {related}: the committed Liberty has no one "
                                            f"grid for {' and '.join(names)}")
-                index_1, index_2 = (np.array(index) for index in committed[(pin, names[0])])
+                index_1, index_2 = (np.array(index) for index in committed[(related, names[0])])
                 values = replay(list(index_1), list(index_2), play)
             for name, array in values.items():
                 tables[name] = (index_1, index_2, array)
@@ -273,7 +341,7 @@ def build_liberty(lib, short, corner, root=kit.ROOT, refine=True, screen=None):
                       "played": len(log), "steps": sum(result.steps for result in log),
                       "core_seconds": round(child_seconds() - spent, 2)}
             report["arcs"].append(entry)
-        timing.append(liberty.Timing(pin, csm.sense, tables))
+        timing.append(liberty.Timing(group.pin, group.sense, tables, group.when, group.sdf_cond))
 
     inputs = []
     for pin in csms[0].meta["inputs"]:

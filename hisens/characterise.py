@@ -11,6 +11,7 @@ are indexed by VPWR - v, pull-down tables by v.
 import math
 import time
 from dataclasses import dataclass, field, replace
+from itertools import combinations
 
 import numpy as np
 from scipy.sparse import coo_matrix
@@ -19,9 +20,10 @@ from scipy.sparse.linalg import lsqr
 from . import decks, spice
 
 # Table margin beyond the rails. hd inv_8 driven by a 0.01 ns edge into
-# 0.5 fF kicks its output to 2.218 V at 1.80 V, past a 0.4 V margin.
+# 0.5 fF kicks its output to 2.218 V, past a 0.4 V margin.
 MARGIN = 0.6
-CURRENT_STEP = 0.05
+CURRENT_STEP = 0.04
+CURRENT_STEP_3D = 0.1
 CHARGE_STEP = 0.1
 AC_FREQUENCY = 1e7
 CHECK_SHARE = 0.01
@@ -330,15 +332,15 @@ def run_element(cell, prefix, element, corner, run_dir, deck_name, sweeps, charg
 def element_tables(cell, prefix, element, corner, run_dir, name):
     """Current and charge tables of one element, in the table frame."""
     vdd = corner.vdd
-    grid = axis(vdd, CURRENT_STEP)
+    rank = element.rank
+    grid = axis(vdd, CURRENT_STEP_3D if rank == 3 else CURRENT_STEP)
     mids = np.round(0.5 * (grid[:-1] + grid[1:]), 9)
     charge_grid = axis(vdd, CHARGE_STEP)
-    rank = element.rank
 
     sweeps = {"grid": [grid] * rank}
-    if rank == 2:
-        sweeps["mid0"] = [mids, grid]
-        sweeps["mid1"] = [grid, mids]
+    if rank >= 2:
+        for along in range(rank):
+            sweeps[f"mid{along}"] = [mids if k == along else grid for k in range(rank)]
     measured, capacitance = run_element(cell, prefix, element, corner, run_dir, f"{name}_{prefix}", sweeps,
                                         charge_grid, ac=True)
 
@@ -351,6 +353,13 @@ def element_tables(cell, prefix, element, corner, run_dir, name):
                                    {"centre": [mids, mids]}, charge_grid, ac=False)
             return found["centre"]
         currents_abs, axes_abs, check = refine_planes(element, grid, mids, measured, currents_abs, centre)
+    elif rank == 3:
+        def crossing(label, axes_values):
+            found, _ = run_element(cell, prefix, element, corner, run_dir, f"{name}_{prefix}_{label}",
+                                   {label: axes_values}, charge_grid, ac=False)
+            return found[label]
+        currents_abs, axes_abs, check = refine_planes_3d(element, grid, mids, measured, currents_abs,
+                                                         crossing)
 
     charges_abs = {}
     for row, net in enumerate(element.axes):
@@ -438,3 +447,62 @@ def refine_planes(element, grid, mids, measured, currents, centre=None):
         full[1::2, 1::2] = centres[k]
         refined[net] = full[np.ix_(keep0, keep1)]
     return refined, [full_axis[keep0], full_axis[keep1]], check
+
+
+def refine_planes_3d(element, grid, mids, measured, currents, crossing):
+    """Edge mid-point check of a 3D table and one pass of planes on the failing axes.
+
+    As refine_planes, within POINT_LIMIT[3]. Where planes are added on two or
+    three axes, the lines where they cross are not in any mid-point sweep, so
+    `crossing(label, axes_values)` sweeps them, once per set of axes.
+    """
+    rank = 3
+    peak = max(float(np.max(np.abs(values))) for values in currents.values())
+    worst = {}
+    for along in range(rank):
+        worst[along] = np.zeros(len(mids))
+        others = tuple(k for k in range(rank) if k != along)
+        for k, net in enumerate(element.currents):
+            estimate = interpolate_midpoints(currents[net], along)
+            error = np.abs(estimate - measured[f"mid{along}"][k]) / peak
+            worst[along] = np.maximum(worst[along], np.moveaxis(error, along, 0).max(axis=(1, 2)))
+    check = {"peak_a": peak, "edge_error_share": [float(worst[k].max()) for k in range(rank)]}
+
+    queue = sorted(((worst[along][i], along, int(i)) for along in range(rank)
+                    for i in range(len(mids)) if worst[along][i] > CHECK_SHARE), reverse=True)
+    chosen = {along: [] for along in range(rank)}
+    size = [len(grid)] * rank
+    for _, along, i in queue:
+        grown = list(size)
+        grown[along] += 1
+        if int(np.prod(grown)) > POINT_LIMIT[3]:
+            continue
+        chosen[along].append(i)
+        size = grown
+    failing = [sum(1 for _, along, _ in queue if along == k) for k in range(rank)]
+    check["planes_added"] = [len(chosen[k]) for k in range(rank)]
+    check["planes_left_over"] = [failing[k] - len(chosen[k]) for k in range(rank)]
+    if not any(chosen.values()):
+        return currents, [grid.copy() for _ in range(rank)], check
+
+    # every pattern of grid and mid coordinates that the kept planes need
+    full_axis = np.sort(np.concatenate([grid, mids]))
+    blocks = {(): None}
+    for along in range(rank):
+        blocks[(along,)] = measured[f"mid{along}"]
+    refined_axes = [k for k in range(rank) if chosen[k]]
+    for count in (2, 3):
+        for subset in combinations(refined_axes, count):
+            label = "mid" + "".join(str(k) for k in subset)
+            blocks[subset] = crossing(label, [mids if k in subset else grid for k in range(rank)])
+
+    keep = [sorted(set(range(0, len(full_axis), 2)) | {2 * i + 1 for i in chosen[k]})
+            for k in range(rank)]
+    refined = {}
+    for index, net in enumerate(element.currents):
+        full = np.full((len(full_axis),) * rank, np.nan)
+        for subset, arrays in blocks.items():
+            where = tuple(slice(1, None, 2) if k in subset else slice(0, None, 2) for k in range(rank))
+            full[where] = currents[net] if subset == () else arrays[index]
+        refined[net] = full[np.ix_(*keep)]
+    return refined, [full_axis[keep[k]] for k in range(rank)], check

@@ -9,6 +9,9 @@ import traceback
 
 from . import build, grid, kit, model
 
+# the six cells, costliest build first
+CELLS = ("xor2_1", "mux2_1", "a21oi_2", "nand3_1", "buf_8", "inv_8")
+
 
 def build_one(lib, short, corner_name, liberty_too, refine=True, full_check=False,
               liberty_only=False):
@@ -40,7 +43,8 @@ def build_one(lib, short, corner_name, liberty_too, refine=True, full_check=Fals
 
 
 def command_build(args):
-    jobs = [(lib, cell) for lib in args.lib for cell in args.cells]
+    # cells in the order given, each in every library, so the costly ones start first
+    jobs = [(lib, cell) for cell in args.cells for lib in args.lib]
     replayed = set(args.replay)
     unknown = replayed - set(args.cells)
     if unknown:
@@ -73,7 +77,7 @@ def main(argv=None):
     make = commands.add_parser("build", help="characterise, play back and write Liberty")
     make.add_argument("--lib", nargs="+", default=list(kit.LIBRARIES), choices=kit.LIBRARIES)
     make.add_argument("--corner", default="tt")
-    make.add_argument("--cells", nargs="+", default=["inv_8", "nand3_1"])
+    make.add_argument("--cells", nargs="+", default=list(CELLS))
     make.add_argument("--models-only", action="store_true", help="stop after the DC tables")
     make.add_argument("--liberty-only", action="store_true",
                       help="play back the stored models without characterising them again")

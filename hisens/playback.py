@@ -183,7 +183,8 @@ def drive_resistance(csm, edge):
     network = "dn" if output_edge(csm.sense, edge) == "fall" else "up"
     peaks = []
     for element in csm.elements:
-        if element["network"] != network:
+        # a whole-cell element holds both networks
+        if element["network"] != network and not element.get("whole"):
             continue
         peaks.append(min(float(np.max(np.abs(table.values)))
                          for table in csm.tables[element["name"]].currents.values()))
@@ -293,18 +294,55 @@ def charge_at(table, network, voltages, vdd):
     return float(interpolate(clipped)[0])
 
 
-def csm_lines(csm, names, start_state):
-    """Netlist lines of one CSM copy between `in` and its model nodes, and its .ic values."""
+LOWPASS_FARADS = 1e-15
+
+
+def lowpass_lines(node, filtered, tau):
+    """A first-order low-pass copy of `node` on `filtered`, with time constant tau (s).
+
+    A unit VCVS copies the node and drives R into C to ground, so the filter
+    draws no current from the node it reads.
+    """
+    if not (math.isfinite(tau) and tau > 0):
+        raise PlaybackError(f"a low-pass needs a positive time constant, got {tau}")
+    copy = f"{filtered}_copy"
+    return [f"e{filtered} {copy} 0 {node} 0 1",
+            f"r{filtered} {copy} {filtered} {tau / LOWPASS_FARADS:.10e}",
+            f"c{filtered} {filtered} 0 {LOWPASS_FARADS:.10e}"]
+
+
+def csm_lines(csm, names, start_state, lowpass=None):
+    """Netlist lines of one CSM copy between `in` and its model nodes, and its .ic values.
+
+    `lowpass` maps a net to a time constant (s). Every element that the net
+    gates then reads it through a first-order low-pass in its current tables,
+    while its charge tables read the net itself. A time constant of zero
+    leaves the net as it is.
+    """
     nodes = {csm.pin: "in"}
     for index, node in enumerate(csm.nodes):
         nodes[node] = f"n{index}"
     lines = []
     initial = {nodes[node]: float(start_state[node]) for node in csm.nodes}
+
+    filtered = {}
+    for index, (net, tau) in enumerate(sorted((lowpass or {}).items())):
+        if net not in nodes:
+            raise PlaybackError(f"{csm.cell} {csm.key}: no model node {net} to filter")
+        if tau == 0:
+            continue
+        filtered[net] = f"lp{index}"
+        lines += lowpass_lines(nodes[net], filtered[net], tau)
+        initial[filtered[net]] = float(start_state[net])
+
     for element in csm.elements:
         inputs = table_inputs(element, nodes)
+        seen = {net: filtered.get(net, node) if net not in element["currents"] else node
+                for net, node in nodes.items()}
+        current_inputs = table_inputs(element, seen)
         tag = element["name"]
         for net in element["currents"]:
-            lines.append(xspice.current_element(f"i{tag}_{element['axes'].index(net)}", inputs,
+            lines.append(xspice.current_element(f"i{tag}_{element['axes'].index(net)}", current_inputs,
                                                 nodes[net], names[(element["name"], "i", net)]).rstrip())
         voltages = [float(start_state[net]) for net in element["axes"]]
         # the driven input's charge only loads its ideal source
@@ -372,10 +410,10 @@ def waveforms(path, count):
     return times * 1e9, columns
 
 
-def csm_deck(csm, edge, first_wave, tables, runs):
+def csm_deck(csm, edge, first_wave, tables, runs, lowpass=None):
     """A playback deck of one arc-state and input edge around the given control lines."""
     cards, names = write_models(csm, tables)
-    body, nodes, initial = csm_lines(csm, names, csm.states[start_vector(csm, edge)])
+    body, nodes, initial = csm_lines(csm, names, csm.states[start_vector(csm, edge)], lowpass)
     circuit = [f"vin in 0 {pwl(first_wave)}", f"cl {nodes[csm.output]} 0 1e-15"] + body
     return decks.render("csm_playback", cell=csm.cell, arc=csm.key, edge=edge,
                         temp=f"{float(csm.corner['temp']):g}", vdd=f"{csm.vdd:g}",
@@ -384,7 +422,7 @@ def csm_deck(csm, edge, first_wave, tables, runs):
                         runs=runs), nodes
 
 
-def csm_session(csm, cases, run_dir, name):
+def csm_session(csm, cases, run_dir, name, lowpass=None):
     """Play every case of one arc-state and input edge in one ngspice process.
 
     Returns per case the time and voltage columns of the input and every model node.
@@ -399,7 +437,7 @@ def csm_session(csm, cases, run_dir, name):
     runs = []
     for number, case in enumerate(cases):
         runs += run_lines(case, number, [("vin", pwl_corners(case.wave))], "cl", True, probes)
-    deck, _ = csm_deck(csm, edge, cases[0].wave, run_dir.parent / "tables", runs)
+    deck, _ = csm_deck(csm, edge, cases[0].wave, run_dir.parent / "tables", runs, lowpass)
     spice.run(deck, run_dir, name)
     return [waveforms(run_dir / data_name(number), 1 + len(csm.nodes))
             for number in range(len(cases))]
@@ -589,11 +627,13 @@ def locate(run, result):
     return window_around(result.crossings, result.edge_time, run.case.stop)
 
 
-def play(csm, points, edge, thresholds, driver, run_dir, name="csm", windows=None, step_scale=1.0):
+def play(csm, points, edge, thresholds, driver, run_dir, name="csm", windows=None, step_scale=1.0,
+         lowpass=None):
     """CSM playback of one input edge at every point.
 
     `windows` (one per point, None where unknown) skips the coarse run of a
-    point, for example from the played neighbours of a grid point.
+    point, for example from the played neighbours of a grid point. `lowpass`
+    is passed to `csm_lines`.
     """
     out_edge = output_edge(csm.sense, edge)
     bounds = table_range(csm)
@@ -601,7 +641,9 @@ def play(csm, points, edge, thresholds, driver, run_dir, name="csm", windows=Non
     cases = windowed_cases(csm, points, edge, thresholds, driver, windows, step_scale)
 
     def session(batch, tag):
-        traces = csm_session(csm, [run.case for run in batch], run_dir / f"{name}_{tag}", name)
+        options = {"lowpass": lowpass} if lowpass else {}
+        traces = csm_session(csm, [run.case for run in batch], run_dir / f"{name}_{tag}", name,
+                             **options)
         found = []
         for run, (times, columns) in zip(batch, traces):
             ordered = np.column_stack([columns[:, 0]] + [columns[:, 1 + csm.nodes.index(node)]
@@ -625,7 +667,14 @@ def subckt_ports(text, cell):
 
 
 def flat(level, stop):
-    return [(0.0, level), (stop, level)]
+    """A level held past the stop time.
+
+    A corner at the stop itself can land an attosecond before the stop that
+    `tran` reads, which is printed to five digits, and ngspice then aborts
+    with a timestep too small (hd nand3_1 A_B1_C1, input fall, at 0.022774 ns
+    and 0.0022843 pF, stop 0.3309799991 ns).
+    """
+    return [(0.0, level), (2 * stop, level)]
 
 
 def reference_deck(cell, inputs, output, subckt, header, vdd, runs):

@@ -1,15 +1,17 @@
-"""Framing of new points between played ones, the Liberty edge playback and committed grids."""
+"""Arc-states, framing of new points between played ones, edge playback, timing groups and committed grids."""
 
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from hisens import build, kit, kitlib, liberty, measure, model, playback
+from hisens import build, kit, kitlib, liberty, logic, measure, model, netlist, playback
 from hisens.playback import PlaybackError, Point, Result, window_around
 
 THRESHOLDS = measure.Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, derate=1.0)
 INVERTER = SimpleNamespace(cell="sky130_fd_sc_hd__inv_1", key="A", sense="negative_unate")
+CASES = Path(__file__).parent / "cases"
 
 
 def exact(point):
@@ -255,6 +257,150 @@ def test_replay_with_a_point_missing_raises():
         build.replay([0.01, 0.1], [0.001, 0.01], play)
 
 
+# arc_states
+
+def nand_inv_table(corner):
+    """Truth table of Y = !(A & !B), with the inverter output bn and the nfet stack node mid."""
+    rows = []
+    for a in (0, 1):
+        for b in (0, 1):
+            y = int(not (a and not b))
+            voltages = {"A": a * corner.vdd, "B": b * corner.vdd, "Y": y * corner.vdd,
+                        "bn": (1 - b) * corner.vdd, "mid": 0.0 if b == 0 else 0.9}
+            rows.append(logic.Row({"A": a, "B": b}, voltages, {"Y": y}))
+    return logic.TruthTable("sky130_fd_sc_hd__case_nand_inv", corner, ["A", "B"], ["Y"], rows)
+
+
+def test_arc_states_hold_internal_nets_at_their_level_before_the_edge():
+    cell = netlist.read_cell("hd", "case_nand_inv", CASES / "elements_nand_inv.spice")
+    states = build.arc_states(cell, nand_inv_table(kit.corner("hd", "tt")))
+    assert [(arc.pin, arc.side, arc.sense) for arc, _ in states] == [
+        ("A", {"B": 0}, "negative_unate"), ("B", {"A": 1}, "positive_unate")]
+
+    # bn stays high in arc A, and moves with B in arc B
+    first, second = (arc_model for _, arc_model in states)
+    assert [element.held for element in first.elements] == [{"bn": 1}, {"bn": 1}]
+    assert second.internal == ["bn"]
+    assert all("bn" not in element.held for element in second.elements)
+
+
+# Timing groups
+
+def arc_csm(pin, side, sense, inputs=("A", "B")):
+    return model.ArcCsm("sky130_fd_sc_hd__fake", "hd", {}, pin, "X", side, sense, [], [], {}, {},
+                        {"inputs": list(inputs)})
+
+
+@pytest.mark.parametrize("sides, when, sdf_cond", [
+    ([{"B": 0}], "!B", "B==1'b0"),
+    ([{"S": 0, "A1": 1, "A0": 0}], "!A0&A1&!S", "A0==1'b0&&A1==1'b1&&S==1'b0"),
+    ([{"C": 0, "B": 0}, {"C": 1, "B": 1}], "(!B&!C) | (B&C)",
+     "(B==1'b0&&C==1'b0) || (B==1'b1&&C==1'b1)"),
+])
+def test_side_condition_follows_the_input_order(sides, when, sdf_cond):
+    assert build.side_condition(sides, ["A0", "A1", "S", "A", "B", "C"]) == (when, sdf_cond)
+
+
+def test_timing_groups_one_state_per_pin():
+    csms = [arc_csm("A", {"B": 1}, "negative_unate"), arc_csm("B", {"A": 1}, "negative_unate")]
+    groups = build.timing_groups(csms)
+    assert [(group.pin, group.sense, group.key) for group in groups] == [
+        ("A", "negative_unate", "A_B1"), ("B", "negative_unate", "B_A1")]
+    assert all(group.when is None and group.sdf_cond is None for group in groups)
+
+
+def test_timing_groups_several_states_of_one_sense():
+    inputs = ("A0", "A1", "S")
+    csms = [arc_csm("A0", {"A1": 0, "S": 0}, "positive_unate", inputs),
+            arc_csm("A0", {"A1": 1, "S": 0}, "positive_unate", inputs)]
+    [group] = build.timing_groups(csms)
+    assert group.csms == csms
+    assert group.key == "A0_A10_S0+A0_A11_S0"
+    assert group.when is None and group.sdf_cond is None
+
+
+def test_timing_groups_two_senses_of_one_pin():
+    csms = [arc_csm("A", {"B": 0}, "positive_unate"), arc_csm("A", {"B": 1}, "negative_unate"),
+            arc_csm("B", {"A": 0}, "positive_unate"), arc_csm("B", {"A": 1}, "negative_unate")]
+    found = [(group.pin, group.sense, group.when, group.sdf_cond) for group in build.timing_groups(csms)]
+    assert found == [("A", "positive_unate", "!B", "B==1'b0"), ("A", "negative_unate", "B", "B==1'b1"),
+                     ("B", "positive_unate", "!A", "A==1'b0"), ("B", "negative_unate", "A", "A==1'b1")]
+
+
+def test_timing_groups_two_senses_with_several_states():
+    inputs = ("A", "B", "C")
+    sides = {"positive_unate": [{"B": 0, "C": 0}, {"B": 1, "C": 1}],
+             "negative_unate": [{"B": 0, "C": 1}, {"B": 1, "C": 0}]}
+    csms = [arc_csm("A", side, sense, inputs) for sense in sides for side in sides[sense]]
+    groups = build.timing_groups(csms)
+    assert [(group.sense, len(group.csms)) for group in groups] == [("positive_unate", 2),
+                                                                   ("negative_unate", 2)]
+    assert groups[0].when == "(!B&!C) | (B&C)"
+    assert groups[1].when == "(!B&C) | (B&!C)"
+    assert groups[1].sdf_cond == "(B==1'b0&&C==1'b1) || (B==1'b1&&C==1'b0)"
+
+
+def test_timing_groups_name_side_inputs_in_the_cell_input_order():
+    inputs = ("A0", "A1", "S")
+    csms = [arc_csm("S", {"A1": 0, "A0": 1}, "negative_unate", inputs),
+            arc_csm("S", {"A1": 1, "A0": 0}, "positive_unate", inputs)]
+    assert [group.when for group in build.timing_groups(csms)] == ["A0&!A1", "!A0&A1"]
+
+
+# group_playback
+
+POINTS = [(0.01, 0.001), (0.1, 0.01)]
+
+# per arc-state and point: (cell_fall, fall_transition), each state slower in one entry or point
+PLAYED = {"A_B0": {POINTS[0]: (0.30, 0.10), POINTS[1]: (0.50, 0.40)},
+          "A_B1": {POINTS[0]: (0.20, 0.15), POINTS[1]: (0.60, 0.35)}}
+
+
+def stub_edge_playback(calls):
+    def edge_playback(csm, edge, thresholds, driver, run_dir, log):
+        calls.append((csm.key, edge, run_dir))
+
+        def play(points):
+            return {point: dict(zip(("cell_fall", "fall_transition"), PLAYED[csm.key][point]))
+                    for point in points}
+
+        return play
+
+    return edge_playback
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_group_playback_takes_the_slowest_state_per_entry(monkeypatch, tmp_path, order):
+    calls = []
+    monkeypatch.setattr(build, "edge_playback", stub_edge_playback(calls))
+    csms = [arc_csm("A", {"B": 0}, "negative_unate"), arc_csm("A", {"B": 1}, "negative_unate")][::order]
+    run = build.group_playback(csms, "rise", THRESHOLDS, None, tmp_path, [])
+    assert [(key, run_dir) for key, _, run_dir in calls] == [(csm.key, tmp_path / csm.key) for csm in csms]
+    assert run(POINTS) == {POINTS[0]: {"cell_fall": 0.30, "fall_transition": 0.15},
+                           POINTS[1]: {"cell_fall": 0.60, "fall_transition": 0.40}}
+
+
+def test_group_playback_keeps_points_every_state_played(monkeypatch, tmp_path):
+    def edge_playback(csm, edge, thresholds, driver, run_dir, log):
+        # the first state also returns a point played earlier
+        extra = [POINTS[0]] if csm.side["B"] == 0 else []
+        return lambda points: {point: {"cell_fall": 1.0} for point in extra + list(points)}
+
+    monkeypatch.setattr(build, "edge_playback", edge_playback)
+    csms = [arc_csm("A", {"B": 0}, "negative_unate"), arc_csm("A", {"B": 1}, "negative_unate")]
+    run = build.group_playback(csms, "rise", THRESHOLDS, None, tmp_path, [])
+    assert list(run([POINTS[1]])) == [POINTS[1]]
+
+
+def test_group_playback_of_one_state_is_its_own_playback(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(build, "edge_playback", stub_edge_playback(calls))
+    csm = arc_csm("A", {"B": 0}, "negative_unate")
+    run = build.group_playback([csm], "fall", THRESHOLDS, None, tmp_path, [])
+    assert calls == [("A_B0", "fall", tmp_path / "A_B0")]
+    assert run(POINTS[:1]) == {POINTS[0]: {"cell_fall": 0.30, "fall_transition": 0.10}}
+
+
 # committed_grids
 
 TRANSITIONS = np.array([0.01, 0.05, 0.3, 1.5])
@@ -282,6 +428,23 @@ def test_committed_grids(committed):
     assert grids[("A", "cell_fall")] == (pytest.approx(tuple(REFINED)), pytest.approx(tuple(LOADS)))
     assert grids[("A", "cell_rise")] == (pytest.approx(tuple(TRANSITIONS)),
                                          pytest.approx(tuple(LOADS)))
+
+
+def test_committed_grids_of_a_pin_with_two_senses(tmp_path):
+    tables = {name: (TRANSITIONS, LOADS, 0.02 + 0.2 * TRANSITIONS[:, None] + 3.0 * LOADS[None, :])
+              for name in kitlib.TABLE_NAMES}
+    timing = [liberty.Timing("A", "positive_unate", tables, "!B", "B==1'b0"),
+              liberty.Timing("A", "negative_unate", tables, "B", "B==1'b1")]
+    pins = [liberty.InputPin(name, 0.002, 0.002) for name in "AB"]
+    cell = liberty.Cell("fake_xor", 2.5, pins, liberty.OutputPin("X", "(A^B)"), timing)
+    path = tmp_path / "fake_xor.lib"
+    liberty.write(path, "hisens_fake", kitlib.header("hd", kit.corner("hd", "tt")), [cell])
+
+    # the replay looks each group up by its pin and when
+    grids = build.committed_grids(path, "fake_xor")
+    related = {liberty.arc_key("A", when) for when in ("!B", "B")}
+    assert {key for key, _ in grids} == related
+    assert grids[(liberty.arc_key("A", "B"), "cell_rise")][0] == pytest.approx(tuple(TRANSITIONS))
 
 
 def test_committed_grids_without_the_file(tmp_path):

@@ -9,7 +9,7 @@ import pytest
 
 from hisens import characterise, elements, kit, logic, netlist, spice
 from hisens.characterise import (AC_FREQUENCY, CharacteriseError, axis, integrate, read_capacitances,
-                                 read_sweep, refine_planes, to_table_frame)
+                                 read_sweep, refine_planes, refine_planes_3d, to_table_frame)
 
 RUNS = kit.ROOT / "build" / "run" / "tests" / "characterise"
 
@@ -412,6 +412,182 @@ def test_refine_planes_on_both_axes_measures_the_centre_once():
     row = int(np.argmin(np.abs(axes[0] - MIDS[2])))
     column = int(np.argmin(np.abs(axes[1] - MIDS[7])))
     assert tables["Y"][row, column] == measured["centre"][0][2, 7]
+
+
+# Plane refinement in 3D
+
+SIZE_3D = 6
+GRID_3D = np.linspace(0.0, 1.0, SIZE_3D)
+MIDS_3D = 0.5 * (GRID_3D[:-1] + GRID_3D[1:])
+ONE_PLANE_3D = SIZE_3D ** 2 * (SIZE_3D + 1)
+
+
+def trilinear(first, second, third):
+    a, b, c = np.meshgrid(first, second, third, indexing="ij")
+    return 2.0 + a - 0.5 * b + 0.25 * c + 0.3 * a * b * c
+
+
+def miss_point(along, interval):
+    """Where a miss on one axis is placed: grid points 2 and 3 on the other two axes."""
+    others = iter((2, 3))
+    return tuple(interval if k == along else next(others) for k in range(3))
+
+
+def sweeps_3d(misses):
+    """Grid and mid-point sweeps of a trilinear table, with misses {axis: [(interval, share)]} added."""
+    currents = {"Y": trilinear(GRID_3D, GRID_3D, GRID_3D)}
+    peak = np.abs(currents["Y"]).max()
+    measured = {"grid": [currents["Y"]]}
+    for along in range(3):
+        values = trilinear(*[MIDS_3D if k == along else GRID_3D for k in range(3)])
+        for interval, share in misses.get(along, ()):
+            values[miss_point(along, interval)] += share * peak
+        measured[f"mid{along}"] = [values]
+    return currents, measured
+
+
+class Crossing:
+    """Stand-in for the crossing sweeps: records each call and returns the exact table."""
+
+    def __init__(self):
+        self.calls = []
+
+    def __call__(self, label, axes_values):
+        self.calls.append((label, [len(values) for values in axes_values]))
+        return [trilinear(*axes_values)]
+
+
+def refine_3d(misses):
+    currents, measured = sweeps_3d(misses)
+    crossing = Crossing()
+    tables, axes, check = refine_planes_3d(ELEMENT, GRID_3D, MIDS_3D, measured, currents, crossing)
+    return tables, axes, check, crossing.calls
+
+
+def refined_axis(intervals):
+    return np.sort(np.concatenate([GRID_3D, MIDS_3D[list(intervals)]]))
+
+
+def test_refine_planes_3d_only_on_the_failing_axis():
+    tables, axes, check, calls = refine_3d({1: [(1, 0.05), (3, 0.03)]})
+    assert check["planes_added"] == [0, 2, 0]
+    assert check["planes_left_over"] == [0, 0, 0]
+    assert check["edge_error_share"] == pytest.approx([0.0, 0.05, 0.0], abs=1e-12)
+    assert np.array_equal(axes[0], GRID_3D) and np.array_equal(axes[2], GRID_3D)
+    assert np.allclose(axes[1], refined_axis([1, 3]))
+    assert calls == []
+
+    # new planes take the measured mid-point sweep, old planes keep the grid
+    _, measured = sweeps_3d({1: [(1, 0.05), (3, 0.03)]})
+    table = tables["Y"]
+    assert table.shape == (SIZE_3D, SIZE_3D + 2, SIZE_3D)
+    assert np.array_equal(table[:, 2, :], measured["mid1"][0][:, 1, :])
+    assert np.array_equal(table[:, 5, :], measured["mid1"][0][:, 3, :])
+    assert np.array_equal(np.delete(table, [2, 5], axis=1), trilinear(GRID_3D, GRID_3D, GRID_3D))
+
+
+@pytest.mark.parametrize("share, planes", [(0.0101, 1), (0.0099, 0)])
+def test_refine_planes_3d_check_share(share, planes):
+    tables, axes, check, _ = refine_3d({2: [(4, share)]})
+    assert check["planes_added"] == [0, 0, planes]
+    assert tables["Y"].shape == (SIZE_3D, SIZE_3D, SIZE_3D + planes)
+
+
+@pytest.mark.parametrize("misses, chosen", [
+    ([(1, 0.05), (3, 0.03)], 1),
+    ([(1, 0.03), (3, 0.05)], 3),
+])
+def test_refine_planes_3d_worst_first_within_the_limit(monkeypatch, misses, chosen):
+    monkeypatch.setitem(characterise.POINT_LIMIT, 3, ONE_PLANE_3D)
+    tables, axes, check, _ = refine_3d({0: misses})
+    assert check["planes_added"] == [1, 0, 0]
+    assert check["planes_left_over"] == [1, 0, 0]
+    assert np.allclose(axes[0], refined_axis([chosen]))
+    assert tables["Y"].size == ONE_PLANE_3D
+
+
+def test_refine_planes_3d_limit_just_below_one_plane(monkeypatch):
+    monkeypatch.setitem(characterise.POINT_LIMIT, 3, ONE_PLANE_3D - 1)
+    tables, axes, check, calls = refine_3d({0: [(2, 0.05)], 1: [(4, 0.03)]})
+    assert check["planes_added"] == [0, 0, 0]
+    assert check["planes_left_over"] == [1, 1, 0]
+    assert all(np.array_equal(values, GRID_3D) for values in axes)
+    assert np.array_equal(tables["Y"], trilinear(GRID_3D, GRID_3D, GRID_3D))
+    assert calls == []
+
+
+@pytest.mark.parametrize("first, second", [(0, 1), (1, 0), (0, 2), (2, 0), (1, 2), (2, 1)])
+def test_refine_planes_3d_worst_first_across_axes(monkeypatch, first, second):
+    monkeypatch.setitem(characterise.POINT_LIMIT, 3, ONE_PLANE_3D)
+    _, _, check, calls = refine_3d({first: [(2, 0.05)], second: [(4, 0.02)]})
+    added = [0, 0, 0]
+    added[first] = 1
+    assert check["planes_added"] == added
+    left = [0, 0, 0]
+    left[second] = 1
+    assert check["planes_left_over"] == left
+    assert calls == []
+
+
+@pytest.mark.parametrize("refined, labels", [
+    ((0, 1), ["mid01"]),
+    ((0, 2), ["mid02"]),
+    ((1, 2), ["mid12"]),
+    ((0, 1, 2), ["mid01", "mid02", "mid12", "mid012"]),
+])
+def test_refine_planes_3d_measures_each_crossing_once(refined, labels):
+    tables, axes, check, calls = refine_3d({along: [(along + 1, 0.02)] for along in refined})
+    assert [label for label, _ in calls] == labels
+    for label, lengths in calls:
+        assert lengths == [len(MIDS_3D) if str(k) in label[3:] else SIZE_3D for k in range(3)]
+    assert check["planes_added"] == [int(k in refined) for k in range(3)]
+
+    # crossing values land where the new planes cross, mid-point misses where they were measured
+    expected = trilinear(*axes)
+    peak = np.abs(trilinear(GRID_3D, GRID_3D, GRID_3D)).max()
+    for along in refined:
+        point = miss_point(along, along + 1)
+        values = [GRID_3D[i] if k != along else MIDS_3D[i] for k, i in enumerate(point)]
+        expected[tuple(int(np.argmin(np.abs(axes[k] - values[k]))) for k in range(3))] += 0.02 * peak
+    assert np.allclose(tables["Y"], expected, rtol=0, atol=1e-12)
+
+
+# Sweeps of an element by rank
+
+@pytest.mark.parametrize("rank, step, labels", [
+    (1, characterise.CURRENT_STEP, ["grid"]),
+    (2, characterise.CURRENT_STEP, ["grid", "mid0", "mid1"]),
+    (3, characterise.CURRENT_STEP_3D, ["grid", "mid0", "mid1", "mid2"]),
+])
+def test_element_tables_sweeps_by_rank(monkeypatch, tmp_path, rank, step, labels):
+    corner = kit.corner("hd", "tt")
+    grid = axis(corner.vdd, step)
+    mids = np.round(0.5 * (grid[:-1] + grid[1:]), 9)
+    asked = []
+
+    def fake_run(cell, prefix, element, corner, run_dir, deck_name, sweeps, charge_values, ac):
+        asked.append({label: [len(values) for values in axes_values]
+                      for label, axes_values in sweeps.items()})
+        measured = {label: [sum(np.meshgrid(*axes_values, indexing="ij"))]
+                    for label, axes_values in sweeps.items()}
+        count = len(charge_values)
+        capacitance = np.full((rank, rank) + (count,) * rank, 1e-15) if ac else None
+        return measured, capacitance
+
+    monkeypatch.setattr(characterise, "run_element", fake_run)
+    # a coarse charge grid keeps the 3D charge integration short
+    monkeypatch.setattr(characterise, "CHARGE_STEP", 0.5)
+    element = SimpleNamespace(name="dn0", network="dn", rank=rank, axes=["A", "n", "Y"][-rank:],
+                              currents=["Y"])
+    tables = characterise.element_tables("cell", "e0", element, corner, tmp_path, "dc")
+
+    # a planar table meets every mid-point, so no further sweep is asked for
+    assert len(asked) == 1
+    assert list(asked[0]) == labels
+    assert asked[0]["grid"] == [len(grid)] * rank
+    for along, label in enumerate(labels[1:]):
+        assert asked[0][label] == [len(mids) if k == along else len(grid) for k in range(rank)]
+    assert [len(values) for values in tables.currents["Y"].axes] == [len(grid)] * rank
 
 
 # Distinct elements

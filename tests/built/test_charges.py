@@ -8,7 +8,8 @@ from hisens.playback import charge_at
 
 RUNS = kit.ROOT / "build" / "run" / "tests" / "charges"
 CORNER = "tt"
-CELLS = [(lib, cell) for lib in ("hd", "hdll") for cell in ("inv_8", "nand3_1")]
+CELLS = [(lib, cell) for lib in ("hd", "hdll")
+         for cell in ("inv_8", "nand3_1", "buf_8", "a21oi_2", "xor2_1", "mux2_1")]
 
 # Charge bound: the larger of a share of the transistor charge and a floor
 SHARE = 0.03

@@ -8,42 +8,47 @@ from hisens import kit, model, netlist, spice
 RUNS = kit.ROOT / "build" / "run" / "tests" / "currents"
 CORNER = "tt"
 LIBRARIES = ("hd", "hdll")
-ARCS = {"inv_8": "A", "nand3_1": "C"}
+# one arc-state a cell: its switching elements and every 3D element are checked
+ARCS = {"inv_8": "A", "nand3_1": "C_A1_B1", "buf_8": "A", "a21oi_2": "A2_A11_B10",
+        "xor2_1": "A_B1", "mux2_1": "S_A00_A11"}
 
 # Table accuracy goal and the share of the value allowed on top
 PEAK_SHARE = 0.01
 VALUE_SHARE = 0.01
 
-# Off-grid point, in the table frame: the pin axis drives the channel on and
-# every other axis sits below mid-supply, 0.37 of the way into its interval.
-PIN_TARGET = 0.6
-NODE_TARGET = 0.4
+# Off-grid point, in the table frame, by rank and axis: the first axis (the
+# pin, or the moving gate of a 3D element) drives the channel on and the others
+# sit below mid-supply, each lower than the one before, so that a 3D element's
+# channel carries current. Each lies 0.37 of the way into its interval.
+TARGETS = {2: (0.6, 0.25), 3: (0.8, 0.4, 0.2)}
 FRACTION = 0.37
 
 RAIL_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 
 
-def arc_state(csms, pin):
-    found = [csm for csm in csms if csm.pin == pin]
-    assert len(found) == 1, f"expected one arc-state of pin {pin}, found {len(found)}"
+def arc_state(csms, key):
+    found = [csm for csm in csms if csm.key == key]
+    assert len(found) == 1, f"expected one arc-state {key}, found {len(found)}"
     return found[0]
 
 
 def chosen_elements(csm):
-    """The first element of each network that has the switching pin on an axis."""
+    """The first element of each network that has the switching pin on an axis, and every 3D one."""
     chosen = []
     for network in ("dn", "up"):
         found = [element for element in csm.elements
                  if element["network"] == network and csm.pin in element["axes"]]
         assert found, f"{csm.cell} {csm.key}: no {network} element on pin {csm.pin}"
         chosen.append(found[0])
+    chosen += [element for element in csm.elements
+               if len(element["axes"]) == 3 and element not in chosen]
     return chosen
 
 
-def off_grid_point(element, table, vdd, pin):
+def off_grid_point(table, vdd):
     point = []
-    for net, values in zip(element["axes"], table.axes):
-        target = (PIN_TARGET if net == pin else NODE_TARGET) * vdd
+    for share, values in zip(TARGETS[len(table.axes)], table.axes):
+        target = share * vdd
         index = int(np.searchsorted(values, target, side="right")) - 1
         assert 0 <= index < len(values) - 1, f"{target} V is outside the table axis"
         point.append(values[index] + FRACTION * (values[index + 1] - values[index]))
@@ -129,13 +134,13 @@ def comparisons(request):
     lib = request.param
     corner = kit.corner(lib, CORNER)
     checks = []
-    for short, pin in ARCS.items():
+    for short, key in ARCS.items():
         cell = netlist.read_cell(lib, short)
-        csm = arc_state(model.load(model.model_path(kit.ROOT, lib, CORNER, short)), pin)
+        csm = arc_state(model.load(model.model_path(kit.ROOT, lib, CORNER, short)), key)
         for element in chosen_elements(csm):
             tables = csm.tables[element["name"]]
             first = tables.currents[element["currents"][0]]
-            point = off_grid_point(element, first, csm.vdd, pin)
+            point = off_grid_point(first, csm.vdd)
             checks.append({"lib": lib, "short": short, "cell": cell, "csm": csm,
                            "element": element, "tables": tables, "point": point})
 
@@ -172,8 +177,9 @@ def test_current_table_against_operating_point(comparisons):
 
 
 def test_swapped_axes_miss_the_bound(comparisons):
-    caught = [row for row in comparisons if abs(row["swapped"] - row["measured"]) > row["bound"]]
-    assert len(caught) == len(comparisons), "a swapped table still meets the bound"
+    kept = [f"{row['lib']} {row['cell']} {row['element']} {row['net']}" for row in comparisons
+            if abs(row["swapped"] - row["measured"]) <= row["bound"]]
+    assert not kept, "a swapped table still meets the bound:\n" + "\n".join(kept)
 
 
 # Garbled store

@@ -21,7 +21,7 @@ RUNS = kit.ROOT / "build" / "run" / "tests" / "mapping"
 CASES = kit.ROOT / "tests" / "cases"
 CORNER = "tt"
 LIBRARIES = ("hd", "hdll")
-EXPECTED = ("inv_8", "nand3_1")
+EXPECTED = ("inv_8", "nand3_1", "buf_8", "a21oi_2", "xor2_1", "mux2_1")
 
 DESIGN = CASES / "mapping_small.v"
 TOP = "mapping_small"
@@ -30,8 +30,8 @@ FLOP_TOP = "mapping_flop"
 REFERENCE_GATES = CASES / "mapping_gates.v"
 TECHMAP = CASES / "mapping_techmap.v"
 
-# ABC targets for the reference gates. The 2-input NAND and the buffer are
-# only there because the mapper needs them, and mapping_techmap.v rebuilds them.
+# ABC targets for the reference gates. The 2-input NAND is only there because
+# the mapper needs it, and mapping_techmap.v rebuilds it from the 3-input one.
 GENLIB = """\
 GATE mapping_inv 1 Y=!A;
 PIN * INV 1 999 1 0 1 0
@@ -41,7 +41,14 @@ GATE mapping_nand2 2 Y=!(A*B);
 PIN * INV 1 999 1 0 1 0
 GATE mapping_nand3 2 Y=!(A*B*C);
 PIN * INV 1 999 1 0 1 0
+GATE mapping_a21oi 2 Y=!(A1*A2+B1);
+PIN * INV 1 999 1 0 1 0
+GATE mapping_xor2 2 Y=A*!B+!A*B;
+PIN * UNKNOWN 1 999 1 0 1 0
+GATE mapping_mux2 2 Y=A0*!S+A1*S;
+PIN * UNKNOWN 1 999 1 0 1 0
 """
+REFERENCE = "mapping_inv mapping_buf mapping_nand3 mapping_a21oi mapping_xor2 mapping_mux2"
 
 # The default ABC script ends in &nf, which crashes on this genlib, so the
 # classic mapper is used instead.
@@ -108,12 +115,13 @@ def map_design(design, top, files, run_dir):
         f"synth -top {top} -noabc",
         f"abc -genlib {genlib} -script {ABC_SCRIPT}",
         f"techmap -map {TECHMAP}",
+        "insbuf -buf mapping_buf A Y",
         "",
         "# reference gates to library cells",
         f"read_verilog {REFERENCE_GATES}",
-        "cellmatch -lib cells mapping_inv mapping_nand3",
+        f"cellmatch -lib cells {REFERENCE}",
         "techmap -map %$cellmatch",
-        "delete mapping_inv mapping_nand3",
+        f"delete {REFERENCE}",
         *blackbox,
         "opt_clean",
         "stat",

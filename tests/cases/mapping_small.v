@@ -1,4 +1,4 @@
-// Small combinational design for an inverter and a 3-input NAND
+// Small combinational design that uses every written cell kind
 module mapping_small (
     input  wire a,
     input  wire b,
@@ -8,7 +8,11 @@ module mapping_small (
     output wire y_and3,
     output wire y_not,
     output wire y_nor3,
-    output wire y_two_level
+    output wire y_two_level,
+    output wire y_xor,
+    output wire y_mux,
+    output wire y_aoi,
+    output wire y_buf
 );
 
     assign y_nand3 = ~(a & b & c);
@@ -20,5 +24,12 @@ module mapping_small (
     wire upper = ~(a & b & d);
     wire lower = ~(b & c & d);
     assign y_two_level = ~(upper & lower & a);
+
+    assign y_xor = a ^ c;
+    assign y_mux = d ? b : c;
+    assign y_aoi = ~((b & c) | a);
+
+    // a plain connection, which insbuf turns into a buffer cell
+    assign y_buf = c;
 
 endmodule

@@ -8,12 +8,3 @@ module mapping_nand2 (
 );
     mapping_nand3 _TECHMAP_REPLACE_ (.A(A), .B(B), .C(1'b1), .Y(Y));
 endmodule
-
-module mapping_buf (
-    input  wire A,
-    output wire Y
-);
-    wire inverted;
-    mapping_inv first (.A(A), .Y(inverted));
-    mapping_inv second (.A(inverted), .Y(Y));
-endmodule

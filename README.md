@@ -4,7 +4,7 @@ Hisens builds white-box current source models (CSMs) of sky130 standard cells fr
 
 ## Getting started
 
-On a fresh machine, one command sets everything up and runs the main job on the default cells (inv_8 and nand3_1 of both libraries, at tt):
+On a fresh machine, one command sets everything up and runs the main job on the six cells (inv_8, nand3_1, a21oi_2, xor2_1, mux2_1 and buf_8 of both libraries, at tt):
 
 ```
 make install build
@@ -18,7 +18,9 @@ make install test
 
 Other cells and corners are chosen on the command line, for example `make build CELLS="inv_8 buf_8" CORNER=tt`. The build refines the Liberty grids of a fixed sample (inv_8 and nand3_1) and replays the committed grid of every other cell it builds (`hisens build --replay CELL`). `make release` refines every cell at every corner and applies the release bars, and is meant for runs outside CI.
 
-`python3 benches/playback_cost.py` prints, after a build, what playback costs per Liberty table and per point against the transistor netlist at the same points. It is run by hand and in `make release`, never as a test.
+`python3 benches/playback_cost.py` prints, after a build, what playback costs per Liberty table and per point against the transistor netlist at the same points. `python3 benches/table_sizes.py --lib hd --cell xor2_1 --pin A` prints the table sizes, refinement planes, core-seconds and peak memory of every element of a pin's arc-states, for the 3D line of the budget. Both are run by hand and never as a test, and `make release` runs the first.
+
+`python3 benches/model_forms.py --report reports/model_forms.md` builds every cell in each model form (full, without stack nodes, without internal nodes) and plays a tuning set of transients through each form and the transistor netlist, then picks a form per cell class. It runs by hand, in about ten minutes on four cores.
 
 ## Tools
 
@@ -58,6 +60,7 @@ Everything a run writes goes under `build/`, which is never committed.
 | `build/models/LIB/CORNER/` | the CSM of each cell, tables and metadata |
 | `build/lib/LIB/CORNER/sky130_fd_sc_LIB__CELL.lib` | one Liberty file per cell and corner |
 | `build/run/` | one folder per ngspice run, with its deck and log |
+| `build/forms/FORM/` | the models of the model-forms study, one root per form, and its raw figures |
 | `build/signoff/NAME/` | the sign-off report (`report.json`) and each tool's deck and log |
 | `build/verdicts/` | the printed output of the last sign-off runs of `make test` |
 | `build/steps/` | the CPU and wall time of each step of `make test` |
