@@ -18,11 +18,15 @@ import traceback
 from dataclasses import replace
 from pathlib import Path
 
-# hisens sets one BLAS thread a process, which numpy takes up only if hisens loads first
-import hisens  # noqa: F401
-import numpy as np
+# Load hisens from this checkout: another clone's editable install on the same
+# machine would otherwise take its place, and the study would build into that clone.
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hisens import (bench, build, characterise, elements, kit, kitlib, logic, lowpass, model,
+# hisens sets one BLAS thread a process, which numpy takes up only if hisens loads first
+import hisens  # noqa: E402, F401
+import numpy as np  # noqa: E402
+
+from hisens import (bench, build, characterise, elements, kit, kitlib, logic, lowpass, model,  # noqa: E402
                     netlist, playback, spice)
 
 CORNER = "tt"
@@ -258,9 +262,12 @@ def study_cell(lib, short):
                              "capacitance_ff": 1e15 * constant.capacitance, "tau_s": constant.tau}
                             for csm, constant in zip(csms["full"], derived)]
         if "full" in played:
-            probed = play_all(csms["full"], points, thresholds, driver, folder / "probe",
-                              lambda csm: {lowpass.driven_port(csm): PROBE_TAU})
-            entry["probe"] = summary(probed, references) | shifts(probed, played["full"])
+            try:
+                probed = play_all(csms["full"], points, thresholds, driver, folder / "probe",
+                                  lambda csm: {lowpass.driven_port(csm): PROBE_TAU})
+                entry["probe"] = summary(probed, references) | shifts(probed, played["full"])
+            except FormFailed as err:
+                entry["probe"] = {"failed": f"playback of {err}"}
             entry["probe"]["tau_s"] = PROBE_TAU
 
     entry["wall_seconds"] = time.time() - started
@@ -289,10 +296,6 @@ def worst_share(figures):
     return max(shares) if shares else math.inf
 
 
-def misses(figures, name):
-    return (figures or {}).get(name, 0)
-
-
 def choices(entries):
     """Per class: the class worst of every form and the form with the smallest.
 
@@ -307,7 +310,7 @@ def choices(entries):
             continue
         worst = {form: max(worst_share(figures_of(entry, form)) for entry in members)
                  for form in elements.FORMS}
-        flawed = {form: [sum(misses(figures_of(entry, form), name) for entry in members)
+        flawed = {form: [sum((figures_of(entry, form) or {}).get(name, 0) for entry in members)
                          for name in ("missing", "excursions")]
                   for form in elements.FORMS}
         chosen = min(elements.FORMS, key=lambda form: (any(flawed[form]), worst[form],
@@ -403,6 +406,10 @@ def probe_lines(entries):
         probe = entry.get("probe")
         if not probe:
             continue
+        if "failed" in probe:
+            lines.append(f"| {entry['lib']} | {entry['cell']} | {1e12 * probe['tau_s']:g} | failed | "
+                         f"{probe['failed']} | | | |")
+            continue
         lines.append(f"| {entry['lib']} | {entry['cell']} | {1e12 * probe['tau_s']:g} | "
                      f"{share_text(probe, 'delay')[0]} | {share_text(probe, 'slew')[0]} | "
                      f"{probe['delay_shift']['largest_ps']:+.2f} | "
@@ -411,13 +418,19 @@ def probe_lines(entries):
     return lines
 
 
-def git_state():
+def git_state(report_path=None):
+    """The commit, and the tracked files that differ from it other than the report itself."""
     def git(*words):
         return subprocess.run(["git", *words], cwd=kit.ROOT, capture_output=True, text=True,
                               check=False).stdout.strip()
     commit = git("rev-parse", "--short", "HEAD") or "unknown"
-    dirty = bool(git("status", "--porcelain", "--untracked-files=no"))
-    return commit + (" with uncommitted changes in the working tree" if dirty else "")
+    own = str(Path(report_path).resolve().relative_to(kit.ROOT)) if report_path else None
+    changed = [path for path in git("diff", "--name-only", "HEAD").splitlines() if path != own]
+    if not changed:
+        return commit
+    if len(changed) > 4:
+        return f"{commit} with {len(changed)} files changed in the working tree"
+    return f"{commit} with uncommitted changes to {', '.join(f'`{path}`' for path in changed)}"
 
 
 def failure_lines(entries):
@@ -454,13 +467,13 @@ def rank_lines(entries):
             f"element goes past rank 2.", ""]
 
 
-def report(entries, chosen, command, wall, core):
+def report(entries, chosen, command, wall, core, report_path=None):
     probe = next((entry["probe"]["tau_s"] for entry in entries if entry.get("probe")), PROBE_TAU)
     identity = all(constant["tau_s"] == 0 for entry in entries for constant in entry.get("lowpass", []))
     models = sum(len(entry["forms"]) for entry in entries if "error" not in entry)
     lines = ["<!-- Written by benches/model_forms.py; do not edit by hand. -->", "",
              "# Model forms at tt", "",
-             f"Generated by `{command}` on commit {git_state()}. The whole study took "
+             f"Generated by `{command}` on commit {git_state(report_path)}. The whole study took "
              f"{wall:.0f} s wall and {core:.0f} core-seconds on at most {WORKERS} workers.", "",
              "We built every cell of both libraries in each model form, each into its own root "
              "under `build/forms/FORM`, and played a tuning set through every form and through "
@@ -549,7 +562,7 @@ def main(argv=None):
     args.json.write_text(json.dumps({"entries": entries, "choices": chosen}, indent=1, default=str))
     command = "python3 benches/model_forms.py" + "".join(
         f" {word}" for word in (argv if argv is not None else sys.argv[1:]))
-    text = report(entries, chosen, command, wall, core)
+    text = report(entries, chosen, command, wall, core, args.report)
     print(text)
     if args.report:
         args.report.parent.mkdir(parents=True, exist_ok=True)

@@ -13,9 +13,14 @@ import math
 import resource
 import statistics
 import sys
+from pathlib import Path
 
-from hisens import build, kit, model, netlist, playback, spice
-from hisens.playback import Point
+# Load hisens from this checkout, not through an editable install that may
+# point at another clone of the project.
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from hisens import build, kit, model, netlist, playback, spice  # noqa: E402
+from hisens.playback import Point  # noqa: E402
 
 CELLS = ("inv_8", "nand3_1")
 TRANSITIONS = (0.02, 0.1, 0.5)

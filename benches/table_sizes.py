@@ -15,7 +15,11 @@ import sys
 import time
 from pathlib import Path
 
-from hisens import build, characterise, kit, logic, netlist, spice
+# Load hisens from this checkout, not through an editable install that may
+# point at another clone of the project.
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from hisens import build, characterise, kit, logic, netlist, spice  # noqa: E402
 
 
 def child_seconds():

@@ -62,13 +62,13 @@ fingers of hd inv_8 form one element, while in xor2_1 arc B the nfet gated by
 the NOR output stays apart from the B stack and both stay 2D. An element of
 rank above 3 is refused. For nand3_1 this gives:
 
-============  ==============================  ====================================
-Arc-state     Kept stack nodes                Elements (all 2D)
-============  ==============================  ====================================
-A (B, C high) none                            pull-down stack (A, Y), pull-up (A, Y)
-B (A, C high) the node next to Y              A transistor (Y, n1), B and C (B, n1), pull-up (B, Y)
-C (A, B high) both                            A (Y, n1), B (n1, n2), C (C, n2), pull-up (C, Y)
-============  ==============================  ====================================
+=============  ==============================  ===================================================
+Arc-state      Kept stack nodes                Elements (all 2D)
+=============  ==============================  ===================================================
+A (B, C high)  none                            pull-down stack (A, Y), pull-up (A, Y)
+B (A, C high)  the node next to Y              A transistor (Y, n1), B and C (B, n1), pull-up (B, Y)
+C (A, B high)  both                            A (Y, n1), B (n1, n2), C (C, n2), pull-up (C, Y)
+=============  ==============================  ===================================================
 
 The architecture expects a 3D element for nand3_1 arc B, and for mux2_1's
 complex gate under S. By the rules above the node between the B and C
@@ -78,6 +78,43 @@ and a select transistor is kept, so each transistor of the complex gate is its
 own 2D element, on its gate where the gate moves and on its model nodes.
 The 3D elements are xor2_1's NOR-gated pfet, between the output and the kept
 node below it, in every xor2_1 arc-state of both libraries.
+
+Model forms
+-----------
+
+The rules above give the full form. Two lighter forms are built for the
+study only (``hisens build`` always builds the full form):
+
+* ``no_stack`` keeps the stage outputs and no stack node, so each stage
+  network is one element per set of model nodes;
+* ``no_internal`` turns a multi-stage arc-state into one whole-cell element on
+  the pin and the output, whose inner nets the DC sweep solves. It holds both
+  networks, so it takes absolute voltages. A single-stage cell has no internal
+  node, and its ``no_internal`` form is its ``no_stack`` form.
+
+``benches/model_forms.py`` builds every cell of both libraries in each form
+and plays a tuning set through each form and the transistor netlist. The set
+is the smallest grid point and six log-uniform points per arc-state and edge,
+from its own seed, and the script checks that none is one of the bench's
+unseen points. Per cell class the full form has the smallest worst share
+(report *Model forms at tt*): 0.61 for single-stage cells against 4.77 with
+excursions without stack nodes, 0.65 for multi-stage cells against 2.87 with
+excursions without stack nodes. Without internal nodes no multi-stage cell
+plays at all. The whole-cell charge tables fall along their own output by up
+to 4,563 fF/V, a negative capacitance, and ngspice stops with a timestep too
+small or stalls. Every cell is therefore built in the full form.
+
+The low-pass stage of the plan puts a first-order RC between a large gate's
+input and the voltage its current tables see (``playback.lowpass_lines``, a
+unit VCVS copy of the node into R and 1 fF, so that nothing loads the node).
+Its time constant is the resistance on the gate path times the gate charge
+behind it (``hisens/lowpass.py``). A plain kit netlist has no resistor there,
+and every bin of nfet_01v8 and pfet_01v8_hvt sets ``rgatemod = 0``, so BSIM4
+models no gate resistance and the transistor reference has none either. The
+derived time constant of inv_8 and buf_8's output stage is 0 in both
+libraries, and the low-pass is the identity. A hand-given 5 ps, played as a
+probe, moves their delays by about 4 to 5 ps and takes inv_8's delay share to
+2.4, which shows what a wrong time constant would cost.
 
 DC tables
 ---------
@@ -119,10 +156,11 @@ and gets the same check with one mid-point sweep per axis, and planes on the
 failing axes within 60,000 points. Where planes are added on two or three
 axes, the lines where they cross are swept in one more deck per set of axes.
 The only 3D element of the six cells is xor2_1's NOR-gated pfet, between the
-output and the kept node below it. Its size, planes and cost are in
-``reports/table_sizes.md``. With its charge tables on a 200 mV grid instead
-of 100 mV, a point of playback cost about a third less but the bench's delay
-share of hd xor2_1 rose from 0.74 to 1.08, so the charge grid stays at 100 mV.
+output and the kept node below it. Its size, planes and cost are in the
+report *Table sizes of xor2_1 and mux2_1 S at tt*. With its charge tables on
+a 200 mV grid instead of 100 mV, a point of playback cost about a third less
+but the bench's delay share of hd xor2_1 rose from 0.74 to 1.08, so the
+charge grid stays at 100 mV.
 
 Every playback deck carries ``.option rshunt=1e12``, which puts 1 Tohm from
 every node to ground and draws at most 2.4 pA. ngspice stopped with a
@@ -259,7 +297,7 @@ point is over the rule or an axis holds 16 points.
 
 Most candidates interpolate well, so a build plays only those that the grid's
 own curvature puts near the rule. Linear interpolation over an interval h
-misses by h^2 |f''| / 8 at its middle, and f'' of an interval is taken as the
+misses by ``h^2 |f''| / 8`` at its middle, and f'' of an interval is taken as the
 largest second difference (from three grid points each) of its two end points
 and the points next to them. The end points alone under-predicted the
 transition tables by about 1.7 times in the review probes (R4-2). A cell centre adds the two directions. A
@@ -327,6 +365,44 @@ Figure                              Meaning                                     
                                     transistor
 ``*_error_pct``, ``*_error_ps``     the error at the worst point, for the report     none
 ==================================  ==============================================  =====
+
+Budget
+------
+
+CI must end within an hour on two cores, and each step prints its
+core-seconds against its line of the architecture's budget (Hisens
+architecture, Budgets). The figures below come from ``.ci/run`` on a clean
+clone of commit d132b82, pinned to two cores, which built all six cells of
+both libraries at tt (report *Build and sign-off at tt*, ``reports/``).
+
+=====================================================  ==============  =====================
+CI step                                                Line (core-s)   Measured (core-s)
+=====================================================  ==============  =====================
+characterisation, six cells, both libraries            1,500           129
+Liberty (four cells replayed, two refined)             800             535
+unit tests                                             200             10
+built tests                                            inside total    54
+sign-off of both libraries (benches, checks, faults)   3,500           95
+total                                                  6,000           824 (about 8 minutes)
+=====================================================  ==============  =====================
+
+xor2_1 takes 234 of the 535 core-seconds of Liberty, because its 3D table
+makes a point of playback about ten times dearer than a 2D cell's. The
+parametric bench, the droop corner and ss and ff are not built, so their
+lines are not spent yet.
+
+The 3D line, measured on xor2_1, whose NOR-gated pfet is the only 3D element
+of the six cells (mux2_1 S has none), by ``benches/table_sizes.py`` under GNU
+time in its verbose mode:
+
+=====================================  ======================================
+Item                                   Figure per library at tt
+=====================================  ======================================
+3D table, one refinement pass          29,791 points (31 an axis), no plane added
+its characterisation                   about 6 core-seconds, 9 s wall
+peak memory of its ngspice process     121 MiB
+the whole of xor2_1 pin A              93,707 points, 17 core-seconds, 141 MiB
+=====================================  ======================================
 
 Parts not built yet
 -------------------

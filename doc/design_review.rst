@@ -3,7 +3,8 @@ Design review findings
 
 This table keeps every finding on the plan (DR-1 to DR-13), on the change of
 the plan after the first landing (DR-14 to DR-18) and every case raised on it
-later (R2-1 and onwards) with the test or run that covers it in this project.
+later (R2-1 and onwards, R5 on the multi-stage change) with the test or run
+that covers it in this project.
 A finding whose part is not built yet says so, and its part stands on
 ``signoff/pending``.
 
@@ -58,10 +59,12 @@ Findings on the plan
      - Error budget split 0.6, 0.3 and 0.1 of ``max(5%, 2 ps)``; the grid is
        checked at edge mid-points and cell centres.
      - ``hisens/grid.py`` with ``tests/test_grid.py``; the sign-off ``arcs``
-       check between grid points in CI; the bench's unseen points off the grid;
-       ``tests/built/test_liberty_points.py`` compares the written inv_8
-       Liberty of both libraries at the cell centre near 0.202 ns, 14.6 fF
-       with transistor runs.
+       check between grid points in CI, over all six cells; the bench's
+       unseen points off the grid; ``tests/built/test_liberty_points.py``
+       compares the written inv_8 Liberty of both libraries at the cell
+       centre near 0.202 ns, 14.6 fF with transistor runs. Two cells exceed
+       the CSM share of 0.6 on the bench (hd a21oi_2 at 0.81 and hd xor2_1
+       at 0.60, R5-4), and still pass ``arcs`` between points.
    * - DR-6
      - high
      - Swapped axes or a huge step leave no operating point, and a failed run
@@ -107,7 +110,8 @@ Findings on the plan
        at edges and centres, up to 16 points an axis, and list what is left.
      - ``tests/test_grid.py``; every build writes the added indices and the
        points still over the rule to ``build/reports/LIB/CORNER/CELL.liberty.json``,
-       summarised in ``reports/``. ``tests/built/test_liberty_points.py``
+       summarised in ``reports/``, for the refined sample in CI and for every
+       cell in ``make release``. ``tests/built/test_liberty_points.py``
        compares the written inv_8 tables at 1.29 ns, 186 fF with transistor
        runs in both libraries.
    * - DR-11
@@ -115,8 +119,13 @@ Findings on the plan
      - 3D refinement with a pass limit only grows without bound.
      - Point limits per table, planes only on the failing axis.
      - The point limits and the failing-axis rule are in
-       ``hisens/characterise.py`` (``tests/test_characterise.py``). No cell
-       built here needs a 3D table; the measured 3D line is not built yet.
+       ``hisens/characterise.py`` (``tests/test_characterise.py`` covers
+       ``refine_planes_3d`` just inside and past the limit, on every pair of
+       axes). ``benches/table_sizes.py`` measured mux2_1 S and xor2_1 of both
+       libraries at tt under GNU time in its verbose mode (report *Table sizes
+       of xor2_1 and mux2_1 S at tt*): mux2_1 S has no 3D element, and
+       xor2_1's one 3D element takes one pass of 29,791 points, about 6
+       core-seconds and 121 MiB.
    * - DR-12
      - high
      - CI time was set by transistor transients the plan never counted.
@@ -165,9 +174,14 @@ Findings on the change after the first landing
      - Every cell outside the sample replays the grid of its committed
        Liberty (``hisens build --replay``), and ``[[rebuilt]]`` holds every
        fresh file to its committed copy.
-     - ``[[rebuilt]]`` in both sign-off configurations;
-       ``tests/built/test_replay.py`` runs the replay path on hdll inv_8 in CI,
-       because no cell outside the sample is built yet; ``tests/test_build.py``.
+     - ``[[rebuilt]]`` in both sign-off configurations over all six cells,
+       four of which replay their committed grids in CI;
+       ``tests/built/test_replay.py`` replays hdll inv_8; ``tests/test_build.py``.
+       The review's own case is the fault ``first_side_state_arcs`` of the hdll
+       configuration: a patch that makes a21oi_2's B1 group take its first side
+       state, with a21oi_2 rebuilt under it, is caught by ``arcs`` at B1-Y rise
+       (57.38 ps in the table against 95.36 ps from the slowest side state,
+       -39.8%).
    * - DR-16
      - high
      - A compiled Verilog-A CSM wins on cost a point but loses on compile
@@ -323,3 +337,66 @@ ngspice and Python probes outside the repository on the models of commit
        could not be characterised.
      - Axes end on the first whole step at or past VDD + 0.6 V.
      - ``tests/test_characterise.py`` (axis ends at five supplies).
+
+Cases on the multi-stage change
+-------------------------------
+
+The change that brought buf_8, a21oi_2, xor2_1 and mux2_1 in (internal nodes,
+the two stack-node rules, 3D tables, side states and senses, the table
+margin and ``rshunt``) was searched for failing cases by a reviewer with no
+part in it, who had the specification, the plan and the changed code, and
+ran probes outside the repository on the working tree before commit d132b82.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 24 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run here
+   * - R5-1
+     - medium
+     - The first keep rule walked through held-off transistors, so it kept
+       nodes that an off transistor cuts off from the output. In hdll mux2_1
+       S the node between the select pfet and the A0 pfet (A0 high) floated,
+       a 0.01 ns select edge kicked it past a 0.6 V table margin, and the node
+       ran away. The same rule gave hd o22ai_1 six 3D elements that a nand2
+       stack does not need.
+     - A held-off transistor ends the path of the first rule. The table margin
+       went back to 0.6 V, which the 0.8 V of the earlier version had only
+       covered for that node.
+     - ``tests/test_elements.py`` (a held-off branch keeps no stack node, the
+       bridge case with B low, mux2_1 S keeps only the nodes behind held-on
+       data transistors); the bench of every cell prints ``excursions = 0``
+       in CI.
+   * - R5-2
+     - medium
+     - xor2_1's 3D tables made a CSM point cost about 0.19 core-seconds
+       against about 0.02 for 2D cells, so its Liberty replay alone was
+       estimated at half the Liberty line.
+     - The fix of R5-1 and the 0.6 V margin shrank the 3D table from 47,915
+       to 29,791 points. Charge tables on a 200 mV grid would cut a further
+       third, but moved hd xor2_1's delay share from 0.74 to 1.08, so they
+       were not taken.
+     - CI prints the Liberty core-seconds of every cell.
+   * - R5-3
+     - low
+     - The one-BLAS-thread setting of the package held only where it was
+       imported before numpy; every test module loads numpy first, so the
+       tests ran eight BLAS threads.
+     - ``tests/conftest.py`` imports the package first, and the Makefile
+       exports the thread settings for every step.
+     - ``tests/test_threads.py`` counts the threads after a matrix product
+       (it fails without ``tests/conftest.py``).
+   * - R5-4
+     - low
+     - hd xor2_1 and hd a21oi_2 exceed the 0.6 CSM share of the error budget
+       at slow inputs and light loads, leaving little of the 0.3
+       interpolation share for ``arcs`` between points.
+     - Recorded here. At 50 mV the a21oi_2 point reached 1.004 and the
+       current grid went to 40 mV (design notes, DC tables). The cause of
+       the rest is not found.
+     - The bench's ``delay_share`` in CI: 0.81 for hd a21oi_2 and 0.60 for hd
+       xor2_1 at commit d132b82.

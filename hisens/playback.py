@@ -374,9 +374,11 @@ def run_lines(case, number, sources, load, uic, probes):
              for source, corners in sources]
     lines.append(f"alter {load} = {case.point.load * 1e-12:.6e}")
     if case.window is None:
-        # a pulse that starts at the stop time sets no breakpoint inside the run
+        # a pulse that starts at twice the stop time sets no breakpoint inside
+        # the run; one at the stop itself can land just inside the stop that
+        # tran prints to five digits, as flat() explains
         stop = case.stop * 1e-9
-        breaks = [0.0, 0.0, stop, stop, stop, stop, 4 * stop, 1]
+        breaks = [0.0, 0.0, 2 * stop, stop, stop, stop, 4 * stop, 1]
     else:
         window = case.window
         breaks = Window(window.start, window.end, window.spacing * case.step_scale).pulse()

@@ -279,8 +279,8 @@ def test_run_lines_without_a_window():
                                "v(in) v(n0)")
     assert lines[0] == "alter @vin[pwl] = [ 2.000000000e-11 0 1.900000000e-10 1.8 ]"
     assert lines[1] == "alter cl = 2.000000e-14"
-    # the breakpoint pulse starts at the stop time
-    assert lines[2].split()[4:12] == [f"{v:.9e}" for v in (0, 0, 2e-9, 2e-9, 2e-9, 2e-9, 8e-9, 1)]
+    # the breakpoint pulse starts past the stop time
+    assert lines[2].split()[4:12] == [f"{v:.9e}" for v in (0, 0, 4e-9, 2e-9, 2e-9, 2e-9, 8e-9, 1)]
     assert lines[3] == "tran 2.0000e-11 2.0000e-09 uic"
     assert lines[4:] == ["wrdata case3.dat v(in) v(n0)", "destroy all"]
 

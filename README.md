@@ -20,7 +20,7 @@ Other cells and corners are chosen on the command line, for example `make build 
 
 `python3 benches/playback_cost.py` prints, after a build, what playback costs per Liberty table and per point against the transistor netlist at the same points. `python3 benches/table_sizes.py --lib hd --cell xor2_1 --pin A` prints the table sizes, refinement planes, core-seconds and peak memory of every element of a pin's arc-states, for the 3D line of the budget. Both are run by hand and never as a test, and `make release` runs the first.
 
-`python3 benches/model_forms.py --report reports/model_forms.md` builds every cell in each model form (full, without stack nodes, without internal nodes) and plays a tuning set of transients through each form and the transistor netlist, then picks a form per cell class. It runs by hand, in about ten minutes on four cores.
+`python3 benches/model_forms.py --report reports/model_forms.md` builds every cell in each model form (full, without stack nodes, without internal nodes) and plays a tuning set of transients through each form and the transistor netlist, then picks a form per cell class. It runs by hand, in about five minutes on four cores.
 
 ## Tools
 
