@@ -372,8 +372,11 @@ Budget
 CI must end within an hour on two cores, and each step prints its
 core-seconds against its line of the architecture's budget (Hisens
 architecture, Budgets). The figures below come from ``.ci/run`` on a clean
-clone of commit d132b82, pinned to two cores, which built all six cells of
-both libraries at tt (report *Build and sign-off at tt*, ``reports/``).
+clone of commit d132b82, pinned to two cores that no other job used, which
+built all six cells of both libraries at tt. The same run at commit b945f2b,
+which adds the hdll fault ``first_side_state_arcs``, took 1,121
+core-seconds while another job shared the machine (report *Build and sign-off
+at tt*).
 
 =====================================================  ==============  =====================
 CI step                                                Line (core-s)   Measured (core-s)
