@@ -194,19 +194,8 @@ def replay(index_1, index_2, play):
 def pin_capacitance(csms, pin):
     """Input charge over the swing (pF), from the charge tables between the two end states."""
     for csm in csms:
-        if csm.pin != pin:
-            continue
-        vdd = csm.vdd
-        total = 0.0
-        for element in csm.elements:
-            if pin not in element["axes"]:
-                continue
-            table = csm.tables[element["name"]].charges[pin]
-            before = [csm.states["rise"][net] for net in element["axes"]]
-            after = [csm.states["fall"][net] for net in element["axes"]]
-            total += (playback.charge_at(table, element["network"], after, vdd)
-                      - playback.charge_at(table, element["network"], before, vdd))
-        return total * 1e-15 / vdd * 1e12
+        if csm.pin == pin:
+            return playback.state_charge(csm, pin) * playback.CHARGE_SCALE / csm.vdd * 1e12
     raise model.ModelError(f"no arc-state switches pin {pin}")
 
 

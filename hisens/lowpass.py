@@ -84,16 +84,7 @@ def driven_port(csm):
 
 def gate_capacitance(csm, port):
     """Gate charge of the elements that `port` gates, over the swing (F), from the charge tables."""
-    total = 0.0
-    for element in csm.elements:
-        if port not in element["axes"] or port in element["currents"]:
-            continue
-        table = csm.tables[element["name"]].charges[port]
-        before = [csm.states["rise"][net] for net in element["axes"]]
-        after = [csm.states["fall"][net] for net in element["axes"]]
-        total += (playback.charge_at(table, element["network"], after, csm.vdd)
-                  - playback.charge_at(table, element["network"], before, csm.vdd))
-    return abs(total) * playback.CHARGE_SCALE / csm.vdd
+    return abs(playback.state_charge(csm, port, gates_only=True)) * playback.CHARGE_SCALE / csm.vdd
 
 
 def time_constant(cell, csm, models_path=None):

@@ -294,6 +294,24 @@ def charge_at(table, network, voltages, vdd):
     return float(interpolate(clipped)[0])
 
 
+def state_charge(csm, net, gates_only=False):
+    """Charge (fC) that `net` takes from the 'rise' state to the 'fall' state, from the charge tables.
+
+    It sums every element with `net` on an axis, or with `gates_only` only
+    those that `net` gates (the elements whose channel it is not on).
+    """
+    total = 0.0
+    for element in csm.elements:
+        if net not in element["axes"] or (gates_only and net in element["currents"]):
+            continue
+        table = csm.tables[element["name"]].charges[net]
+        before = [csm.states["rise"][axis] for axis in element["axes"]]
+        after = [csm.states["fall"][axis] for axis in element["axes"]]
+        total += (charge_at(table, element["network"], after, csm.vdd)
+                  - charge_at(table, element["network"], before, csm.vdd))
+    return total
+
+
 LOWPASS_FARADS = 1e-15
 
 

@@ -2,6 +2,7 @@
 
 import itertools
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -792,3 +793,32 @@ def test_step_share_limit(value, finer, inside):
 def test_step_share_needs_two_values(value, finer):
     with pytest.raises(PlaybackError):
         playback.step_share(value, finer)
+
+
+# Charge between the two end states
+
+def linear_charge_csm():
+    """Net n drives one element (Q = 2 n fF) and gates another (Q = 3 n fF), both on (n, y)."""
+    axis = np.array([-0.6, 0.0, 0.9, 2.4])
+
+    def charges(slope):
+        return {"n": Table([axis, axis], slope * axis[:, None] + 0.0 * axis[None, :])}
+
+    elements = [{"name": "dn0", "network": "dn", "axes": ["n", "y"], "currents": ["n"]},
+                {"name": "dn1", "network": "dn", "axes": ["n", "y"], "currents": ["y"]}]
+    tables = {"dn0": SimpleNamespace(charges=charges(2.0)), "dn1": SimpleNamespace(charges=charges(3.0))}
+    states = {"rise": {"n": 0.0, "y": 1.8}, "fall": {"n": 1.8, "y": 0.0}}
+    return SimpleNamespace(elements=elements, tables=tables, states=states, vdd=1.8)
+
+
+def test_state_charge_by_hand():
+    csm = linear_charge_csm()
+    assert playback.state_charge(csm, "n") == pytest.approx(2.0 * 1.8 + 3.0 * 1.8)
+    assert playback.state_charge(csm, "n", gates_only=True) == pytest.approx(3.0 * 1.8)
+
+
+def test_state_charge_without_its_table_fails():
+    csm = linear_charge_csm()
+    del csm.tables["dn1"].charges["n"]
+    with pytest.raises(KeyError):
+        playback.state_charge(csm, "n")

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from hisens import kit, model, netlist, spice
-from hisens.playback import charge_at
+from hisens.playback import state_charge
 
 RUNS = kit.ROOT / "build" / "run" / "tests" / "charges"
 CORNER = "tt"
@@ -42,20 +42,9 @@ def forced_nets(csm):
 
 def model_charge(csm, net):
     """Charge (fC) a net takes from the 'rise' state to the 'fall' state, summed over its elements."""
-    before, after = csm.states["rise"], csm.states["fall"]
-    total = 0.0
-    found = False
-    for element in csm.elements:
-        if net not in element["axes"]:
-            continue
-        found = True
-        table = csm.tables[element["name"]].charges[net]
-        start = [before[axis] for axis in element["axes"]]
-        end = [after[axis] for axis in element["axes"]]
-        total += (charge_at(table, element["network"], end, csm.vdd)
-                  - charge_at(table, element["network"], start, csm.vdd))
-    assert found, f"{csm.cell} {csm.key}: no element has {net} on an axis"
-    return total
+    assert any(net in element["axes"] for element in csm.elements), (
+        f"{csm.cell} {csm.key}: no element has {net} on an axis")
+    return state_charge(csm, net)
 
 
 def ramp(start, end, duration_ns):
