@@ -7,7 +7,7 @@ ALL_CELLS := xor2_1 mux2_1 a21oi_2 nand3_1 buf_8 inv_8
 CELLS ?= $(ALL_CELLS)
 # cells whose Liberty grid is refined on every build; the others replay their committed grid
 SAMPLE := inv_8 nand3_1
-REPLAY ?= $(filter-out $(SAMPLE),$(CELLS))
+REPLAY ?= $(filter-out $(SAMPLE),$(filter $(ALL_CELLS),$(CELLS)))
 CORNER ?= tt
 TOOLS := ngspice sta yosys signoff
 # One BLAS thread a process, as the hisens package sets it; a script or test

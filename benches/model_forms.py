@@ -54,10 +54,9 @@ FORMS_ROOT = kit.ROOT / "build" / "forms"
 def tuning_points(index_1, index_2, number):
     """The smallest grid point, then log-uniform draws inside the kit's index range.
 
-    Each arc-state draws from TUNING_SEED with its number as the spawn key.
-    TUNING_SEED + number would repeat the bench, which seeds arc-state k with
-    bench.SEED + k (20261222 is its seed of a cell's fourth arc-state), and so
-    would the pair [TUNING_SEED, 0], because numpy pads a seed with zeros.
+    Each arc-state draws from TUNING_SEED with its number as the spawn key,
+    a stream apart from the bench's, which seeds every arc-state, edge and
+    stream with a list that starts with bench.SEED.
     """
     rng = np.random.default_rng(np.random.SeedSequence(TUNING_SEED, spawn_key=(number,)))
     points = [playback.Point(float(index_1[0]), float(index_2[0]))]
@@ -68,10 +67,8 @@ def tuning_points(index_1, index_2, number):
     return points
 
 
-def bench_points(index_1, index_2, count):
-    return {point for number in range(count)
-            for point in bench.unseen_points(index_1, index_2, bench.UNSEEN_POINTS,
-                                             bench.SEED + number)}
+def bench_points(indices, count, cell):
+    return {point for number in range(count) for point in bench.unseen_points(indices, number, cell)}
 
 
 # Forms of one cell
@@ -230,7 +227,7 @@ def study_cell(lib, short):
                                     "core_seconds": build.child_seconds() - spent}
 
     base = csms.get("full") or next(iter(csms.values()))
-    unseen = bench_points(indices.index_1, indices.index_2, len(base))
+    unseen = bench_points(indices, len(base), short)
     points = {}
     for number, csm in enumerate(base):
         points[csm.key] = tuning_points(indices.index_1, indices.index_2, number)

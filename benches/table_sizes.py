@@ -42,7 +42,8 @@ def main(argv=None):
 
     corner = kit.corner(args.lib, args.corner)
     cell = netlist.read_cell(args.lib, args.cell)
-    run_root = Path(args.run) / args.lib / args.cell
+    # one folder a pin, so that two pins of a cell can run side by side
+    run_root = Path(args.run) / args.lib / f"{args.cell}_{args.pin}"
     table = logic.evaluate(cell, corner, run_root / "logic")
     states = [arc_model for arc, arc_model in build.arc_states(cell, table) if arc.pin == args.pin]
     if not states:

@@ -124,14 +124,18 @@ that a sweep evaluates that element's devices and no others. Elements with the
 same devices, held nets and axes are characterised once (the A transistor of
 nand3_1 appears in arcs B and C). Each element is forced by its own voltage
 sources. A 2D DC sweep at 40 mV gives the current drawn out of each model
-node, from 0.6 V below ground to 0.6 V above the supply, the top end rounded
+node, from 0.8 V below ground to 0.8 V above the supply, the top end rounded
 up to a whole step so that the axis stays uniform at any supply (1.44 V ends
-at 2.04 V). The margin is 0.6 V rather than the planned 0.4 V because hd
-inv_8, driven by a 0.01 ns edge into 0.5 fF, kicks its output to 2.218 V
-(``tests/built/test_playback_extremes.py`` runs the transistors at that
-point), and a table held flat beyond its edge then loses the node's
-capacitance. Pull-up tables are indexed by ``VPWR - v``, pull-down tables by
-``v``.
+at 2.24 V). A table held flat beyond its edge loses the node's capacitance,
+so the margin must hold the largest kick of an output past its rail. The
+plan's 0.4 V did not: hd inv_8, driven by a 0.01 ns ramp into 0.5 fF, kicks
+its output to 2.218 V (``tests/built/test_playback_extremes.py``). The 0.6 V
+that followed did not hold the steepest edges that playback draws: a
+two-slope edge of 0.01 ns whose last fifth is five times steeper kicks the
+transistors of hdll inv_8 to -0.673 V and 2.424 V, and the CSM, past the
+table, ran away to -2.25 V and 3.30 V (R6-6 in the design review table,
+``tests/built/test_hard_cases.py``). Pull-up tables are indexed by
+``VPWR - v``, pull-down tables by ``v``.
 
 The step is 40 mV rather than the planned 50 mV. At 50 mV the bench put hd
 a21oi_2 arc A2 at a delay share of 1.004, at its unseen point of 1.43 ns and
@@ -142,18 +146,33 @@ within 0.2% of the peak current. The same point gave 0.81 at 40 mV, 0.67 at
 30 mV and 0.62 at 25 mV. Two other draws of unseen points (seeds 20261301
 and 20261302) gave 0.27 to 0.69 at both 50 and 40 mV, so the finer step did
 not trade one point for another. These runs were made outside the repository
-on the working tree of this change. At 1.80 V a 2D table holds 76 by 76
-points, inside the limit of 8,000.
+on the working tree of that change, before the gate-axis rule below. At 1.80 V
+a 2D table starts at 86 by 86 points.
 
-Two more sweeps in the same deck measure the table at its edge mid-points. An
-interval whose mid-point misses by more than 1% of the peak current gets a
-plane there, worst first, within the point limit of 8,000. The cell centres
-enter the table only where a new row crosses a new column, so they are swept,
-in a second deck, only when both axes gain planes.
+Two more sweeps in the same deck measure the table at its edge mid-points.
+Along a channel axis, an interval whose mid-point misses by more than 1% of
+the table's peak current gets a plane there. Along a gate axis the miss is
+taken against the current at the mid-point, never less than 0.3% of the
+peak, and the same 1% applies. Planes go in worst first, both kinds of share
+in one queue, within the point limit of 12,000. The cell centres enter the
+table only where a new row crosses a new column, so they are swept, in a
+second deck, only when both axes gain planes.
 
-A 3D element starts at 100 mV (31 points an axis at 1.80 V, 29,791 in all)
-and gets the same check with one mid-point sweep per axis, and planes on the
-failing axes within 60,000 points. Where planes are added on two or three
+The gate-axis rule exists because a stage switches where both its networks
+carry a small share of their peak. hd buf_8's first stage reached mid-rail in
+the CSM 0.40 mV of input early, because its bilinear current along the gate
+axis was 3% to 6% too strong near the balance point. The peak rule saw that
+as 0.04%. A 5 ns input ramp turns 0.4 mV into about 2 ps, and the bench's
+slow stratum measured delay shares of 1.17 to 1.47 (R6-1). With the rule the
+gate axes of every 2D element gain 22 to 27 planes (113 by 86 points at
+most), the shares at those points fell to 0.63 to 0.81, and characterisation
+took about 14% more time in runs outside the repository. A table of the
+wider margin starts at 7,396 points, so these planes would not fit under the
+earlier limit of 8,000, which went to 12,000.
+
+A 3D element starts at 100 mV (35 points an axis at 1.80 V, 42,875 in all)
+and gets the peak-share check on every axis with one mid-point sweep per
+axis, and planes on the failing axes within 60,000 points. Where planes are added on two or three
 axes, the lines where they cross are swept in one more deck per set of axes.
 The only 3D element of the six cells is xor2_1's NOR-gated pfet, between the
 output and the kept node below it. Its size, planes and cost are in the
@@ -202,7 +221,8 @@ Each table becomes an XSPICE ``table2D`` file. A current table draws its value
 out of its node; a charge table drives an auxiliary node, whose 1 fF capacitor
 to a zero-volt source carries ``dQ/dt``, and a current-controlled source draws
 that current out of the model node. The charge of the switching input is left
-out of playback, because an ideal source drives that node.
+out of playback, because an ideal source drives that node (a next cell keeps
+its own, see Loads).
 
 A playback deck holds one copy of the CSM, which starts from ``.ic`` at the DC
 levels of the truth table with ``uic``. Its control block plays many points in
@@ -284,6 +304,132 @@ for thousands of steps a point. A table element that kept its tables across
 analyses (a code model of our own, or a compiled element that reads its file
 once) would remove the start-up. Neither was built or measured here.
 
+Input edges and the measurement rule
+------------------------------------
+
+Playback can drive the input with four kinds of edge. ``hisens.waves``
+gives each as PWL corners from its starting rail at the start time to the far
+rail:
+
+- ``ramp`` is the kit's ramp, the ``normalized_driver_waveform`` of hd or a
+  straight ramp for hdll, which has none.
+- ``exp`` is ``VDD (1 - exp(-t/tau))`` for a rise.
+- ``two_slope`` runs straight to a knee and then straight on to the far rail
+  at another slope.
+- ``bump`` is the kit's ramp plus a Gaussian bump.
+
+A fall mirrors a rise about VDD/2. Every kind is set by its 20-80% time,
+which equals that of the kit's ramp at the edge's Liberty transition (0.3 ns
+for an hdll transition of 0.4 ns, because the derate is 0.75). The
+exponential then has ``tau`` equal to that time over ln 4, so it crosses 50%
+at ``tau ln 2``, and two slopes get their first slope from the knee and the
+ratio. A bump rides on that very ramp, so nothing is rescaled. Its centre and
+width are shares of the edge duration, which is the ramp's time from rail to
+rail, and its width is the full width at half maximum. A positive amplitude
+pushes the edge ahead toward its far rail.
+
+=========  ===============================================  ==================
+Kind       Parameter                                        Range
+=========  ===============================================  ==================
+every      Liberty transition                               kit index_1, first
+                                                            to last entry
+two_slope  knee, as a share of the swing                    0.2 to 0.8
+two_slope  second slope over the first                      0.2 to 5
+bump       amplitude, as a share of VDD                     -0.15 to 0.15
+bump       centre, as a share of the edge duration          0 to 1
+bump       width (FWHM), as a share of the edge duration    0.05 to 0.2
+=========  ===============================================  ==================
+
+A drawn edge takes its transition log-uniformly in this range and every
+other parameter uniformly, and a bump is as likely to dip as to push. The
+caller fixes the seed.
+
+The exponential is cut at 99.9% of the swing and then steps to the rail. The
+exponential and the bump carry enough corners that the PWL stays within 0.5%
+of VDD of the curve (about 20 and at most 30 corners), and their crossings of
+10, 20, 50, 80 and 90% are corners, so a measurement on the PWL can be
+checked against the formula. A bump may drive the input past a rail. Where
+its leading tail would start before the edge's start time, the ramp begins
+later instead, so every edge starts on its rail.
+
+Delay runs from the input's last crossing of its delay threshold, in its own
+edge direction, to the output's last crossing of its threshold in its own
+direction. Slew is the time between the output's last crossings of its two
+slew thresholds, divided by the derate. We take the last crossing because a
+noise bump can cross 50% more than once, and the edge must be measured where
+it settles. On the hdll ramp of 0.4 ns above, which takes 0.5 ns from
+rail to rail, a bump of -0.15 VDD and 0.025 ns width centred at 0.3 ns
+crosses 50% rising at 0.250 ns, falling at 0.288 ns and rising again at
+0.308 ns, and the delay is taken from 0.308 ns.
+A waveform whose last sample lies on the near side of a level never settles
+past it, so it has no crossing there and the measurement is a missing
+crossing, never a value. A monotone edge crosses each level once and
+measures as it did under the first-crossing rule. The fine-run window is
+placed around the output's last crossings, where the measurement is taken,
+and the recorded input is checked at its first crossing of mid-supply
+(``measure.crossing``).
+
+Loads
+-----
+
+The driver's output pin is where delay and slew are measured, whatever hangs
+on it. Four kinds of load are played (``playback.Load``):
+
+==========  =========================================================  ==========================
+Kind        Devices                                                    Used by
+==========  =========================================================  ==========================
+cap         ``cl`` from the output to ground                           Liberty grid, bench
+rc_pi       ``cl``, then ``rpi`` (100 ohm to 5 kohm) to ``cfar``       bench
+next_cell   the input of an arc-state of a cell, with ``crl`` on the   bench
+            next cell's own output
+netlist     a subcircuit body of R, C and L between ``out`` and ``0``  ``hisens playback``
+==========  =========================================================  ==========================
+
+The bench draws an RC pi's total capacitance inside the kit's load range and
+puts 10% to 90% of it on the near end.
+
+In playback the next cell is a second CSM copy, its nodes and instances
+prefixed ``r``, whose input hangs on the driver's output through a zero-volt
+source ``vrx`` that can read its current. Unlike the driven copy it keeps the
+charge tables of its input, since that charge is the load it puts on the
+driver, so no sky130 model enters a playback deck. Every model node of the
+next cell starts under ``.ic`` at its truth-table level for the level its
+input has before the driver's output edge, and the far node of an RC pi and
+the nodes of a load netlist start at the output's level. Under ``uic`` a node
+left out of ``.ic`` starts at 0 V. A next cell whose nodes all started there
+once measured a delay of -537 ps, because its start-up drew a false edge out
+of the driver (``tests/built/test_loads.py`` shows the output moving 0.99 V
+before the input edge of hd nand3_1 when the next cell is zeroed, and not at
+all with its truth-table levels).
+
+A CSM deck holds the devices its runs need, and runs with another next cell
+or load netlist play in a deck of their own. The transistor deck of a cell
+holds every load device that any of its runs needs, so the sky130 models load
+once per cell and corner. Its next cell is a second copy of the cell's
+netlist, ``xrecv``, whose input hangs on the output through ``rrx`` and whose
+other inputs have sources of their own. ``rrx`` is 1 mohm for a run that
+drives the next cell and 1 Tohm for every other run, which leaves the next
+cell at the output's DC level and takes no measurable charge. The transistor
+runs start from ngspice's operating point, which puts the next cell at its
+truth-table levels.
+
+Table files and model names hold the library, cell, arc-state, element and
+port, and a digest of the table (``mi_hd__nand3_1_A_B1_C1_dn0_1_8f3c...``).
+Two arc-states, two cells, or two models of one arc-state (a model form, a
+parameter vector) can therefore share a folder and a deck, which a next-cell
+load needs. Before this, files were named by element alone (``mi_dn0_1.tbl``),
+and hdll nand3_1 played from the folder of hd nand3_1 would have read the
+other library's tables.
+
+Three checks in ``tests/built/test_loads.py`` compare these loads with a
+second simulation or a hand calculation. An RC pi whose resistor is 1 mohm
+must play as the plain capacitor of the summed value within 0.5% (hd nand3_1
+and hdll inv_8, both edges). The charge that the next cell takes, the
+integral of the current in ``vrx``, must match the charge between its two
+states from its own tables within 2% or 0.05 fC (nand3_1 B driven by nand3_1
+A, both libraries and edges). hd and hdll nand3_1 played from one folder must
+give the delays each gives alone.
+
 Liberty
 -------
 
@@ -345,26 +491,61 @@ The sign-off bench
 ------------------
 
 ``python3 -m hisens.bench`` runs under ``signoff run`` once per corner. For
-every arc-state and both input edges it plays back the CSM at the smallest
-transition and load of the kit's grid and at three points drawn log-uniform
-over the grid's range with a fixed seed, which are never grid points. The
-transistor netlist from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` then runs
-every one of those points in one ngspice session, with a source on every input
-pin (the switching pin takes its edge, the others a flat level) and the window
-that the CSM playback found, so the sky130 models load once per cell and
-corner. It prints:
+every arc-state and both input edges it plays back the CSM in three strata:
 
-==================================  ==============================================  =====
-Figure                              Meaning                                         Bound
-==================================  ==============================================  =====
-``delay_share``, ``slew_share``     worst ``|error| / max(5%, 2 ps)`` over the       1
-                                    unseen points
-``small_load_share``                the same at the smallest load and transition     1
-``excursions``                      model nodes that left the table range            0
-``missing_crossings``               measurements with no crossing, CSM or            0
-                                    transistor
-``*_error_pct``, ``*_error_ps``     the error at the worst point, for the report     none
-==================================  ==============================================  =====
+=======  =====  ==============================================================
+Stratum  Cases  What is played
+=======  =====  ==============================================================
+grid     1      the kit's ramp at the smallest transition into the smallest
+                load of the kit's grid
+drawn    12     each of the four edge kinds into each of the three load
+                kinds (cap, rc_pi, next_cell), transition and load drawn
+                inside the kit's range
+slow     4      each edge kind at the slowest transition of the kit's range
+                into a drawn capacitor
+=======  =====  ==============================================================
+
+A drawn case draws its transition, its edge parameters and its load values,
+so it lies on no grid point. A slow case sits on the last transition of the
+grid with a load off the grid. Slow inputs stretch a small error in a
+switching point into the most time, and random draws over the whole range
+reached them too seldom (R6-1 in the design review table). The draws come
+from generators seeded by the bench's seed, the cell's name, the arc-state's
+number, the edge and a stream number (drawn edges, load values, next-cell
+picks, slow cases), so a case does not move when another cell, arc-state or
+kind is added, and hd and hdll draw alike for twin cells. The next cell is
+an arc-state of the cell itself: one input pin is drawn per cell, because the
+transistor deck holds one copy of it, and each next-cell case draws one of
+that pin's side states and a load on its output.
+
+The transistor netlist from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` then
+runs every case in one ngspice session, with a source on every input pin (the
+switching pin takes the very PWL that the CSM took, the others a flat level)
+and the window that the CSM playback found, so the sky130 models load once per
+cell and corner. A case whose window does not frame its transistor crossings
+runs again in a session of its own. The bench prints:
+
+=============================================  ==============================================  =====
+Figure                                         Meaning                                         Bound
+=============================================  ==============================================  =====
+``delay_share``, ``slew_share``                worst ``|error| / max(5%, 2 ps)`` over the       1
+                                               drawn and slow cases of every arc-state and
+                                               edge
+``small_load_share``                           the same at the smallest load and transition     1
+``excursions``                                 model nodes, the next cell's included, that     0
+                                               left the table range
+``missing_crossings``                          measurements with no crossing, CSM or            0
+                                               transistor
+``share_ramp`` ... ``share_next_cell``,        worst of delay and slew share over the drawn    none
+``share_slow``                                 and slow cases of one edge kind or one load
+                                               kind, and over the slow stratum
+``*_error_pct``, ``*_error_ps``                the error at the worst case, for the report     none
+``bench_core_seconds``                         CPU of the bench and its ngspice runs           none
+=============================================  ==============================================  =====
+
+Every case is written to ``points.csv`` in the bench's sign-off folder, from
+which ``python3 -m hisens.report`` draws the share histograms per cell and
+library under ``build/reports/histograms/``.
 
 Budget
 ------
@@ -396,15 +577,17 @@ lines are not spent yet.
 
 The 3D line, measured on xor2_1, whose NOR-gated pfet is the only 3D element
 of the six cells (mux2_1 S has none), by ``benches/table_sizes.py`` under GNU
-time in its verbose mode:
+time in its verbose mode (report *Table sizes of xor2_1 and mux2_1 S at tt*,
+with the 0.8 V margin and the gate-axis rule):
 
 =====================================  ======================================
 Item                                   Figure per library at tt
 =====================================  ======================================
-3D table, one refinement pass          29,791 points (31 an axis), no plane added
-its characterisation                   about 6 core-seconds, 9 s wall
-peak memory of its ngspice process     121 MiB
-the whole of xor2_1 pin A              93,707 points, 17 core-seconds, 141 MiB
+3D table, one refinement pass          42,875 to 47,915 points (35 an axis at
+                                       first), two planes on each channel axis
+its characterisation                   9 to 11 core-seconds, 10 to 13 s wall
+peak memory of its ngspice process     140 MiB
+the whole of xor2_1 pin A              141,194 points, 26 core-seconds, 151 MiB
 =====================================  ======================================
 
 Parts not built yet

@@ -400,3 +400,97 @@ ran probes outside the repository on the working tree before commit d132b82.
        the rest is not found.
      - The bench's ``delay_share`` in CI: 0.81 for hd a21oi_2 and 0.60 for hd
        xor2_1 at commit d132b82.
+
+Cases on the playback of edges and loads off the grid
+-----------------------------------------------------
+
+The change that brought exponential, two-slope and noise-bump edges, RC pi,
+next-cell and netlist loads, the last-crossing rule, table names with a
+digest and the bench of four edge kinds by three load kinds was searched for
+failing cases by a reviewer with no part in it, who had the specification,
+the plan's Playback, Error budget and Verification parts and the changed
+code, and ran probes outside the repository on the working tree. The bench
+probes that followed the review found the last two rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run here
+   * - R6-1
+     - high
+     - hd buf_8 A rise on slow kit ramps: 4.094 ns into 3.62 fF gave 37.52 ps
+       against 39.86 ps (share 1.17), 5 ns into 20 fF 1.47, at a ten times
+       finer step too. The bench drew one ramp into a capacitor per edge, at
+       0.037 and 0.040 ns, and printed 0.94. Its draws did not depend on the
+       cell, so every cell drew the same shapes. The first stage's DC
+       transfer in the CSM reached mid-rail 0.40 mV early: its bilinear
+       current near the balance of its two networks was 3% to 6% too strong
+       along the gate axis, which the 1%-of-peak edge check saw as 0.04%.
+     - Along a gate axis the edge check takes a miss against the current at
+       the mid-point (at least 0.3% of the peak), which adds 24 to 26 planes
+       on buf_8's gate axes. The bench gained a slow stratum (every edge kind
+       at the slowest transition of the kit's range) and seeds that hold the
+       cell's name.
+     - ``tests/built/test_hard_cases.py`` (the six slow points above against
+       the transistors); the bench's ``share_slow`` of every cell in CI;
+       ``tests/test_characterise.py`` (the gate-axis rule, just past and short
+       of its limits).
+   * - R6-2
+     - medium
+     - Delay runs from the input's last crossing, so where the output has
+       switched on the input's first crossing and a bump takes the input back
+       through 50%, the delay is measured from the later crossing: hd inv_8 at
+       1.5 ns with a -0.15 VDD bump gave -345 to -420 ps against -56.7 ps for
+       the plain ramp, and the allowance grew from 2.8 ps to 17 to 21 ps.
+     - None. The measurement rule (last crossings of input and output) is the
+       requirement of this part, and both the CSM and the transistors are
+       measured by it, so the case is compared like for like with a looser
+       allowance. Recorded here as a weakness of the rule.
+     - ``tests/test_measure.py`` (an input that crosses again after the output
+       settles gives the delay from its last crossing, by hand).
+   * - R6-3
+     - low
+     - hd inv_8 A rise, 0.3 ns ramp with a -0.15 VDD bump of width 0.1
+       centred at 0.6 of the edge, into 5 fF: the bump stalls the input at the
+       switching point, and the CSM gave -9.37 ps against -7.10 ps (share
+       1.14, 1.07 at a ten times finer step). Centres 0.595 and 0.605 gave
+       0.15 and 0.27, and 400 drawn bump cases on inv_8 stayed under 0.35.
+     - The gate-axis rule of R6-1 brought it to 0.96, with little margin
+       left.
+     - ``tests/built/test_hard_cases.py`` (the case against the transistors,
+       bound 1).
+   * - R6-4
+     - low
+     - The table digest hashed the numbers without the shape, so a 3 by 2 and
+       a 2 by 3 table of the same numbers took one name.
+     - The digest holds the axis lengths.
+     - ``tests/test_loads.py`` (the two tables get two names).
+   * - R6-5
+     - low
+     - The next-cell pin was drawn from the stream of arc 0's rising edges,
+       because numpy pads a short seed with zeros.
+     - The pin has its own key, past any arc-state number.
+     - ``tests/test_bench.py`` (its first draw differs from those of 80 edge
+       streams).
+   * - R6-6
+     - high
+     - hdll inv_8 A fall, a two-slope edge of 0.0101 ns (drawn by the bench)
+       into 1.6 fF kicked the CSM output to -0.637 V, past the 0.6 V table
+       margin. At the steepest edge of the drawn ranges (0.01 ns, knee 0.8,
+       ratio 5) the transistors reach -0.673 V and 2.424 V, and the CSM, whose
+       tables end at -0.6 V and 2.4 V, ran away to -2.25 V and 3.30 V.
+     - The table margin is 0.8 V.
+     - ``tests/built/test_hard_cases.py`` (the steepest two-slope and bump
+       edges on inv_8 of both libraries, both edges, no excursion).
+   * - R6-7
+     - medium
+     - hd a21oi_2 arcs A1 and A2 rise at the slowest transition (1.5 ns) into
+       about 1 fF: 37.8 ps against 40.0 ps, share 1.07, the slow-input case
+       of R5-4.
+     - The gate-axis rule of R6-1.
+     - The bench's ``share_slow`` of hd a21oi_2 in CI.

@@ -47,6 +47,7 @@ def build_models(lib, short, corner, root=kit.ROOT, form="full"):
         raise elements.ElementError(f"unknown model form {form!r}: expected one of "
                                     f"{', '.join(elements.FORMS)}")
     cell = netlist.read_cell(lib, short)
+    netlist.check_combinational(cell)
     run_root = Path(root) / "build" / "run" / lib / corner.name / short
     table = logic.evaluate(cell, corner, run_root / "logic")
     states = arc_states(cell, table, form)

@@ -21,13 +21,15 @@ from . import decks, spice
 
 # Table margin beyond the rails. hd inv_8 driven by a 0.01 ns edge into
 # 0.5 fF kicks its output to 2.218 V, past a 0.4 V margin.
-MARGIN = 0.6
+MARGIN = 0.8
 CURRENT_STEP = 0.04
 CURRENT_STEP_3D = 0.1
 CHARGE_STEP = 0.1
 AC_FREQUENCY = 1e7
 CHECK_SHARE = 0.01
-POINT_LIMIT = {1: 8000, 2: 8000, 3: 60000}
+# along a gate axis a miss is taken against the current at the point, never below this share of peak
+CHECK_FLOOR = 0.003
+POINT_LIMIT = {1: 8000, 2: 12000, 3: 60000}
 
 RAIL_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 
@@ -392,14 +394,21 @@ def characterise_cell(arc_models, corner, run_dir, name="dc"):
     return results, time.process_time() - started
 
 
+def gate_axis(element, along):
+    """True where the element's axis is a net that gates it, not one on its channel."""
+    return element.axes[along] not in element.currents
+
+
 def refine_planes(element, grid, mids, measured, currents, centre=None):
     """Edge mid-point check of a 2D table and one pass of planes on the failing axes.
 
     An interval whose mid-point misses by more than CHECK_SHARE of the table's
     peak current gets a plane at its mid-point, worst first, within the point
-    limit. The measured mid-point sweeps supply the new planes' values. The
-    cell-centre sweep is read only when both axes gain planes, from
-    measured["centre"] or else from calling `centre`.
+    limit. Along a gate axis the miss is taken against the current at the
+    mid-point instead, with CHECK_FLOOR of the peak as its least, and both
+    kinds of share rank in one queue. The measured mid-point sweeps supply
+    the new planes' values. The cell-centre sweep is read only when both axes
+    gain planes, from measured["centre"] or else from calling `centre`.
     """
     peak = max(float(np.max(np.abs(values))) for values in currents.values())
     worst = {0: np.zeros(len(mids)), 1: np.zeros(len(mids))}
@@ -407,7 +416,11 @@ def refine_planes(element, grid, mids, measured, currents, centre=None):
         grid_values = currents[net]
         for along, label in ((0, "mid0"), (1, "mid1")):
             estimate = interpolate_midpoints(grid_values, along)
-            error = np.abs(estimate - measured[label][k]) / peak
+            truth = measured[label][k]
+            # A stage switches where both its networks carry a small share of their peak, so
+            # along a gate axis the miss counts against the current there.
+            scale = np.maximum(np.abs(truth), CHECK_FLOOR * peak) if gate_axis(element, along) else peak
+            error = np.abs(estimate - truth) / scale
             worst[along] = np.maximum(worst[along], error.max(axis=1 - along))
     check = {"peak_a": peak,
              "edge_error_share": [float(worst[0].max()), float(worst[1].max())]}
@@ -452,7 +465,8 @@ def refine_planes(element, grid, mids, measured, currents, centre=None):
 def refine_planes_3d(element, grid, mids, measured, currents, crossing):
     """Edge mid-point check of a 3D table and one pass of planes on the failing axes.
 
-    As refine_planes, within POINT_LIMIT[3]. Where planes are added on two or
+    As refine_planes, within POINT_LIMIT[3], but every axis keeps the share
+    of the peak current. Where planes are added on two or
     three axes, the lines where they cross are not in any mid-point sweep, so
     `crossing(label, axes_values)` sweeps them, once per set of axes.
     """

@@ -76,7 +76,9 @@ def logic_level(voltage, vdd, where):
         return 1
     if voltage < LOW * vdd:
         return 0
-    raise LogicError(f"{where} settles at {voltage:.4g} V, between {LOW * vdd:.4g} V and {HIGH * vdd:.4g} V")
+    raise LogicError(f"{where} settles at {voltage:.4g} V, between {LOW * vdd:.4g} V and "
+                     f"{HIGH * vdd:.4g} V, so it floats or fights there; only outputs that reach a "
+                     f"rail in every input vector are modelled")
 
 
 # Deck

@@ -88,12 +88,7 @@ def _waveform(t, v):
     return t, v
 
 
-def crossing(t, v, level, direction, after=None):
-    """Time of the first crossing of level in direction at or after `after`, or None.
-
-    The time is interpolated linearly between the two samples that bracket
-    the level. A sample exactly on the level counts as reached.
-    """
+def _crossings(t, v, level, direction):
     t, v = _waveform(t, v)
     _edge(direction)
     if not np.isfinite(level):
@@ -105,23 +100,52 @@ def crossing(t, v, level, direction, after=None):
         hits = (v[:-1] > level) & (v[1:] <= level)
     k = np.nonzero(hits)[0]
     times = t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    return times, v[-1]
+
+
+def crossing(t, v, level, direction, after=None):
+    """Time of the first crossing of level in direction at or after `after`, or None.
+
+    The time is interpolated linearly between the two samples that bracket
+    the level. A sample exactly on the level counts as reached.
+    """
+    times, _ = _crossings(t, v, level, direction)
     if after is not None:
         times = times[times >= after]
     return float(times[0]) if times.size else None
 
 
+def last_crossing(t, v, level, direction, after=None):
+    """Time of the last crossing of level in direction, or None.
+
+    A waveform whose last sample lies on the near side of the level never
+    settles past it and has no crossing, whatever it did before. A last
+    crossing before `after` gives None too. Crossings are interpolated as in
+    crossing().
+    """
+    times, final = _crossings(t, v, level, direction)
+    settled = final >= level if direction == "rise" else final <= level
+    if not settled or not times.size:
+        return None
+    if after is not None and times[-1] < after:
+        return None
+    return float(times[-1])
+
+
 def delay(t, vin, vout, vdd, th, in_edge, out_edge, after=None):
     """Output threshold crossing less input threshold crossing, or None.
 
-    Both crossings are the first at or after `after`, so a delay below zero
-    (a slow input) is measured as such.
+    Each waveform is measured at its last crossing in its own edge
+    direction, so an input or output that crosses its threshold more than
+    once is timed where it settles. A delay below zero (a slow input) is
+    measured as such.
     """
     _edge(in_edge)
     _edge(out_edge)
     input_level = th.input_rise if in_edge == "rise" else th.input_fall
     output_level = th.output_rise if out_edge == "rise" else th.output_fall
-    start = crossing(t, vin, input_level * vdd, in_edge, after)
-    end = crossing(t, vout, output_level * vdd, out_edge, after)
+    start = last_crossing(t, vin, input_level * vdd, in_edge, after)
+    end = last_crossing(t, vout, output_level * vdd, out_edge, after)
     if start is None or end is None:
         return None
     return end - start
@@ -130,16 +154,17 @@ def delay(t, vin, vout, vdd, th, in_edge, out_edge, after=None):
 def transition(t, v, vdd, th, edge, after=None):
     """Liberty transition of an edge, or None when a threshold is not crossed.
 
+    The edge is timed between its last crossings of the two slew thresholds.
     Liberty defines slew_derate_from_library as the factor that turns a table
     slew into the time between the slew thresholds, so the table value is the
     measured time divided by the derate.
     """
     lower, upper = th.slew_levels(edge)
     first, second = (lower, upper) if edge == "rise" else (upper, lower)
-    start = crossing(t, v, first * vdd, edge, after)
+    start = last_crossing(t, v, first * vdd, edge, after)
     if start is None:
         return None
-    end = crossing(t, v, second * vdd, edge, start)
+    end = last_crossing(t, v, second * vdd, edge, start)
     if end is None:
         return None
     return (end - start) / th.derate

@@ -121,3 +121,11 @@ def load(path):
 
 def model_path(root, lib, corner, cell):
     return Path(root) / "build" / "models" / lib / corner / cell
+
+
+def arc_state(root, lib, corner, cell, key):
+    """One stored arc-state of a cell by its key (A_B1_C1); ModelError when it is not there."""
+    found = [csm for csm in load(model_path(root, lib, corner, cell)) if csm.key == key]
+    if len(found) != 1:
+        raise ModelError(f"{lib} {corner} {cell}: {len(found)} arc-states {key}, expected one")
+    return found[0]

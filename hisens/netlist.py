@@ -151,11 +151,15 @@ def subckt_lines(lines, name):
     return None
 
 
-def parse_device(line):
+def parse_device(line, cell="the cell"):
     """One MOSFET line, with a CDL device (`M...`) put into the form of the kit's models."""
     words = line.split()
-    if words[0][0].upper() not in "MX":
-        raise NetlistError(f"not a MOSFET line: {line!r}")
+    other = next((word for word in words if word.startswith("sky130_fd_pr__")
+                  and not MOSFET.fullmatch(word)), None)
+    if words[0][0].upper() not in "MX" or other:
+        kind = f"a {other} device" if other else f"no MOSFET ({line!r})"
+        raise NetlistError(f"{cell}: {words[0]} is {kind}, and only cells built of MOSFETs "
+                           f"are modelled")
     plain = [word for word in words if "=" not in word]
     keyed = [word for word in words if "=" in word]
     if len(plain) != 6 or words[:6] != plain:
@@ -216,7 +220,7 @@ def read_cell(lib, cell, path=None):
         elif line.startswith("*"):
             continue
         else:
-            devices.append(parse_device(line))
+            devices.append(parse_device(line, name))
 
     result = Cell(name, lib, ports, devices, path, directions)
     check_cell(result)
@@ -313,6 +317,22 @@ def make_stage(cell, devices):
     controls = {device.gate for device in devices if device.gate not in RAILS}
     controls = sorted(controls, key=lambda node: (node not in port_rank, port_rank.get(node, 0), node))
     return Stage(list(devices), outputs + internal, outputs, controls, internal)
+
+
+def check_combinational(cell):
+    """Refuse a cell whose stages feed back on each other (a latch or flip-flop)."""
+    found = stages(cell)
+    settled = set(cell.inputs)
+    remaining = list(found)
+    while remaining:
+        ready = [stage for stage in remaining if all(node in settled for node in stage.controls)]
+        if not ready:
+            raise NetlistError(f"{cell.name}: its stages form a loop (a latch or flip-flop), and "
+                               f"only combinational cells are modelled")
+        for stage in ready:
+            remaining.remove(stage)
+            settled.update(stage.outputs)
+    return found
 
 
 def ordered_stages(cell, found):

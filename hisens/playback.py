@@ -10,7 +10,10 @@ copies start from ngspice's operating point. Delay and slew are measured in
 Python from the written waveforms with the kit's thresholds and derate.
 """
 
+import hashlib
 import math
+import os
+import re
 from dataclasses import dataclass, field, replace
 
 import numpy as np
@@ -130,12 +133,66 @@ class Result:
         return int(self.delay is None) + int(self.transition is None)
 
 
+LOAD_KINDS = ("cap", "rc_pi", "next_cell", "netlist")
+
+# a next cell that is not connected hangs on 1 Tohm, so a transistor deck can hold it for every run
+OPEN_OHMS = 1e12
+CLOSED_OHMS = 1e-3
+
+
+@dataclass(frozen=True)
+class Load:
+    """What the driver's output pin drives, in pF and ohms.
+
+    `cap` is `near` alone; `rc_pi` adds `resistance` to `far`; `next_cell`
+    is the input of the arc-state `receiver` (an ArcCsm) with `receiver_load`
+    on its own output, beside `near`; `netlist` is a subcircuit body between
+    nodes `out` and `0`.
+    """
+    kind: str = "cap"
+    near: float = 0.0
+    resistance: float = 0.0
+    far: float = 0.0
+    receiver: object = field(default=None, compare=False, repr=False)
+    receiver_load: float = 0.0
+    lines: tuple = ()
+
+    def __post_init__(self):
+        if self.kind not in LOAD_KINDS:
+            raise PlaybackError(f"load kind {self.kind!r} is none of {', '.join(LOAD_KINDS)}")
+        for name in ("near", "resistance", "far", "receiver_load"):
+            value = getattr(self, name)
+            if not (math.isfinite(value) and value >= 0):
+                raise PlaybackError(f"a {self.kind} load has {name} = {value}")
+        if self.kind == "rc_pi" and not self.resistance > 0:
+            raise PlaybackError("an RC pi load needs a series resistance above zero")
+        if (self.kind == "next_cell") != (self.receiver is not None):
+            raise PlaybackError("a next_cell load, and only that, names a receiving arc-state")
+        if (self.kind == "netlist") != bool(self.lines):
+            raise PlaybackError("a netlist load, and only that, holds netlist lines")
+        if self.lines and not names_out(self.lines):
+            raise PlaybackError("a load netlist never names node out")
+
+    @property
+    def receiver_key(self):
+        return None if self.receiver is None else (self.receiver.cell, self.receiver.key)
+
+    def capacitance(self):
+        """The capacitance (pF) that the driver sees at the end of its edge, for settle times."""
+        total = self.near + self.far + netlist_capacitance(self.lines)
+        if self.receiver is not None:
+            pin = self.receiver.pin
+            total += abs(state_charge(self.receiver, pin)) / self.receiver.vdd * 1e-3
+        return total
+
+
 @dataclass
 class Case:
     """One transient of a session: its point, input edge, stop time and fine window.
 
     `step_scale` shrinks both step controls, the window spacing and the step
-    bound outside it, for runs that check the step rule itself.
+    bound outside it, for runs that check the step rule itself. Without a
+    `load` the point's load is a plain capacitor.
     """
     point: Point
     edge: str
@@ -143,6 +200,11 @@ class Case:
     stop: float
     window: Window | None = None
     step_scale: float = 1.0
+    load: Load | None = None
+
+    @property
+    def driven(self):
+        return self.load if self.load is not None else Load("cap", near=self.point.load)
 
 
 def table_range(csm):
@@ -250,8 +312,25 @@ def padded(table):
 _written = {}
 
 
+def table_name(csm, element, kind, index, axes, values):
+    """A model and file name that no other table can take.
+
+    It holds the library, cell, arc-state, element and port, and a digest of
+    the table itself, so two arc-states, two cells or two models of one
+    arc-state (model forms, parameter vectors) can share a folder and a deck.
+    """
+    digest = hashlib.sha1()
+    # the shape goes in too, so a 3 by 2 and a 2 by 3 table of the same numbers differ
+    digest.update(repr([len(axis) for axis in axes]).encode())
+    for array in (*axes, values):
+        digest.update(np.ascontiguousarray(array, dtype=float).tobytes())
+    cell = csm.cell.removeprefix("sky130_fd_sc_")
+    name = f"m{kind}_{cell}_{csm.key}_{element}_{index}_{digest.hexdigest()[:8]}"
+    return re.sub(r"\W", "_", name)
+
+
 def write_models(csm, folder):
-    """Table files and .model cards of one arc-state; names keyed by element and net.
+    """Table files and .model cards of one arc-state, and their names by element and net.
 
     The files are written once per arc-state and folder and shared by every
     deck that plays it.
@@ -267,13 +346,17 @@ def write_models(csm, folder):
         for kind, group in (("i", tables.currents), ("q", tables.charges)):
             for net, table in group.items():
                 index = element["axes"].index(net)
-                name = f"m{kind}_{element['name']}_{index}"
-                path = folder / f"{name}.tbl"
                 axes, values = padded(table)
-                if len(axes) == 2:
-                    xspice.write_table2d(path, axes[0], axes[1], values)
-                else:
-                    xspice.write_table3d(path, axes[0], axes[1], axes[2], values)
+                name = table_name(csm, element["name"], kind, index, axes, values)
+                path = folder / f"{name}.tbl"
+                if not path.exists():
+                    # written aside and renamed, so a deck in another process never reads half a table
+                    partial = path.with_suffix(f".{os.getpid()}.part")
+                    if len(axes) == 2:
+                        xspice.write_table2d(partial, axes[0], axes[1], values)
+                    else:
+                        xspice.write_table3d(partial, axes[0], axes[1], axes[2], values)
+                    partial.replace(path)
                 cards.append(xspice.model_card(name, path, len(axes)))
                 names[(element["name"], kind, net)] = name
     _written[key] = (csm, (cards, names))
@@ -329,19 +412,25 @@ def lowpass_lines(node, filtered, tau):
             f"c{filtered} {filtered} 0 {LOWPASS_FARADS:.10e}"]
 
 
-def csm_lines(csm, names, start_state, lowpass=None):
-    """Netlist lines of one CSM copy between `in` and its model nodes, and its .ic values.
+def csm_lines(csm, names, start_state, lowpass=None, prefix="", input_node="in", input_charge=False):
+    """Netlist lines of one CSM copy between its input and its model nodes, and its .ic values.
 
     `lowpass` maps a net to a time constant (s). Every element that the net
     gates then reads it through a first-order low-pass in its current tables,
     while its charge tables read the net itself. A time constant of zero
-    leaves the net as it is.
+    leaves the net as it is. `prefix` names the copy's nodes and instances,
+    so two copies share a deck. A driven copy leaves out its input's charge,
+    which would only load the ideal source; a receiving copy
+    (`input_charge`) keeps it, since that charge is the load it puts on the
+    driver.
     """
-    nodes = {csm.pin: "in"}
+    nodes = {csm.pin: input_node}
     for index, node in enumerate(csm.nodes):
-        nodes[node] = f"n{index}"
+        nodes[node] = f"{prefix}n{index}"
     lines = []
     initial = {nodes[node]: float(start_state[node]) for node in csm.nodes}
+    if input_charge:
+        initial[input_node] = float(start_state[csm.pin])
 
     filtered = {}
     for index, (net, tau) in enumerate(sorted((lowpass or {}).items())):
@@ -349,22 +438,22 @@ def csm_lines(csm, names, start_state, lowpass=None):
             raise PlaybackError(f"{csm.cell} {csm.key}: no model node {net} to filter")
         if tau == 0:
             continue
-        filtered[net] = f"lp{index}"
+        filtered[net] = f"{prefix}lp{index}"
         lines += lowpass_lines(nodes[net], filtered[net], tau)
         initial[filtered[net]] = float(start_state[net])
 
+    charged = set(csm.nodes) | ({csm.pin} if input_charge else set())
     for element in csm.elements:
         inputs = table_inputs(element, nodes)
         seen = {net: filtered.get(net, node) if net not in element["currents"] else node
                 for net, node in nodes.items()}
         current_inputs = table_inputs(element, seen)
-        tag = element["name"]
+        tag = prefix + element["name"]
         for net in element["currents"]:
             lines.append(xspice.current_element(f"i{tag}_{element['axes'].index(net)}", current_inputs,
                                                 nodes[net], names[(element["name"], "i", net)]).rstrip())
         voltages = [float(start_state[net]) for net in element["axes"]]
-        # the driven input's charge only loads its ideal source
-        for net in (net for net in element["axes"] if net in csm.nodes):
+        for net in (net for net in element["axes"] if net in charged):
             name = f"q{tag}_{element['axes'].index(net)}"
             lines.append(xspice.charge_element(name, inputs, nodes[net],
                                                names[(element["name"], "q", net)],
@@ -372,6 +461,11 @@ def csm_lines(csm, names, start_state, lowpass=None):
             table = csm.tables[element["name"]].charges[net]
             initial[xspice.charge_node(name)] = charge_at(table, element["network"], voltages, csm.vdd)
     return lines, nodes, initial
+
+
+def receiver_state(receiver, out_edge):
+    """The receiving copy's truth-table levels before its input takes the driver's output edge."""
+    return receiver.states[start_vector(receiver, out_edge)]
 
 
 # Sessions
@@ -386,11 +480,14 @@ def control_line(text):
     return text
 
 
-def run_lines(case, number, sources, load, uic, probes):
-    """Control lines of one transient: its edges, load and breakpoints, then the run."""
+def run_lines(case, number, sources, alters, uic, probes):
+    """Control lines of one transient: its edges, load values and breakpoints, then the run.
+
+    `alters` holds (device, value) pairs in farads and ohms.
+    """
     lines = [control_line(f"alter @{source}[pwl] = [ {pwl_values(corners)} ]")
              for source, corners in sources]
-    lines.append(f"alter {load} = {case.point.load * 1e-12:.6e}")
+    lines += [f"alter {device} = {value:.6e}" for device, value in alters]
     if case.window is None:
         # a pulse that starts at twice the stop time sets no breakpoint inside
         # the run; one at the stop itself can land just inside the stop that
@@ -406,6 +503,147 @@ def run_lines(case, number, sources, load, uic, probes):
     lines.append(f"wrdata {data_name(number)} {probes}")
     lines.append("destroy all")
     return lines
+
+
+# Loads
+
+@dataclass(frozen=True)
+class Structure:
+    """The load devices a deck holds, so that every run of a session is one alter away.
+
+    A CSM deck holds what its runs need; a transistor deck holds what every
+    run of the cell needs, so the models load once, and opens the next cell
+    where a run does not drive it.
+    """
+    pi: bool = False
+    receiver: object = field(default=None, compare=False, repr=False)
+    receiver_key: tuple | None = None
+    lines: tuple = ()
+
+
+def structure_of(loads):
+    loads = list(loads)
+    receivers = {load.receiver_key: load.receiver for load in loads if load.receiver is not None}
+    netlists = {load.lines for load in loads if load.kind == "netlist"}
+    if len(netlists) > 1:
+        raise PlaybackError("one deck holds one load netlist")
+    if receivers:
+        pins = {(receiver.cell, receiver.pin) for receiver in receivers.values()}
+        if len(pins) > 1:
+            raise PlaybackError(f"one deck holds one next-cell input, got {sorted(pins)}")
+    receiver = next(iter(receivers.values()), None)
+    return Structure(any(load.kind == "rc_pi" for load in loads), receiver,
+                     None if receiver is None else (receiver.cell, receiver.pin),
+                     next(iter(netlists), ()))
+
+
+def session_key(load):
+    """Loads that one CSM deck can play: the same receiving arc-state and netlist."""
+    return (load.receiver_key, load.lines)
+
+
+LOAD_SUBCKT = "hisens_load"
+LOAD_ELEMENTS = "rcl"
+
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE value with its scale suffix (5f, 2.2p, 1meg), or None when it is no plain number."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
+                         text.lower())
+    if not found:
+        return None
+    return float(found.group(1)) * SCALES.get(found.group(2), 1.0)
+
+
+# dot lines a load body may hold
+LOAD_DOT_LINES = (".param", ".model")
+
+
+def load_statements(lines):
+    """Element lines of a load body with their continuations joined, comments and dot lines left out.
+
+    A dot line other than .param and .model would reach outside the body's
+    subcircuit, and an element other than R, C or L is refused.
+    """
+    statements = []
+    for line in lines:
+        text = line.strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            if not statements:
+                raise PlaybackError(f"a load netlist starts with a continuation: {text!r}")
+            if statements[-1] is not None:
+                statements[-1] += " " + text[1:].strip()
+            continue
+        if text.startswith("."):
+            if text.split()[0].lower() not in LOAD_DOT_LINES:
+                raise PlaybackError(f"a load netlist may hold .param and .model lines only, "
+                                    f"not {text!r}")
+            # a dot line's continuations belong to it
+            statements.append(None)
+            continue
+        if text[0].lower() not in LOAD_ELEMENTS:
+            raise PlaybackError(f"a load netlist holds resistors, capacitors and inductors only, "
+                                f"not {text!r}")
+        statements.append(text)
+    found = [statement for statement in statements if statement is not None]
+    for statement in found:
+        if len(statement.split()) < 4:
+            raise PlaybackError(f"a load element needs two nodes and a value: {statement!r}")
+    return found
+
+
+def netlist_capacitance(lines):
+    """Summed capacitors (pF) of a load netlist; a value that is no plain number counts as none."""
+    total = 0.0
+    for statement in load_statements(lines):
+        words = statement.split()
+        if words[0][0].lower() == "c":
+            value = spice_number(words[3])
+            total += 0.0 if value is None else value * 1e12
+    return total
+
+
+def load_nodes(lines):
+    """Nodes of a load netlist other than `out` and ground, in lower case as ngspice reads them."""
+    found = []
+    for statement in load_statements(lines):
+        for node in statement.lower().split()[1:3]:
+            if node not in ("0", "out") and node not in found:
+                found.append(node)
+    return found
+
+
+def names_out(lines):
+    return any("out" in statement.lower().split()[1:3] for statement in load_statements(lines))
+
+
+def load_lines(out, structure):
+    """The load devices on driver output `out`, at zero until a run alters them."""
+    lines = [f"cl {out} 0 1e-15"]
+    if structure.pi:
+        lines += [f"rpi {out} far 1", "cfar far 0 0"]
+    if structure.lines:
+        lines += [f".subckt {LOAD_SUBCKT} out", *structure.lines, ".ends", f"xload {out} {LOAD_SUBCKT}"]
+    return lines
+
+
+def load_alters(load, structure, transistor=False):
+    """(device, value) pairs that set `load` on a deck of the given structure."""
+    alters = [("cl", load.near * 1e-12)]
+    if structure.pi:
+        pi = load.kind == "rc_pi"
+        alters += [("rpi", load.resistance if pi else 1.0), ("cfar", load.far * 1e-12 if pi else 0.0)]
+    if structure.receiver is not None:
+        if transistor:
+            alters.append(("rrx", CLOSED_OHMS if load.kind == "next_cell" else OPEN_OHMS))
+        alters.append(("crl", load.receiver_load * 1e-12))
+    return alters
 
 
 def data_name(number):
@@ -430,11 +668,33 @@ def waveforms(path, count):
     return times * 1e9, columns
 
 
-def csm_deck(csm, edge, first_wave, tables, runs, lowpass=None):
-    """A playback deck of one arc-state and input edge around the given control lines."""
+def csm_deck(csm, edge, first_wave, tables, runs, lowpass=None, structure=Structure()):
+    """A playback deck of one arc-state and input edge around the given control lines.
+
+    A next cell is a second CSM copy (prefix r) whose input hangs on the
+    driver's output through a zero-volt source, `vrx`, that reads its current.
+    It starts at the levels its input takes before the driver's output edge.
+    """
     cards, names = write_models(csm, tables)
     body, nodes, initial = csm_lines(csm, names, csm.states[start_vector(csm, edge)], lowpass)
-    circuit = [f"vin in 0 {pwl(first_wave)}", f"cl {nodes[csm.output]} 0 1e-15"] + body
+    out = nodes[csm.output]
+    circuit = [f"vin in 0 {pwl(first_wave)}"] + load_lines(out, structure) + body
+    # load nodes start at the output's level, as a DC solve would put them
+    level = initial[out]
+    if structure.pi:
+        initial["far"] = level
+    for node in load_nodes(structure.lines):
+        initial[f"xload.{node}"] = level
+    receiver = structure.receiver
+    if receiver is not None:
+        receiver_cards, receiver_names = write_models(receiver, tables)
+        cards = cards + [card for card in receiver_cards if card not in cards]
+        state = receiver_state(receiver, output_edge(csm.sense, edge))
+        lines, receiver_nodes, receiver_initial = csm_lines(receiver, receiver_names, state,
+                                                            prefix="r", input_node="rx",
+                                                            input_charge=True)
+        circuit += [f"vrx {out} rx 0", f"crl {receiver_nodes[receiver.output]} 0 0"] + lines
+        initial |= receiver_initial
     return decks.render("csm_playback", cell=csm.cell, arc=csm.key, edge=edge,
                         temp=f"{float(csm.corner['temp']):g}", vdd=f"{csm.vdd:g}",
                         models=[card.rstrip() for card in cards], circuit=circuit,
@@ -442,25 +702,43 @@ def csm_deck(csm, edge, first_wave, tables, runs, lowpass=None):
                         runs=runs), nodes
 
 
-def csm_session(csm, cases, run_dir, name, lowpass=None):
+def receiver_probes(structure):
+    """Probes of a receiving copy's input and model nodes, with their names and table ranges."""
+    receiver = structure.receiver
+    if receiver is None:
+        return []
+    bounds = table_range(receiver)
+    probes = [("v(rx)", f"next:{receiver.pin}", bounds)]
+    probes += [(f"v(rn{index})", f"next:{node}", bounds) for index, node in enumerate(receiver.nodes)]
+    return probes
+
+
+def csm_session(csm, cases, run_dir, name, lowpass=None, extra=()):
     """Play every case of one arc-state and input edge in one ngspice process.
 
-    Returns per case the time and voltage columns of the input and every model node.
+    Every case must share its next cell and load netlist (`session_key`).
+    Returns per case the time and voltage columns of the input, every model
+    node, each node of a next cell, and then the `extra` probes.
     """
     edges = {case.edge for case in cases}
     if len(edges) != 1:
         raise PlaybackError(f"a CSM session plays one input edge, got {sorted(edges)}")
     edge = edges.pop()
+    loads = [case.driven for case in cases]
+    if len({session_key(load) for load in loads}) != 1:
+        raise PlaybackError("a CSM session plays one next cell and one load netlist")
+    structure = structure_of(loads)
     run_dir = session_start(run_dir, name)
     nodes = {node: f"n{index}" for index, node in enumerate(csm.nodes)}
-    probes = "v(in) " + " ".join(f"v({nodes[node]})" for node in csm.nodes)
+    probes = ["v(in)"] + [f"v({nodes[node]})" for node in csm.nodes]
+    probes += [probe for probe, _, _ in receiver_probes(structure)] + list(extra)
     runs = []
-    for number, case in enumerate(cases):
-        runs += run_lines(case, number, [("vin", pwl_corners(case.wave))], "cl", True, probes)
-    deck, _ = csm_deck(csm, edge, cases[0].wave, run_dir.parent / "tables", runs, lowpass)
+    for number, (case, load) in enumerate(zip(cases, loads)):
+        runs += run_lines(case, number, [("vin", pwl_corners(case.wave))],
+                          load_alters(load, structure), True, " ".join(probes))
+    deck, _ = csm_deck(csm, edge, cases[0].wave, run_dir.parent / "tables", runs, lowpass, structure)
     spice.run(deck, run_dir, name)
-    return [waveforms(run_dir / data_name(number), 1 + len(csm.nodes))
-            for number in range(len(cases))]
+    return [waveforms(run_dir / data_name(number), len(probes)) for number in range(len(cases))]
 
 
 def measured(case, times, vin, vout, vdd, thresholds, out_edge):
@@ -470,13 +748,17 @@ def measured(case, times, vin, vout, vdd, thresholds, out_edge):
 
 
 def crossing_times(times, vout, vdd, thresholds, out_edge):
-    """Output crossings (ns) of the delay and slew thresholds, in the order they occur."""
+    """Output crossings (ns) of the delay and slew thresholds, in the order they occur.
+
+    They are the last crossings, where delay and slew are measured, so a
+    window around them bounds the step where it matters.
+    """
     lower, upper = thresholds.slew_levels(out_edge)
     middle = thresholds.output_rise if out_edge == "rise" else thresholds.output_fall
     levels = (lower, middle, upper) if out_edge == "rise" else (upper, middle, lower)
     found = []
     for level in levels:
-        time = measure.crossing(times, vout, level * vdd, out_edge)
+        time = measure.last_crossing(times, vout, level * vdd, out_edge)
         if time is None:
             return ()
         found.append(time)
@@ -527,15 +809,20 @@ def check_input(case, times, vin, vdd):
 
 
 def result_of(case, times, columns, node_names, thresholds, vdd, out_edge, bounds):
+    """Delay, slew and node extremes of one run; `bounds` is one range, or one a node."""
     vin, vout = columns[:, 0], columns[:, 1]
     check_input(case, times, vin, vdd)
     delay, slew = measured(case, times, vin, vout, vdd, thresholds, out_edge)
     edge_time = None if slew is None else slew * thresholds.derate
+    if isinstance(bounds, tuple):
+        bounds = [bounds] * len(node_names)
+    if len(bounds) != len(node_names):
+        raise PlaybackError(f"{len(bounds)} table ranges for {len(node_names)} nodes")
     extremes, excursions = {}, []
-    for k, node in enumerate(node_names):
+    for k, (node, (low, high)) in enumerate(zip(node_names, bounds)):
         trace = columns[:, 1 + k]
         extremes[node] = (float(trace.min()), float(trace.max()))
-        if trace.min() < bounds[0] - 1e-9 or trace.max() > bounds[1] + 1e-9:
+        if trace.min() < low - 1e-9 or trace.max() > high + 1e-9:
             excursions.append(node)
     return Result(case.point, case.edge, delay, slew, extremes, excursions, edge_time,
                   case.window, len(times), crossing_times(times, vout, vdd, thresholds, out_edge))
@@ -655,21 +942,43 @@ def play(csm, points, edge, thresholds, driver, run_dir, name="csm", windows=Non
     point, for example from the played neighbours of a grid point. `lowpass`
     is passed to `csm_lines`.
     """
-    out_edge = output_edge(csm.sense, edge)
+    cases = windowed_cases(csm, points, edge, thresholds, driver, windows, step_scale)
+    return play_cases(csm, cases, thresholds, run_dir, name, lowpass)
+
+
+def play_cases(csm, cases, thresholds, run_dir, name="csm", lowpass=None):
+    """CSM playback of given cases of one arc-state and input edge.
+
+    Cases with another next cell or load netlist play in a deck of their
+    own, each of whose folders takes a suffix.
+    """
+    edges = {case.edge for case in cases}
+    if len(edges) != 1:
+        raise PlaybackError(f"one playback takes one input edge, got {sorted(edges)}")
+    out_edge = output_edge(csm.sense, edges.pop())
     bounds = table_range(csm)
     nodes = output_first(csm)
-    cases = windowed_cases(csm, points, edge, thresholds, driver, windows, step_scale)
 
     def session(batch, tag):
-        options = {"lowpass": lowpass} if lowpass else {}
-        traces = csm_session(csm, [run.case for run in batch], run_dir / f"{name}_{tag}", name,
-                             **options)
-        found = []
-        for run, (times, columns) in zip(batch, traces):
-            ordered = np.column_stack([columns[:, 0]] + [columns[:, 1 + csm.nodes.index(node)]
-                                                         for node in nodes])
-            found.append(result_of(run.case, times, ordered, nodes, thresholds, csm.vdd,
-                                   out_edge, bounds))
+        groups = {}
+        for k, run in enumerate(batch):
+            groups.setdefault(session_key(run.case.driven), []).append(k)
+        found = [None] * len(batch)
+        for number, members in enumerate(groups.values()):
+            folder = f"{name}_{tag}" if len(groups) == 1 else f"{name}_{tag}_{number}"
+            options = {"lowpass": lowpass} if lowpass else {}
+            cases = [batch[k].case for k in members]
+            traces = csm_session(csm, cases, run_dir / folder, name, **options)
+            extra = receiver_probes(structure_of(case.driven for case in cases))
+            for k, (times, columns) in zip(members, traces):
+                count = len(csm.nodes)
+                ordered = np.column_stack([columns[:, 0]]
+                                          + [columns[:, 1 + csm.nodes.index(node)] for node in nodes]
+                                          + [columns[:, 1 + count + j] for j in range(len(extra))])
+                names = nodes + [label for _, label, _ in extra]
+                ranges = [bounds] * len(nodes) + [limits for _, _, limits in extra]
+                found[k] = result_of(batch[k].case, times, ordered, names, thresholds, csm.vdd,
+                                     out_edge, ranges)
         return found
 
     return windowed_runs([Run(csm, case) for case in cases], session, locate)
@@ -697,8 +1006,8 @@ def flat(level, stop):
     return [(0.0, level), (2 * stop, level)]
 
 
-def reference_deck(cell, inputs, output, subckt, header, vdd, runs):
-    """A transistor deck of one cell copy, a source on every input, around the given control lines."""
+def port_map(cell, subckt, output, inputs, out_node, input_node):
+    """Nodes of a cell copy's ports: rails, `out_node` for the output, `input_node(pin)` per input."""
     connect = []
     for port in subckt_ports(subckt, cell):
         if port in ("VPWR", "VPB"):
@@ -706,23 +1015,48 @@ def reference_deck(cell, inputs, output, subckt, header, vdd, runs):
         elif port in ("VGND", "VNB"):
             connect.append("0")
         elif port == output:
-            connect.append("out")
+            connect.append(out_node)
         elif port in inputs:
-            connect.append(f"in_{port}")
+            connect.append(input_node(port))
         else:
             raise PlaybackError(f"{cell}: port {port} has no connection")
-    circuit = [f"xdut {' '.join(connect)} {cell}", "cl out 0 1e-15"]
+    return connect
+
+
+def receiver_inputs(receiver):
+    return list(receiver.meta.get("inputs") or [receiver.pin, *receiver.side])
+
+
+def reference_deck(cell, inputs, output, subckt, header, vdd, runs, structure=Structure()):
+    """A transistor deck of one cell copy, a source on every input, around the given control lines.
+
+    A next cell is a second copy, `xrecv`, whose input hangs on the output
+    through `rrx` and whose other inputs have sources of their own.
+    """
+    connect = port_map(cell, subckt, output, inputs, "out", lambda pin: f"in_{pin}")
+    circuit = [f"xdut {' '.join(connect)} {cell}"] + load_lines("out", structure)
     circuit += [f"vin_{pin} in_{pin} 0 pwl(0 0 1e-9 0)" for pin in inputs]
+    receiver = structure.receiver
+    if receiver is not None:
+        pins = receiver_inputs(receiver)
+        connect = port_map(receiver.cell, subckt, receiver.output, pins, "rout",
+                           lambda pin: "rx" if pin == receiver.pin else f"rs_{pin}")
+        circuit += [f"xrecv {' '.join(connect)} {receiver.cell}", f"rrx out rx {OPEN_OHMS:g}",
+                    "crl rout 0 0"]
+        circuit += [f"vrs_{pin} rs_{pin} 0 pwl(0 0 1e-9 0)" for pin in pins if pin != receiver.pin]
     return decks.render("transistor_reference", cell=cell, header=header.rstrip(),
                         subckt=subckt.rstrip(), vdd=f"{vdd:g}", circuit=circuit, runs=runs)
 
 
-def reference_session(cell, inputs, output, subckt, header, vdd, runs, run_dir, name, corner):
+def reference_session(cell, inputs, output, subckt, header, vdd, runs, run_dir, name, corner,
+                      structure=Structure()):
     """Run every case on one copy of the cell netlist, in one ngspice process.
 
     Each input pin has its own source. The switching pin of a case takes its
     edge and every other input a flat level, so one deck serves every arc-state
-    and edge of the cell, and the models load once.
+    and edge of the cell, and the models load once. A next cell's side inputs
+    take the levels of the run's receiving arc-state, or of the deck's one
+    where the run drives no next cell.
     """
     run_dir = session_start(run_dir, name)
     control = []
@@ -736,9 +1070,16 @@ def reference_session(cell, inputs, output, subckt, header, vdd, runs, run_dir, 
                 sources.append((f"vin_{pin}", flat(vdd if csm.side[pin] else 0.0, case.stop)))
             else:
                 raise PlaybackError(f"{cell} {csm.key}: input {pin} is neither switched nor held")
+        load = case.driven
+        if structure.receiver is not None:
+            receiver = load.receiver if load.receiver is not None else structure.receiver
+            for pin in receiver_inputs(receiver):
+                if pin != receiver.pin:
+                    sources.append((f"vrs_{pin}", flat(vdd if receiver.side[pin] else 0.0, case.stop)))
         probes = f"v(in_{csm.pin}) v(out)"
-        control += run_lines(case, number, sources, "cl", False, probes)
-    deck = reference_deck(cell, inputs, output, subckt, header, vdd, control)
+        control += run_lines(case, number, sources, load_alters(load, structure, transistor=True),
+                             False, probes)
+    deck = reference_deck(cell, inputs, output, subckt, header, vdd, control, structure)
     log = spice.run(deck, run_dir, name)
     if corner is not None:
         spice.check_temperature(log, corner)
@@ -749,7 +1090,8 @@ def reference_runs(runs, subckt, header, thresholds, run_dir, name="ref", corner
     """Transistor transients of many runs of one cell, in one session where it can.
 
     A run that brings a window (from the CSM playback of the same point) runs
-    once, so the models load once per cell and corner.
+    once, so the models load once per cell and corner. The deck holds every
+    load device that any run needs.
     """
     if not runs:
         raise PlaybackError("no point to run")
@@ -759,10 +1101,11 @@ def reference_runs(runs, subckt, header, thresholds, run_dir, name="ref", corner
         raise PlaybackError(f"a reference session runs one cell, got {sorted(cells)}")
     inputs = list(first.meta.get("inputs") or [first.pin, *first.side])
     vdd = first.vdd
+    structure = structure_of(run.case.driven for run in runs)
 
     def session(batch, tag):
         traces = reference_session(first.cell, inputs, first.output, subckt, header, vdd, batch,
-                                   run_dir / f"{name}_{tag}", name, corner)
+                                   run_dir / f"{name}_{tag}", name, corner, structure)
         found = []
         for run, (times, columns) in zip(batch, traces):
             out_edge = output_edge(run.csm.sense, run.case.edge)
@@ -784,3 +1127,34 @@ def reference(csm, subckt, header, points, edge, thresholds, driver, run_dir, na
     cases = windowed_cases(csm, points, edge, thresholds, driver, windows, step_scale)
     return reference_runs([Run(csm, case) for case in cases], subckt, header, thresholds, run_dir,
                           name, corner)
+
+
+# Edges and loads beyond the Liberty grid
+
+def wave_case(csm, edge, wave, load, transition):
+    """A case of a given input edge (PWL corners in ns and volts) into a given load.
+
+    The stop leaves the edge, then many output time constants of the load
+    the driver sees, and of the far end of an RC pi.
+    """
+    if len(wave) < 2 or any(t1 <= t0 for (t0, _), (t1, _) in zip(wave, wave[1:])):
+        raise PlaybackError("an input edge needs two or more corners at increasing times")
+    if wave[0][0] < 0:
+        raise PlaybackError(f"an input edge starts at {wave[0][0]} ns, before the run")
+    span = wave[-1][0] - wave[0][0]
+    point = Point(transition, load.capacitance())
+    stop = stop_time(csm, edge, point, span) + max(0.0, wave[0][0] - START_NS)
+    stop += SETTLE * load.resistance * load.far * 1e-3
+    return Case(point, edge, [tuple(corner) for corner in wave], stop, load=load)
+
+
+def play_wave(csm, wave, load, edge, thresholds, run_dir, name="user"):
+    """CSM playback of one input edge (PWL corners in ns and volts) into one load."""
+    case = wave_case(csm, edge, wave, load, wave[-1][0] - wave[0][0])
+    return play_cases(csm, [case], thresholds, run_dir, name)[0]
+
+
+def reference_wave(csm, subckt, header, wave, load, edge, thresholds, run_dir, corner):
+    """The transistor netlist of the arc-state on the same edge and load as `play_wave`."""
+    case = wave_case(csm, edge, wave, load, wave[-1][0] - wave[0][0])
+    return reference_runs([Run(csm, case)], subckt, header, thresholds, run_dir, "ref", corner)[0]

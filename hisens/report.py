@@ -1,19 +1,53 @@
-"""Short Markdown report of a build and its sign-off runs, for reports/."""
+"""Short Markdown report of a build and its sign-off runs, for reports/.
+
+Besides the Markdown, it draws histograms of the playback bench's delay and
+slew shares under build/reports/histograms/, one per library and one per cell,
+from the points files that the bench leaves in each sign-off folder.
+"""
 
 import argparse
 import csv
 import datetime
 import json
+import math
+import re
 import statistics
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
+
+import numpy as np
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+from matplotlib.ticker import MaxNLocator
 
 from . import build, kit
 
 BENCH_FIGURES = ("delay_share", "slew_share", "small_load_share", "excursions", "missing_crossings",
-                 "delay_error_pct", "delay_error_ps", "slew_error_pct", "slew_error_ps")
+                 "delay_error_pct", "delay_error_ps", "slew_error_pct", "slew_error_ps",
+                 "bench_core_seconds")
+# the nominal unseen bench's line of the CI budget, both libraries
+BENCH_BUDGET = 900
 STEPS = ("unit-tests", "build", "built-tests", "signoff-hd", "signoff-hdll")
+
+# Bench points files
+POINT_COLUMNS = ("lib", "corner", "cell", "arc", "edge", "wave", "load", "transition_ns", "load_pf",
+                 "delay_ns", "delay_reference_ns", "delay_share", "slew_ns", "slew_reference_ns",
+                 "slew_share", "stratum")
+POINT_NUMBERS = POINT_COLUMNS[7:-1]
+CROSSING_COLUMNS = ("delay_ns", "delay_reference_ns", "delay_share", "slew_ns", "slew_reference_ns",
+                    "slew_share")
+WAVES = ("ramp", "exp", "two_slope", "bump")
+LOADS = ("cap", "rc_pi", "next_cell")
+# the smallest grid point, the drawn cases, and the drawn cases at the slow end of the range
+STRATA = ("grid", "drawn", "slow")
+SHARES = (("delay", "delay_share"), ("slew", "slew_share"))
+
+# Histograms
+HISTOGRAMS = Path("build") / "reports" / "histograms"
+SHARE_FLOOR = 0.01
+SHARE_LIMIT = 1
 
 
 class ReportError(Exception):
@@ -46,6 +80,23 @@ def bench_rows(lib, cells, signoff):
             row.append("not measured" if value is None else f"{value:.3g}")
         rows.append(row)
     return rows
+
+
+def bench_cost(cells, signoffs):
+    """The benches' own core-seconds against their budget line, or why they are not summed."""
+    spent, absent = 0.0, []
+    for lib, signoff in signoffs.items():
+        for cell in cells:
+            value = signoff.get("figures", {}).get(f"spec.{cell}_bench_core_seconds")
+            if value is None:
+                absent.append(f"{lib} {cell}")
+            else:
+                spent += value
+    if absent:
+        return (f"The benches' core-seconds are not summed, because {', '.join(absent)} "
+                f"printed none.")
+    return (f"The benches took {spent:.0f} core-seconds in all, both libraries, against the "
+            f"budget line of {BENCH_BUDGET} for the nominal unseen bench.")
 
 
 def grid_rows(lib, corner, cells, root):
@@ -94,6 +145,210 @@ def fault_rows(lib, signoff):
     return [[lib, item["name"], item["status"], item["text"]] for item in faults.get("items", [])]
 
 
+def read_points(path, lib):
+    """Rows of one bench points file, numbers as floats and an empty crossing column as None."""
+    path = Path(path)
+    points = []
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None:
+            raise ReportError(f"{path}: empty, with no header")
+        absent = [name for name in POINT_COLUMNS if name not in reader.fieldnames]
+        if absent:
+            raise ReportError(f"{path}, line 1: the header has no column {', '.join(absent)}")
+        for row in reader:
+            points.append(point_of_row(row, lib, f"{path}, line {reader.line_num}"))
+    return points
+
+
+def point_of_row(row, lib, where):
+    if None in row or None in row.values():
+        raise ReportError(f"{where}: the row and the header differ in their number of fields")
+    point = {name: row[name].strip() for name in POINT_COLUMNS}
+
+    if point["lib"] != lib:
+        raise ReportError(f"{where}: library {point['lib']!r} in the {lib} sign-off folder")
+    if point["wave"] not in WAVES:
+        raise ReportError(f"{where}: wave {point['wave']!r} is not one of {', '.join(WAVES)}")
+    if point["load"] not in LOADS:
+        raise ReportError(f"{where}: load {point['load']!r} is not one of {', '.join(LOADS)}")
+    if point["stratum"] not in STRATA:
+        raise ReportError(f"{where}: stratum {point['stratum']!r} is not one of {', '.join(STRATA)}")
+    cell = point["cell"]
+    if cell.startswith(kit.prefix(lib)):
+        cell = kit.short_name(lib, cell)
+    if not re.fullmatch(r"\w+", cell):
+        raise ReportError(f"{where}: cell {point['cell']!r} is not a cell of {lib}")
+    point["cell"] = cell
+
+    for name in POINT_NUMBERS:
+        text = point[name]
+        if text == "" and name in CROSSING_COLUMNS:
+            point[name] = None
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise ReportError(f"{where}: {name} {text!r} is not a number")
+        if name.endswith("_share") and value < 0:
+            raise ReportError(f"{where}: {name} {text} is negative")
+        point[name] = value
+    return point
+
+
+def library_points(lib, root):
+    """Every points file under the library's sign-off folder, at any depth, and their rows."""
+    files = sorted((Path(root) / "build" / "signoff" / lib).rglob("points.csv"))
+    return files, [point for path in files for point in read_points(path, lib)]
+
+
+def share_summary(points):
+    """Point count, and per share its missing count and worst value (None when all are missing)."""
+    summary = {"points": len(points)}
+    for name, column in SHARES:
+        values = [point[column] for point in points if point[column] is not None]
+        summary[f"{name}_missing"] = len(points) - len(values)
+        summary[f"{name}_worst"] = max(values) if values else None
+    return summary
+
+
+def kind_summaries(points):
+    """Share summary of each stratum, and of each wave and load kind over the unseen cases.
+
+    Keyed by (column, kind); the smallest grid point enters its stratum only,
+    as in the bench's own rows.
+    """
+    unseen = [point for point in points if point["stratum"] != "grid"]
+    found = {("stratum", kind): share_summary([point for point in points if point["stratum"] == kind])
+             for kind in STRATA}
+    found |= {(column, kind): share_summary([point for point in unseen if point[column] == kind])
+              for column, kinds in (("wave", WAVES), ("load", LOADS)) for kind in kinds}
+    return found
+
+
+def summary_cells(summary):
+    def shown(value):
+        return "none" if value is None else f"{value:.3g}"
+
+    return [str(summary["points"]), str(summary["delay_missing"]), str(summary["slew_missing"]),
+            shown(summary["delay_worst"]), shown(summary["slew_worst"])]
+
+
+def draw_shares(points, title, path):
+    """Delay share above slew share, on one log axis with the limit marked, saved as a PNG."""
+    figure = Figure(figsize=(7, 5.5))
+    FigureCanvasAgg(figure)
+    delay_axes, slew_axes = figure.subplots(2, 1, sharex=True)
+
+    values = {name: [point[column] for point in points if point[column] is not None]
+              for name, column in SHARES}
+    top = 1.5 * max([10 * SHARE_LIMIT] + values["delay"] + values["slew"])
+    bins = np.geomspace(SHARE_FLOOR, top, 41)
+    for axes, (name, _), colour in zip((delay_axes, slew_axes), SHARES, ("tab:blue", "tab:orange")):
+        # A log axis has no zero, so shares under the floor are drawn in its first bin.
+        shown = np.clip(values[name], SHARE_FLOOR, None)
+        missing = len(points) - len(values[name])
+        axes.hist(shown, bins=bins, color=colour, alpha=0.8,
+                  label=f"{name} share, {len(values[name])} points, {missing} missing")
+        axes.axvline(SHARE_LIMIT, color="tab:red", linestyle="--", label=f"limit {SHARE_LIMIT}")
+        axes.set_ylabel(f"{name} points")
+        axes.yaxis.set_major_locator(MaxNLocator(integer=True))
+        axes.legend(loc="best", fontsize="small")
+
+    slew_axes.set_xscale("log")
+    slew_axes.set_xlabel("share of max(5% of reference, 2 ps)")
+    figure.suptitle(title)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100)
+
+
+def draw_histograms(lib, points, root):
+    """The library figure and one figure per cell, as (cells, path, share summary) rows."""
+    cells = sorted({point["cell"] for point in points})
+    groups = [("all cells", f"{lib}_share.png", f"{lib} ({len(cells)} cells)", points)]
+    for cell in cells:
+        groups.append((cell, f"{lib}_{cell}_share.png", f"{lib} {cell}",
+                       [point for point in points if point["cell"] == cell]))
+
+    drawn = []
+    for name, file_name, label, chosen in groups:
+        path = Path(root) / HISTOGRAMS / file_name
+        corners = sorted({point["corner"] for point in chosen})
+        corner_label = f"corner{'s' if len(corners) > 1 else ''} {', '.join(corners)}"
+        draw_shares(chosen, f"Bench shares of {label}, {corner_label}", path)
+        drawn.append((name, path, share_summary(chosen)))
+    return drawn
+
+
+def configuration_files(lib, root):
+    """The library's sign-off configuration and the files it includes, in reading order."""
+    read, waiting = [], [f"signoff/{lib}.toml"]
+    while waiting:
+        name = waiting.pop(0)
+        if name in read:
+            continue
+        path = Path(root) / name
+        if not path.is_file():
+            raise ReportError(f"no file {path}")
+        try:
+            document = tomllib.loads(path.read_text())
+        except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
+            raise ReportError(f"{path}: {err}") from err
+        read.append(name)
+
+        # the sign-off command resolves includes from the project root
+        included = document.get("include", [])
+        waiting += [included] if isinstance(included, str) else list(included)
+    return read
+
+
+def histogram_section(root, revision):
+    runs, figures, kinds, absent = [], [], [], []
+    for lib in kit.LIBRARIES:
+        files, points = library_points(lib, root)
+        configurations = ", ".join(f"`{name}`" for name in configuration_files(lib, root))
+        runs.append([lib, configurations, str(len(files))])
+        if not files:
+            absent.append(f"The {lib} library has no points file under `build/signoff/{lib}/`, "
+                          f"so no histogram was drawn for it.")
+            continue
+        if not points:
+            absent.append(f"The points files of the {lib} library hold no point, so no histogram "
+                          f"was drawn for it.")
+            continue
+
+        for cells, path, summary in draw_histograms(lib, points, root):
+            figures.append([lib, cells, f"`{path.relative_to(root)}`"] + summary_cells(summary))
+        kinds += ["", f"### {lib} by stratum, wave and load", ""]
+        kinds += table(["kind", "value", "points", "missing delays", "missing slews",
+                        "worst delay share", "worst slew share"],
+                       [[column, kind] + summary_cells(summary)
+                        for (column, kind), summary in kind_summaries(points).items()])
+
+    lines = ["## Bench share histograms", "",
+             "The playback bench writes every point it plays to a `points.csv` in the sign-off "
+             "folder of its cell and corner. From these files we draw the delay and slew shares "
+             "as histograms, one for each library and one for each cell, with the limit of 1 "
+             "marked. A point without a crossing has no share, so it is counted as missing and is "
+             "left out of the histogram and of the worst share.", "",
+             f"The figures were drawn at commit {revision} from the points files of the sign-off "
+             f"runs of these configurations.", ""]
+    lines += table(["lib", "configuration files read", "points files"], runs)
+    if absent:
+        lines += [""] + [" ".join(absent)]
+    if figures:
+        lines += [""]
+        lines += table(["lib", "cells", "PNG file", "points", "missing delays", "missing slews",
+                        "worst delay share", "worst slew share"], figures)
+        lines += ["", "The tables below split the same points by the input wave and by the load, "
+                  "so the hardest kind can be seen. A worst share reads none where the kind has "
+                  "no share.", *kinds]
+    return lines
+
+
 def steps(root):
     rows = []
     for step in STEPS:
@@ -113,9 +368,12 @@ def table(header, rows):
 
 
 def render(root, corner, cells, note):
+    revision = commit(root)
     bench, grids, medians, faults = [], [], [], []
+    signoffs = {}
     for lib in kit.LIBRARIES:
         signoff = read_json(Path(root) / "build" / "signoff" / lib / "report.json")
+        signoffs[lib] = signoff
         bench += bench_rows(lib, cells, signoff)
         faults += fault_rows(lib, signoff)
         grids += grid_rows(lib, corner, cells, root)
@@ -127,11 +385,13 @@ def render(root, corner, cells, note):
                                   for cell, value in sorted(per_cell.items()))])
     lines = [f"# Build and sign-off at {corner}", "",
              f"Generated by `python3 -m hisens.report` from the build and sign-off outputs of "
-             f"commit {commit(root)} on {datetime.date.today().isoformat()}. {note}".rstrip(), "",
+             f"commit {revision} on {datetime.date.today().isoformat()}. {note}".rstrip(), "",
              "## Bench against transistor runs", "",
              "Shares are the worst error over max(5% of the transistor value, 2 ps); the error "
              "columns belong to the point with the worst share.", ""]
     lines += table(["lib", "cell"] + list(BENCH_FIGURES), bench)
+    lines += ["", bench_cost(cells, signoffs)]
+    lines += [""] + histogram_section(root, revision)
     lines += ["", "## Sign-off verdicts and kit median", ""]
     lines += table(["lib", "verdict", f"kit median error at {corner} (%)",
                     "per cell, from the compared entries (%)"], medians)

@@ -21,14 +21,15 @@ Z = np.array([-0.6, 0.0, 0.9, 1.3, 2.4])
 
 # Axis
 
+# ceil((vdd + 1.6) / step) steps up from -0.8 V
 @pytest.mark.parametrize("vdd, step, count, top", [
-    (1.8, 0.05, 61, 2.4),
-    (1.8, 0.1, 31, 2.4),
-    (1.53, 0.1, 29, 2.2),
-    (1.44, 0.05, 54, 2.05),
-    (1.95, 0.1, 33, 2.6),
-    (1.8001, 0.05, 62, 2.45),
-    (1.7999, 0.05, 61, 2.4),
+    (1.8, 0.05, 68 + 1, -0.8 + 68 * 0.05),
+    (1.8, 0.1, 34 + 1, -0.8 + 34 * 0.1),
+    (1.53, 0.1, 32 + 1, -0.8 + 32 * 0.1),
+    (1.44, 0.05, 61 + 1, -0.8 + 61 * 0.05),
+    (1.95, 0.1, 36 + 1, -0.8 + 36 * 0.1),
+    (1.8001, 0.05, 69 + 1, -0.8 + 69 * 0.05),
+    (1.7999, 0.05, 68 + 1, -0.8 + 68 * 0.05),
 ])
 def test_axis_ends_on_a_whole_step(vdd, step, count, top):
     values = axis(vdd, step)
@@ -287,7 +288,8 @@ def test_ac_sweep_visits_the_charge_grid():
 SIZE = 11
 GRID = np.linspace(0.0, 1.0, SIZE)
 MIDS = 0.5 * (GRID[:-1] + GRID[1:])
-ELEMENT = SimpleNamespace(currents=["Y"])
+CHANNEL = SimpleNamespace(axes=["Y", "n"], currents=["Y", "n"])
+GATE = SimpleNamespace(axes=["A", "Y"], currents=["Y"])
 
 
 def planar(first, second):
@@ -295,8 +297,8 @@ def planar(first, second):
 
 
 def sweeps(misses0=(), misses1=()):
-    """Grid and mid-point sweeps of a plane, with (interval, share of peak) misses added."""
-    currents = {"Y": planar(GRID, GRID)}
+    """Sweeps of a plane on Y and of no current on n, with (interval, share of peak) misses added."""
+    currents = {"Y": planar(GRID, GRID), "n": np.zeros((SIZE, SIZE))}
     peak = np.abs(currents["Y"]).max()
     mid0 = planar(MIDS, GRID)
     mid1 = planar(GRID, MIDS)
@@ -304,13 +306,14 @@ def sweeps(misses0=(), misses1=()):
         mid0[interval, 3] += share * peak
     for interval, share in misses1:
         mid1[4, interval] += share * peak
-    measured = {"mid0": [mid0], "mid1": [mid1], "centre": [planar(MIDS, MIDS)]}
+    measured = {"mid0": [mid0, np.zeros(mid0.shape)], "mid1": [mid1, np.zeros(mid1.shape)],
+                "centre": [planar(MIDS, MIDS), np.zeros((SIZE - 1, SIZE - 1))]}
     return currents, measured
 
 
 def refine(misses0=(), misses1=()):
     currents, measured = sweeps(misses0, misses1)
-    return refine_planes(ELEMENT, GRID, MIDS, measured, currents)
+    return refine_planes(CHANNEL, GRID, MIDS, measured, currents)
 
 
 def test_refine_planes_only_on_the_failing_axis():
@@ -329,6 +332,7 @@ def test_refine_planes_only_on_the_failing_axis():
     assert np.array_equal(table[3], measured["mid0"][0][2])
     assert np.array_equal(table[8], measured["mid0"][0][6])
     assert np.array_equal(np.delete(table, [3, 8], axis=0), planar(GRID, GRID))
+    assert tables["n"].shape == table.shape
 
 
 def test_refine_planes_other_axis():
@@ -386,12 +390,12 @@ def without_centre(measured):
 
 def test_refine_planes_on_one_axis_needs_no_centre_sweep():
     currents, measured = sweeps(misses0=[(2, 0.05)], misses1=[])
-    expected = refine_planes(ELEMENT, GRID, MIDS, measured, currents)
+    expected = refine_planes(CHANNEL, GRID, MIDS, measured, currents)
 
     def centre():
         raise AssertionError("the centre sweep was asked for")
 
-    found = refine_planes(ELEMENT, GRID, MIDS, without_centre(measured), currents, centre)
+    found = refine_planes(CHANNEL, GRID, MIDS, without_centre(measured), currents, centre)
     assert found[2] == expected[2]
     assert all(np.array_equal(a, b) for a, b in zip(found[1], expected[1]))
     assert np.array_equal(found[0]["Y"], expected[0]["Y"])
@@ -405,7 +409,7 @@ def test_refine_planes_on_both_axes_measures_the_centre_once():
         calls.append(1)
         return measured["centre"]
 
-    tables, axes, check = refine_planes(ELEMENT, GRID, MIDS, without_centre(measured), currents, centre)
+    tables, axes, check = refine_planes(CHANNEL, GRID, MIDS, without_centre(measured), currents, centre)
     assert calls == [1]
     assert check["planes_added"] == [1, 1]
     # the new row and column cross at a cell centre
@@ -414,12 +418,71 @@ def test_refine_planes_on_both_axes_measures_the_centre_once():
     assert tables["Y"][row, column] == measured["centre"][0][2, 7]
 
 
+# Plane refinement along a gate axis
+
+def gated(first, second):
+    """A current that grows with A and with Y, zero at Y = 0 V and linear along each axis; peak 1 A."""
+    return first[:, None] * second[None, :]
+
+
+def refine_gate(mid0=None, mid1=None):
+    """refine_planes of GATE on gated(), with mid-point readings {(row, column): amperes} put in place."""
+    currents = {"Y": gated(GRID, GRID)}
+    measured = {"mid0": [gated(MIDS, GRID)], "mid1": [gated(GRID, MIDS)], "centre": [gated(MIDS, MIDS)]}
+    for label, readings in (("mid0", mid0), ("mid1", mid1)):
+        for point, value in (readings or {}).items():
+            measured[label][0][point] = value
+    return refine_planes(GATE, GRID, MIDS, measured, currents)
+
+
+def test_refine_planes_gate_axis_takes_the_local_current():
+    # the table gives 0.25 * 0.4 = 0.1 A at both points, read as 0.095 A:
+    # 0.005 A is 0.5% of peak but 5.3% of the reading
+    _, axes, check = refine_gate(mid0={(2, 4): 0.095}, mid1={(4, 2): 0.095})
+    assert check["planes_added"] == [1, 0]
+    assert np.allclose(axes[0], np.sort(np.append(GRID, MIDS[2])))
+    assert np.array_equal(axes[1], GRID)
+
+
+@pytest.mark.parametrize("share, planes", [(0.0101, 1), (0.0099, 0)])
+def test_refine_planes_gate_axis_check_share(share, planes):
+    # the table gives 0.25 * 1.0 = 0.25 A, which is `share` of a reading of 0.25 / (1 + share) too high
+    _, _, check = refine_gate(mid0={(2, 10): 0.25 / (1 + share)})
+    assert check["planes_added"] == [planes, 0]
+
+
+@pytest.mark.parametrize("share, planes", [(0.0101, 1), (0.0099, 0)])
+def test_refine_planes_gate_axis_floor(share, planes):
+    # the table gives 0 A at Y = 0 V, so the whole reading is the miss, against CHECK_FLOOR of the 1 A peak
+    _, _, check = refine_gate(mid0={(2, 0): share * characterise.CHECK_FLOOR})
+    assert check["planes_added"] == [planes, 0]
+    assert check["edge_error_share"][0] == pytest.approx(share)
+
+
+@pytest.mark.parametrize("shares, chosen", [((0.05, 0.03), 2), ((0.03, 0.05), 6)])
+def test_refine_planes_gate_axis_worst_first_within_the_limit(monkeypatch, shares, chosen):
+    # The table gives 0.1 A on interval 2 and 0.65 A on interval 6. In the first case the worse share is
+    # the smaller miss in amperes (0.0048 A against 0.019 A).
+    monkeypatch.setitem(characterise.POINT_LIMIT, 2, SIZE * (SIZE + 1))
+    _, axes, check = refine_gate(mid0={(2, 4): 0.1 / (1 + shares[0]), (6, 10): 0.65 / (1 + shares[1])})
+    assert check["planes_added"] == [1, 0]
+    assert check["planes_left_over"] == [1, 0]
+    assert np.allclose(axes[0], np.sort(np.append(GRID, MIDS[chosen])))
+
+
+def test_refine_planes_gate_axis_stores_the_local_share():
+    # table 0.1 A, reading 0.08 A: 0.02 A is 25% of the reading and 2% of peak
+    _, _, check = refine_gate(mid0={(2, 4): 0.08}, mid1={(4, 2): 0.08})
+    assert check["edge_error_share"] == pytest.approx([0.25, 0.02])
+
+
 # Plane refinement in 3D
 
 SIZE_3D = 6
 GRID_3D = np.linspace(0.0, 1.0, SIZE_3D)
 MIDS_3D = 0.5 * (GRID_3D[:-1] + GRID_3D[1:])
 ONE_PLANE_3D = SIZE_3D ** 2 * (SIZE_3D + 1)
+ELEMENT_3D = SimpleNamespace(currents=["Y"])
 
 
 def trilinear(first, second, third):
@@ -460,7 +523,7 @@ class Crossing:
 def refine_3d(misses):
     currents, measured = sweeps_3d(misses)
     crossing = Crossing()
-    tables, axes, check = refine_planes_3d(ELEMENT, GRID_3D, MIDS_3D, measured, currents, crossing)
+    tables, axes, check = refine_planes_3d(ELEMENT_3D, GRID_3D, MIDS_3D, measured, currents, crossing)
     return tables, axes, check, crossing.calls
 
 

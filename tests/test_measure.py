@@ -25,6 +25,11 @@ def test_hand_crossings():
     assert measure.crossing(T, VOUT, 0.36, "fall") == pytest.approx(4.4 * NS)
 
 
+def test_monotone_edges_have_one_crossing():
+    for v, level, edge in ((VIN, 0.9, "rise"), (VOUT, 1.44, "fall"), (VOUT, 0.36, "fall")):
+        assert measure.last_crossing(T, v, level, edge) == measure.crossing(T, v, level, edge)
+
+
 @pytest.mark.parametrize("th", [HD, HDLL])
 def test_delay_input_rise_output_fall(th):
     assert measure.delay(T, VIN, VOUT, VDD, th, "rise", "fall") == pytest.approx(1.5 * NS)
@@ -79,7 +84,81 @@ def test_two_crossings_pick_the_first_after():
     assert measure.crossing(t, v, 0.9, "rise", after=0.6 * NS) == pytest.approx(4.5 * NS)
     assert measure.crossing(t, v, 0.9, "rise", after=0.4 * NS) == pytest.approx(0.5 * NS)
     assert measure.crossing(t, v, 0.9, "rise", after=4.6 * NS) is None
+
+
+def test_two_crossings_pick_the_last():
+    t = np.arange(7) * NS
+    v = np.array([0.0, 1.8, 1.8, 0.0, 0.0, 1.8, 1.8])
+    assert measure.last_crossing(t, v, 0.9, "rise") == pytest.approx(4.5 * NS)
+    assert measure.last_crossing(t, v, 0.9, "rise", after=2 * NS) == pytest.approx(4.5 * NS)
+    assert measure.last_crossing(t, v, 0.9, "rise", after=4.6 * NS) is None
+    # the output falls at 1.5 and 5.5 ns
+    assert measure.delay(t, v, v[::-1], VDD, HD, "rise", "fall") == pytest.approx(1.0 * NS)
     assert measure.delay(t, v, v[::-1], VDD, HD, "rise", "fall", after=2 * NS) == pytest.approx(1.0 * NS)
+
+
+# Waveforms that cross a threshold more than once
+#
+# The input rises through 50% (0.9 V) at 1.75 ns, falls back through it at
+# 2.5 ns and rises through it for good at 3.25 ns. It crosses 20% (0.36 V)
+# rising only at 1.3 ns and 80% (1.44 V) for the last time at 3.7 ns.
+# The output falls through 50% at 4.75 ns, rises through it at 5 + 0.3 / 0.9
+# ns and falls through it for good at 6.8 ns, on a last segment of
+# -0.75 V/ns that crosses 80% at 6.08 ns and 20% at 7.52 ns.
+T3 = np.arange(10) * NS
+VIN3 = np.array([0.0, 0.0, 1.2, 0.6, 1.8, 1.8, 1.8, 1.8, 1.8, 1.8])
+VOUT3 = np.array([1.8, 1.8, 1.8, 1.8, 1.8, 0.6, 1.5, 0.75, 0.0, 0.0])
+
+
+def senses(vin, vout, sense):
+    """The waveforms as drawn (input rise, output fall) or mirrored about mid-supply."""
+    if sense == "rise":
+        return vin, vout, "rise", "fall"
+    return VDD - vin, VDD - vout, "fall", "rise"
+
+
+@pytest.mark.parametrize("sense", ["rise", "fall"])
+def test_three_crossings_measure_at_the_last(sense):
+    vin, vout, in_edge, out_edge = senses(VIN3, VOUT3, sense)
+    assert measure.crossing(T3, vin, 0.9, in_edge) == pytest.approx(1.75 * NS)
+    assert measure.last_crossing(T3, vin, 0.9, in_edge) == pytest.approx(3.25 * NS)
+    assert measure.crossing(T3, vout, 0.9, out_edge) == pytest.approx(4.75 * NS)
+    assert measure.last_crossing(T3, vout, 0.9, out_edge) == pytest.approx(6.8 * NS)
+
+    for th in (HD, HDLL):
+        assert measure.delay(T3, vin, vout, VDD, th, in_edge, out_edge) == pytest.approx(3.55 * NS)
+    assert measure.transition(T3, vout, VDD, HD, out_edge) == pytest.approx(1.44 * NS)
+    assert measure.transition(T3, vout, VDD, HDLL, out_edge) == pytest.approx(1.44 / 0.75 * NS)
+    assert measure.transition(T3, vin, VDD, HD, in_edge) == pytest.approx(2.4 * NS)
+
+
+@pytest.mark.parametrize("sense", ["rise", "fall"])
+def test_last_crossings_in_either_order(sense):
+    # With the two waveforms swapped (and mirrored, so each keeps its
+    # sense) the input settles at 6.8 ns, after the output at 3.25 ns.
+    vin, vout, in_edge, out_edge = senses(VDD - VOUT3, VDD - VIN3, sense)
+    assert measure.delay(T3, vin, vout, VDD, HD, in_edge, out_edge) == pytest.approx(-3.55 * NS)
+    vin, vout, in_edge, out_edge = senses(VIN3, VOUT3, sense)
+    assert measure.delay(T3, vin, vout, VDD, HD, in_edge, out_edge) == pytest.approx(3.55 * NS)
+
+
+@pytest.mark.parametrize("sense", ["rise", "fall"])
+def test_edge_that_ends_on_the_near_side_gives_none(sense):
+    # the output falls through 50% at 4.75 ns and comes back to rest at 1.5 V
+    unsettled = np.concatenate([VOUT3[:7], [1.5, 1.5, 1.5]])
+    vin, vout, in_edge, out_edge = senses(VIN3, unsettled, sense)
+    assert measure.crossing(T3, vout, 0.9, out_edge) == pytest.approx(4.75 * NS)
+    assert measure.last_crossing(T3, vout, 0.9, out_edge) is None
+    assert measure.delay(T3, vin, vout, VDD, HD, in_edge, out_edge) is None
+    assert measure.transition(T3, vout, VDD, HD, out_edge) is None
+
+    # an input that comes to rest below 50%
+    stray, settled, _, _ = senses(np.concatenate([VIN3[:4], [0.6] * 6]), VOUT3, sense)
+    assert measure.delay(T3, stray, settled, VDD, HD, in_edge, out_edge) is None
+
+    # a last sample exactly on the level counts as reached
+    _, ended, _, _ = senses(VIN3, np.concatenate([VOUT3[:7], [0.9, 0.9, 0.9]]), sense)
+    assert measure.last_crossing(T3, ended, 0.9, out_edge) == pytest.approx(7.0 * NS)
 
 
 @pytest.mark.parametrize("t, v", [
@@ -224,3 +303,15 @@ def test_bad_driver_raises(fields):
     values.update(fields)
     with pytest.raises(ValueError):
         measure.Driver(**values)
+
+
+def test_an_input_that_crosses_again_after_the_output_sets_the_delay():
+    """The output settles at 1.21 ns, before the input's last rise through 50% at 1.56 ns.
+
+    The delay is -0.35 ns by the last-crossing rule (R6-2 in the design review
+    table), although the output followed the input's first crossing at 1.27 ns.
+    """
+    t = np.linspace(0.0, 2.0, 2001)
+    vin = np.interp(t, [1.0, 1.27, 1.40, 1.48, 1.56, 1.70], [0.0, 0.9, 0.95, 0.85, 0.9, 1.8])
+    vout = np.interp(t, [1.11, 1.31], [1.8, 0.0])
+    assert measure.delay(t, vin, vout, 1.8, HD, "rise", "fall") == pytest.approx(1.21 - 1.56)

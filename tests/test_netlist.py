@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from hisens import kit
+from hisens import kit, netlist
 from hisens.netlist import Device, NetlistError, read_cell, stages
 
 CASES = Path(__file__).parent / "cases"
@@ -167,7 +167,8 @@ def test_missing_file(tmp_path):
 @pytest.mark.parametrize("name,message", [
     ("case_short", "cannot parse device line"),
     ("case_empty_value", "cannot parse parameter"),
-    ("case_resistor", "not a MOSFET"),
+    ("case_resistor", "case_resistor: R1 is no MOSFET .* only cells built of MOSFETs"),
+    ("case_poly_resistor", "XR0 is a sky130_fd_pr__res_generic_po device"),
     ("case_no_body_rail", "no supply port VNB"),
     ("case_twice", "appears twice"),
     ("case_dangling", "neither an input nor an output"),
@@ -182,8 +183,19 @@ def test_refused_spice(name, message):
     ("case_unknown_key", "unknown CDL parameter 'nf'"),
     ("case_wrong_direction", "marked output but is an input"),
     ("case_garbled_pininfo", "cannot parse pin direction"),
-    ("case_diode", "not a MOSFET line"),
+    ("case_diode", "case_diode: dI7 is no MOSFET"),
 ])
 def test_refused_cdl(name, message):
     with pytest.raises(NetlistError, match=message):
         case("hdll", name, "netlist_errors.cdl")
+
+
+def test_a_loop_of_stages_is_refused():
+    cell = case("hd", "case_latch", "netlist_latch.spice")
+    with pytest.raises(NetlistError, match="case_latch: its stages form a loop .* only combinational"):
+        netlist.check_combinational(cell)
+
+
+def test_a_chain_of_stages_passes():
+    cell = case("hd", "case_buf", "netlist_buf.spice")
+    assert len(netlist.check_combinational(cell)) == 2

@@ -276,7 +276,7 @@ def line_case(window=None, step_scale=1.0):
 
 
 def test_run_lines_without_a_window():
-    lines = playback.run_lines(line_case(), 3, [("vin", [(0.02, 0.0), (0.19, VDD)])], "cl", True,
+    lines = playback.run_lines(line_case(), 3, [("vin", [(0.02, 0.0), (0.19, VDD)])], [("cl", 2e-14)], True,
                                "v(in) v(n0)")
     assert lines[0] == "alter @vin[pwl] = [ 2.000000000e-11 0 1.900000000e-10 1.8 ]"
     assert lines[1] == "alter cl = 2.000000e-14"
@@ -288,7 +288,7 @@ def test_run_lines_without_a_window():
 
 def test_run_lines_with_a_window_and_step_scale():
     window = Window(0.5, 1.5, 0.02)
-    lines = playback.run_lines(line_case(window, 0.5), 0, [], "cl", False, "v(out)")
+    lines = playback.run_lines(line_case(window, 0.5), 0, [], [("cl", 2e-14)], False, "v(out)")
     expected = Window(0.5, 1.5, 0.01).pulse()
     assert lines[1].split()[4:12] == [f"{v:.9e}" for v in expected]
     assert lines[2] == "tran 1.0000e-11 2.0000e-09"
@@ -297,7 +297,7 @@ def test_run_lines_with_a_window_and_step_scale():
 def test_run_lines_with_a_long_source_raises():
     corners = [(0.001 * k, VDD * k / 300) for k in range(301)]
     with pytest.raises(PlaybackError, match="control line"):
-        playback.run_lines(line_case(), 0, [("vin", corners)], "cl", True, "v(in)")
+        playback.run_lines(line_case(), 0, [("vin", corners)], [("cl", 2e-14)], True, "v(in)")
 
 
 # Input edge

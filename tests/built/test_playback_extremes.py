@@ -13,10 +13,7 @@ EXTREME_TOLERANCE_V = 0.06
 
 
 def arc_state(lib, cell, key):
-    csms = model.load(model.model_path(kit.ROOT, lib, CORNER, cell))
-    found = [csm for csm in csms if csm.key == key]
-    assert len(found) == 1, f"{lib} {cell}: expected one arc-state {key}, found {len(found)}"
-    return found[0]
+    return model.arc_state(kit.ROOT, lib, CORNER, cell, key)
 
 
 # Stack node kick at the playback step

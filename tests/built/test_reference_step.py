@@ -14,7 +14,7 @@ def test_reference_at_a_bench_point_against_a_finer_step(lib, tmp_path):
            if arc.key == "C_A1_B1"][0]
     thresholds, driver = build.timing_conventions(lib, corner)
     indices = kitlib.cell_indices(lib, corner, kit.cell_name(lib, "nand3_1"))
-    point = bench.unseen_points(indices.index_1, indices.index_2, 1, bench.SEED)[0]
+    point = bench.unseen_points(indices, 0, "nand3_1")[0]
     subckt = netlist.read_cell(lib, "nand3_1").subckt()
 
     played = playback.play(csm, [point], "rise", thresholds, driver, tmp_path / "csm")[0]

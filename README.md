@@ -16,11 +16,31 @@ The other one sets up, runs the unit tests, builds the models afresh and runs bo
 make install test
 ```
 
-Other cells and corners are chosen on the command line, for example `make build CELLS="inv_8 buf_8" CORNER=tt`. The build refines the Liberty grids of a fixed sample (inv_8 and nand3_1) and replays the committed grid of every other cell it builds (`hisens build --replay CELL`). `make release` refines every cell at every corner and applies the release bars, and is meant for runs outside CI.
+A subset of the cells is chosen on the command line, for example `make build CELLS="inv_8 buf_8" CORNER=tt`. The corners of a library are the ones its locked limits list (`signoff/hd.limits.toml` and `signoff/hdll.limits.toml`), which today is tt alone. The build refines the Liberty grids of a fixed sample (inv_8 and nand3_1) and replays the committed grid of every other cell it builds (`hisens build --replay CELL`). `make release` refines every cell at every corner and applies the release bars, and is meant for runs outside CI.
+
+Every `hisens` command reports an error as one line on stderr that names the library, corner and cell, the step and the cause (for example `hisens build: hd tt foo_1: models: kit netlist: ... has no .subckt sky130_fd_sc_hd__foo_1`) and exits non-zero, and `hisens --debug` adds the traceback.
 
 `python3 benches/playback_cost.py` prints, after a build, what playback costs per Liberty table and per point against the transistor netlist at the same points. `python3 benches/table_sizes.py --lib hd --cell xor2_1 --pin A` prints the table sizes, refinement planes, core-seconds and peak memory of every element of a pin's arc-states, for the 3D line of the budget. Both are run by hand and never as a test, and `make release` runs the first.
 
 `python3 benches/model_forms.py --report reports/model_forms.md` builds every cell in each model form (full, without stack nodes, without internal nodes) and plays a tuning set of transients through each form and the transistor netlist, then picks a form per cell class. It runs by hand, in about five minutes on four cores.
+
+The sign-off bench (`python3 -m hisens.bench`, run by `signoff run` for every cell) plays each arc-state and edge at the smallest grid point, at twelve drawn cases (the kit's ramp, an exponential, a two-slope edge and a ramp with a noise bump, each into a capacitor, an RC pi and the input of a next cell) and at each edge kind at the slowest transition of the kit's range, against the transistor netlist. `python3 -m hisens.report` draws its shares as histograms under `build/reports/histograms/`.
+
+## Playing back your own edge and load
+
+`hisens playback` plays a built CSM on an input edge and a load of your own, and prints the delay and slew measured with the kit's thresholds and derate. The edge is a PWL file with one corner a line, time in seconds and then volts, where lines starting with `*` or `#` are comments. It must start within 10% of VDD of one rail and end within 10% of the other, in the direction that `--edge` gives for the input. The load is a subcircuit body between nodes `out` and `0`, which may hold resistor, capacitor and inductor lines, `.param` and `.model` only. The cell must be built first, for which `hisens build --lib hd --cells CELL --models-only` is enough. The two files in `tests/cases/` make an example:
+
+```
+hisens playback --lib hd --cell nand3_1 --pin A --edge rise \
+    --wave tests/cases/user_edge.pwl --load tests/cases/user_rc_load.sp --reference
+```
+
+```
+hd tt nand3_1 A rise at B=1 C=1, Y fall: delay 69.27 ps (transistors 69.46 ps, share 0.05), slew 66.35 ps (transistors 66.31 ps, share 0.01)
+runs in build/run/playback/hd_tt_nand3_1_A_rise_14911_ccq_auk7
+```
+
+Without `--side`, the command plays every side state of the pin's Liberty timing groups and prints one line per group. Where a group holds several side states, the Liberty takes the slowest at every entry, so the line gives the slowest delay and slew and the side state each came from. A pin with two senses (xor2_1 A, mux2_1 S) has two groups, each printed with its `when` condition. `--side B=1,C=1` plays only the side states that match. `--reference` also runs the cell's transistor netlist on the same edge and load, and prints the error as a share of the sign-off allowance (5% of the reference or 2 ps, whichever is larger), where 1 is the limit. Each invocation runs in a folder of its own under `build/run/playback/`.
 
 ## Tools
 
