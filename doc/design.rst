@@ -30,7 +30,7 @@ Each network of a modelled stage (pull-down nfets, pull-up pfets) is cut at
 the rails, the stage output and every kept stack node, and each piece becomes
 one table element. A transistor switches when its gate is a moving net, that
 is the pin or a modelled stage output. The others are held on or held off by
-the side inputs and the held internal nets. A stack node is kept in two cases:
+the side inputs and the held internal nets. A stack node is kept in three cases:
 
 * it lies on a channel path from the output to the far end of a switching
   transistor, through transistors that are held on or switch on another gate
@@ -40,7 +40,11 @@ the side inputs and the held internal nets. A stack node is kept in two cases:
   inside its element and is solved by DC;
 * it is joined to the output through transistors that are held on. Its
   charge follows the output through a channel and lags a fast edge. In
-  a21oi_2 B1 with A1 high and A2 low, the nodes below the A1 nfets are kept.
+  a21oi_2 B1 with A1 high and A2 low, the nodes below the A1 nfets are kept;
+* it is the far end of a switching transistor whose near end is on the
+  output's side, and only held-off transistors join it to a rail. Such a dead
+  end fills through the switching transistor as it turns on, while a DC solve
+  puts it where two leakage currents balance.
 
 A quasi-static table of a whole stack cannot follow the charge such a node
 holds. The probes behind these rules ran the sign-off bench's points on hd and
@@ -77,7 +81,19 @@ element stays 2D. In mux2_1 S every node between the complex gate's output
 and a select transistor is kept, so each transistor of the complex gate is its
 own 2D element, on its gate where the gate moves and on its model nodes.
 The 3D elements are xor2_1's NOR-gated pfet, between the output and the kept
-node below it, in every xor2_1 arc-state of both libraries.
+node below it, in every xor2_1 arc-state of both libraries, and the B
+transistor beside a dead end in arc B (the B nfet of the output stage with A
+low, the B pfet of the NOR stage with A high).
+
+The third case came from hd xor2_1 arc B with A low. Its node between the B
+and A nfets of the output stage was solved by DC inside the B element. As X
+rose, that node stayed near 0.2 V in the transistors (B was still near 1 V,
+so the B nfet conducted little), while the DC solve put it at 0.66 V (B at
+0.95 V, X at 1.0 V). The element's charge table therefore drew too much
+charge out of X, and the CSM was 3.0 to 3.6 ps late. At a two-slope edge of
+1.5 ns (knee 0.5, ratio 5) into 0.5 fF the delay share was 1.75, and with the
+node kept it is 0.13 (probes outside the repository on the working tree of
+this change, R7-5 in the design review table).
 
 Model forms
 -----------
@@ -154,7 +170,8 @@ Along a channel axis, an interval whose mid-point misses by more than 1% of
 the table's peak current gets a plane there. Along a gate axis the miss is
 taken against the current at the mid-point, never less than 0.3% of the
 peak, and the same 1% applies. Planes go in worst first, both kinds of share
-in one queue, within the point limit of 12,000. The cell centres enter the
+in one queue, within the point limit of 12,000. Each table gets this one
+pass, and the check stored with it describes the table before its planes. The cell centres enter the
 table only where a new row crosses a new column, so they are swept, in a
 second deck, only when both axes gain planes.
 
@@ -503,13 +520,19 @@ drawn    12     each of the four edge kinds into each of the three load
                 inside the kit's range
 slow     4      each edge kind at the slowest transition of the kit's range
                 into a drawn capacitor
+stress   4      fixed shapes at the slowest transition into the smallest load:
+                two-slope edges with knee 0.5 and ratio 5 and 0.2, and bumps
+                of +0.15 and -0.15 VDD centred at 0.4 of the edge, width 0.1
 =======  =====  ==============================================================
 
 A drawn case draws its transition, its edge parameters and its load values,
 so it lies on no grid point. A slow case sits on the last transition of the
 grid with a load off the grid. Slow inputs stretch a small error in a
 switching point into the most time, and random draws over the whole range
-reached them too seldom (R6-1 in the design review table). The draws come
+reached them too seldom (R6-1 in the design review table). At the smallest
+load a constant error of a few picoseconds meets the 2 ps floor of the
+allowance, and the drawn slow shapes missed the shapes that expose it
+(R7-1), so the stress shapes are fixed. The draws come
 from generators seeded by the bench's seed, the cell's name, the arc-state's
 number, the edge and a stream number (drawn edges, load values, next-cell
 picks, slow cases), so a case does not move when another cell, arc-state or
@@ -529,16 +552,16 @@ runs again in a session of its own. The bench prints:
 Figure                                         Meaning                                         Bound
 =============================================  ==============================================  =====
 ``delay_share``, ``slew_share``                worst ``|error| / max(5%, 2 ps)`` over the       1
-                                               drawn and slow cases of every arc-state and
-                                               edge
+                                               drawn, slow and stress cases of every
+                                               arc-state and edge
 ``small_load_share``                           the same at the smallest load and transition     1
 ``excursions``                                 model nodes, the next cell's included, that     0
                                                left the table range
 ``missing_crossings``                          measurements with no crossing, CSM or            0
                                                transistor
-``share_ramp`` ... ``share_next_cell``,        worst of delay and slew share over the drawn    none
-``share_slow``                                 and slow cases of one edge kind or one load
-                                               kind, and over the slow stratum
+``share_ramp`` ... ``share_next_cell``,        worst of delay and slew share over the cases    none
+``share_slow``, ``share_stress``               of one edge kind or one load kind, and over
+                                               the slow and the stress stratum
 ``*_error_pct``, ``*_error_ps``                the error at the worst case, for the report     none
 ``bench_core_seconds``                         CPU of the bench and its ngspice runs           none
 =============================================  ==============================================  =====

@@ -494,3 +494,85 @@ probes that followed the review found the last two rows.
        of R5-4.
      - The gate-axis rule of R6-1.
      - The bench's ``share_slow`` of hd a21oi_2 in CI.
+
+Cases on the table margin and the gate-axis check
+-------------------------------------------------
+
+The change of the current tables that R6-1 and R6-6 brought (a 0.8 V margin
+on every axis, misses along a gate axis taken against the current there, a
+2D point limit of 12,000) and the bench's slow stratum were searched for
+failing cases by a reviewer with no part in them, who had the specification,
+the plan's parts on the model, playback, error budget, verification and
+budgets, and the changed code, and ran probes outside the repository on the
+models of commit 5291ae3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run here
+   * - R7-1
+     - high
+     - hd xor2_1 B_A0 rise, a two-slope edge at 1.5 ns (knee 0.5, ratio 5)
+       into 0.5 fF: 27.54 ps against 24.03 ps, share 1.75 (1.76 at a tenth of
+       the step); A_B1 rise with the same edge 1.22. The slow stratum draws
+       one shape per edge kind and missed them.
+     - Fixed stress shapes at the slowest transition into the smallest load
+       in the bench. The cause of B_A0 is R7-5.
+     - The bench's ``share_stress`` of every cell in CI.
+   * - R7-2
+     - medium
+     - The table's peak current, to which the channel rule and the gate floor
+       are taken, sits at the corners of the 0.8 V margin: 2.0 to 3.5 times
+       the peak inside the rails (hd inv_8 pull-down 2.31, the xor2_1 3D pfet
+       3.46), so the 1% channel rule is 2.3% to 3.5% of the currents playback
+       sees. No delay case was found.
+     - None yet. Recorded here; a peak taken inside the rails would keep the
+       rule where it was before the margin moved.
+     - None yet.
+   * - R7-3
+     - medium
+     - The gate-axis rule on a 3D table (a trial in a copy) failed 31 planes,
+       of which 13 fit under 60,000 points, and the channel planes that the
+       peak rule adds were left over, because both kinds of share rank in one
+       queue.
+     - 3D tables keep the peak rule on every axis. In 2D no plane is left
+       over at tt.
+     - The stored ``planes_left_over`` of every element (0 at tt in both
+       libraries after this change).
+   * - R7-4
+     - low
+     - The plan adds planes until the error is under 1%; the code adds one
+       pass, and the stored check describes the table before its planes. A
+       10 mV sweep of hd buf_8's first-stage nfet after refinement found a
+       gate-axis share of 1.35%.
+     - The design notes say one pass and what the stored check describes.
+     - Read only.
+   * - R7-5
+     - high
+     - The cause of R7-1 B_A0: the node between the B and A nfets of the
+       output stage, with A low, was solved by DC inside the B element at
+       0.66 V while the transistors held it near 0.2 V as X rose, so the
+       element's charge drew too much out of X (mixed decks with that element
+       swapped for its transistors gave 23.66 ps against 24.03 ps).
+     - A third keep rule: the far end of a switching transistor whose near end
+       is on the output's side and which only held-off transistors join to a
+       rail. xor2_1 arc B gains one 3D element in each side state.
+     - ``tests/test_elements.py`` (xor2_1 arc B keeps the dead end); the
+       bench's ``share_stress`` of hd xor2_1 in CI.
+   * - R7-6
+     - medium
+     - At the stress shape on hdll a21oi_2 B1_A11_A20 rise (output switching
+       30 ps before the input's last crossing), the transistor delay at the
+       step rule depends on the window: -31.04 ps with its own coarse run,
+       -31.38 ps with the CSM's window, -31.58 ps at a ten times finer step.
+       The spread is 0.27 of the allowance, past the 0.1 that the error budget
+       gives to measurement. The CSM moves with it (-29.21 ps, -29.53 ps at
+       the finer step), so the share at the finer step is 1.03 against 1.09
+       in the bench.
+     - None yet. Recorded here; the cell stays a miss either way.
+     - The probe ``/work/scratch/refdiff.py`` outside the repository.

@@ -99,6 +99,14 @@ def streams(cell, number, edge):
     return tuple(np.random.default_rng(key + [stream]) for stream in range(4))
 
 
+# fixed shapes at the slowest transition into the smallest load, where a constant
+# error of a few picoseconds meets the 2 ps floor of the allowance
+STRESS_SHAPES = (("two_slope", {"knee": 0.5, "ratio": 5.0}),
+                 ("two_slope", {"knee": 0.5, "ratio": 0.2}),
+                 ("bump", {"amplitude": 0.15, "centre": 0.4, "width": 0.1}),
+                 ("bump", {"amplitude": -0.15, "centre": 0.4, "width": 0.1}))
+
+
 def slow_edge(kind, rng, index_1):
     """An edge of `kind` at the slowest transition of the kit's index_1, its shape drawn."""
     slowest = float(index_1[-1])
@@ -111,7 +119,8 @@ def draws(cell, number, edge, indices, receivers):
     The smallest grid point comes first (stratum `grid`), then every edge
     kind into every load kind (`drawn`), then every edge kind at the slowest
     transition of the kit's range into a drawn capacitor (`slow`), where a
-    small error in a switching point costs the most time.
+    small error in a switching point costs the most time, then the fixed
+    STRESS_SHAPES at that transition into the smallest load (`stress`).
     """
     waves_rng, loads_rng, choose, slow_rng = streams(cell, number, edge)
     smallest = ("ramp", "cap", "grid", waves.Edge("ramp", float(indices.index_1[0])),
@@ -124,15 +133,19 @@ def draws(cell, number, edge, indices, receivers):
     for wave in waves.KINDS:
         found.append((wave, "cap", "slow", slow_edge(wave, slow_rng, indices.index_1),
                       draw_load("cap", slow_rng, indices.index_2, receivers, choose)))
+    smallest_load = playback.Load("cap", near=float(indices.index_2[0]))
+    for wave, shape in STRESS_SHAPES:
+        found.append((wave, "cap", "stress", waves.Edge(wave, float(indices.index_1[-1]), **shape),
+                      smallest_load))
     return found
 
 
 def unseen_points(indices, number, cell):
-    """Transition and driven capacitance of the unseen capacitor and RC pi cases of an arc-state."""
+    """Transition and driven capacitance of the drawn capacitor and RC pi cases of an arc-state."""
     return [playback.Point(shape.transition, load.near + load.far)
             for edge in ("rise", "fall")
             for _, kind, stratum, shape, load in draws(cell, number, edge, indices, None)
-            if kind in ("cap", "rc_pi") and stratum != "grid"]
+            if kind in ("cap", "rc_pi") and stratum in ("drawn", "slow")]
 
 
 def bench_cases(csm, cell, number, edge, indices, thresholds, driver, receivers):
@@ -235,7 +248,7 @@ def figures(rows, excursions, missing):
     found = [entry for entry in (worst(small, "delay"), worst(small, "transition")) if entry is not None]
     if found:
         printed["small_load_share"] = max(entry[0] for entry in found)
-    for column, kinds in (("wave", waves.KINDS), ("load", LOADS), ("stratum", ("slow",))):
+    for column, kinds in (("wave", waves.KINDS), ("load", LOADS), ("stratum", ("slow", "stress"))):
         for kind in kinds:
             chosen = [row for row in unseen if row[column] == kind]
             found = [entry for entry in (worst(chosen, "delay"), worst(chosen, "transition"))

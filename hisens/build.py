@@ -259,6 +259,10 @@ def group_playback(csms, edge, thresholds, driver, run_root, log):
     return run
 
 
+def liberty_path(root, lib, corner_name, full):
+    return Path(root) / "build" / "lib" / lib / corner_name / f"{full}.lib"
+
+
 def committed_path(root, lib, corner_name, full):
     return Path(root) / "liberty" / lib / corner_name / f"{full}.lib"
 
@@ -340,7 +344,7 @@ def build_liberty(lib, short, corner, root=kit.ROOT, refine=True, screen=None):
     output = csms[0].output
     cell = liberty.Cell(full, kitlib.area(lib, full), inputs,
                         liberty.OutputPin(output, csms[0].meta["function"][output]), timing)
-    path = Path(root) / "build" / "lib" / lib / corner.name / f"{full}.lib"
+    path = liberty_path(root, lib, corner.name, full)
     liberty.write(path, f"hisens_{full}_{corner.name}", header, [cell])
     report_path = liberty_report_path(root, lib, corner.name, short)
     report_path.parent.mkdir(parents=True, exist_ok=True)

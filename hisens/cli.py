@@ -17,7 +17,7 @@ import time
 import traceback
 from pathlib import Path
 
-from . import build, grid, kit, model, netlist, playback, spice, user
+from . import build, grid, kit, model, netlist, pending, playback, spice, user
 
 # the six cells, costliest build first
 CELLS = ("xor2_1", "mux2_1", "a21oi_2", "nand3_1", "buf_8", "inv_8")
@@ -121,6 +121,13 @@ def build_one(lib, short, corner_name, liberty_too, refine=True, full_check=Fals
             path = build.build_models(lib, short, corner)
         lines = [f"{tag}: models {path.relative_to(kit.ROOT)}, "
                  f"{build.child_seconds() - spent_before:.0f} core-seconds"]
+    if liberty_too and short in pending.left_out(lib, corner.name):
+        # a stale file of an earlier build would still reach the sign-off globs
+        stale = build.liberty_path(kit.ROOT, lib, corner.name, kit.cell_name(lib, short))
+        stale.unlink(missing_ok=True)
+        lines.append(f"{tag}: Liberty left out, as signoff/pending lists "
+                     f"{lib}:liberty:{kit.cell_name(lib, short)}/{corner.name}/present")
+        liberty_too = False
     if liberty_too:
         spent_models = build.child_seconds()
         screen = None if full_check else grid.Screen()
@@ -147,7 +154,7 @@ def build_checks(args, jobs, replayed):
     if failures or args.models_only:
         return failures
     for lib, cell in jobs:
-        if cell not in replayed:
+        if cell not in replayed or cell in pending.left_out(lib, args.corner):
             continue
         tag = f"{lib} {args.corner} {cell}"
         try:

@@ -100,7 +100,7 @@ def kept_nodes(devices, output, moving, conducting=()):
     inside its element and solved by DC. A node joined to the output through
     held-on transistors alone is kept too, since its charge follows the
     output through a channel and lags a fast edge (a21oi_2 B1 with A1 high
-    and A2 low).
+    and A2 low). So is a dead end (`dead_ends`).
     """
     kept = reach([device for device in devices if device in conducting], output, set(RAILS)) - {output}
     for device in devices:
@@ -114,7 +114,33 @@ def kept_nodes(devices, output, moving, conducting=()):
                 continue
             towards_end = reach(others, end, set(RAILS) | {output})
             kept |= (from_output & towards_end) - {output}
+    kept |= dead_ends(devices, output, moving, conducting)
     return sorted(kept, key=lambda node: (hops(devices, output, node), node))
+
+
+def dead_ends(devices, output, moving, conducting):
+    """Far ends of switching transistors that only held-off transistors join to a rail.
+
+    A DC solve puts such a node where the leakage of the held-off transistor
+    balances that of the switching one, a level that no edge reaches: when the
+    switching transistor turns on, the node charges through it from the output
+    and lags far behind (xor2_1 B with A low, the node between the B and A
+    nfets of the output stage).
+    """
+    active = [device for device in devices if device.gate in moving or device in conducting]
+    found = set()
+    for device in devices:
+        if device.gate not in moving:
+            continue
+        others = [other for other in active if other is not device]
+        from_output = reach(others, output, set(RAILS)) | {output}
+        for end in device.channel:
+            near = device.source if device.drain == end else device.drain
+            if end in RAILS or end == output or near not in from_output:
+                continue
+            if not set(RAILS) & reach(others, end, {output}):
+                found.add(end)
+    return found
 
 
 def split(devices, cuts, moving=()):

@@ -27,6 +27,29 @@ REASON_WORDS = 3
 KEY = re.compile(r"(?P<name>\w+):(?P<check>\w+)(?::(?P<item>[!-9;-~]+))?", re.ASCII)
 
 
+def left_out(lib, corner, path=PENDING):
+    """Cells whose Liberty the pending list leaves out of a library and corner, by short name.
+
+    A row `LIB:liberty:CELL/CORNER/present` stands for a cell whose model
+    misses, so its Liberty is not written while the row stands.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no pending file {path}")
+    prefix, found = kit.prefix(lib), []
+    for raw in path.read_text(errors="replace").splitlines():
+        words = raw.split()
+        if not words or words[0].startswith("#"):
+            continue
+        match = KEY.fullmatch(words[0])
+        if not match or match["name"] != lib or match["check"] != "liberty" or not match["item"]:
+            continue
+        parts = match["item"].split("/")
+        if len(parts) == 3 and parts[0].startswith(prefix) and parts[1:] == [corner, "present"]:
+            found.append(parts[0][len(prefix):])
+    return found
+
+
 def configuration_names(configurations):
     """Name and path of every configuration; a path alone is named by its stem (hd.toml is hd)."""
     if isinstance(configurations, Mapping):

@@ -40,8 +40,9 @@ CROSSING_COLUMNS = ("delay_ns", "delay_reference_ns", "delay_share", "slew_ns", 
                     "slew_share")
 WAVES = ("ramp", "exp", "two_slope", "bump")
 LOADS = ("cap", "rc_pi", "next_cell")
-# the smallest grid point, the drawn cases, and the drawn cases at the slow end of the range
-STRATA = ("grid", "drawn", "slow")
+# the smallest grid point, the drawn cases, the drawn cases at the slowest transition, and the
+# fixed shapes there into the smallest load
+STRATA = ("grid", "drawn", "slow", "stress")
 SHARES = (("delay", "delay_share"), ("slew", "slew_share"))
 
 # Histograms
@@ -199,8 +200,14 @@ def point_of_row(row, lib, where):
 
 
 def library_points(lib, root):
-    """Every points file under the library's sign-off folder, at any depth, and their rows."""
-    files = sorted((Path(root) / "build" / "signoff" / lib).rglob("points.csv"))
+    """Every points file under the library's sign-off folder, at any depth, and their rows.
+
+    The runs of planted faults sit in the folder too, under faults/, and are
+    left out: their shares belong to a broken copy of the project.
+    """
+    folder = Path(root) / "build" / "signoff" / lib
+    files = sorted(path for path in folder.rglob("points.csv")
+                   if path.relative_to(folder).parts[0] != "faults")
     return files, [point for path in files for point in read_points(path, lib)]
 
 
@@ -417,7 +424,7 @@ def render(root, corner, cells, note):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--cells", nargs="+", default=["inv_8", "nand3_1"])
+    parser.add_argument("--cells", nargs="+", default=list(kit.CELLS))
     parser.add_argument("--note", default="", help="a sentence on how the run was made")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)

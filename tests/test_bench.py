@@ -20,7 +20,8 @@ INDICES = SimpleNamespace(index_1=INDEX_1, index_2=INDEX_2)
 THRESHOLDS = measure.Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, derate=1.0)
 UNSEEN = len(waves.KINDS) * len(bench.LOADS)
 SLOW = len(waves.KINDS)
-PER_EDGE = 1 + UNSEEN + SLOW
+STRESS = len(bench.STRESS_SHAPES)
+PER_EDGE = 1 + UNSEEN + SLOW + STRESS
 
 
 # Allowance
@@ -148,7 +149,9 @@ def test_draws_repeat_for_a_cell_number_and_edge():
 
 
 def unseen_cases(cell, number, edge):
-    return [entry[3:] for entry in bench.draws(cell, number, edge, INDICES, RECEIVERS)[1:]]
+    """Shape and load of the drawn and slow cases, the ones the seed moves."""
+    return [entry[3:] for entry in bench.draws(cell, number, edge, INDICES, RECEIVERS)
+            if entry[2] in ("drawn", "slow")]
 
 
 @pytest.mark.parametrize("cell, number, edge", [
@@ -166,10 +169,11 @@ def test_draws_differ_for_another_cell_number_or_edge(cell, number, edge):
     assert all(shape != twin for (shape, _), (twin, _) in zip(first[:UNSEEN], other[:UNSEEN]))
 
 
-def test_draws_of_two_cells_share_only_the_grid_point():
+def test_draws_of_two_cells_share_only_the_grid_point_and_the_stress_shapes():
     inv = bench.draws("inv_8", 2, "rise", INDICES, RECEIVERS)
     buf = bench.draws("buf_8", 2, "rise", INDICES, RECEIVERS)
     assert inv[0] == buf[0]
+    assert inv[-STRESS:] == buf[-STRESS:]
     assert [entry[:3] for entry in inv] == [entry[:3] for entry in buf]
     assert not set(unseen_cases("inv_8", 2, "rise")) & set(unseen_cases("buf_8", 2, "rise"))
 
@@ -198,7 +202,7 @@ def test_draws_start_at_the_smallest_grid_point():
 
 def test_draws_cover_each_wave_with_each_load_once():
     found = bench.draws("inv_8", 1, "rise", INDICES, RECEIVERS)[1:]
-    assert len(found) == UNSEEN + SLOW
+    assert len(found) == UNSEEN + SLOW + STRESS
     drawn = found[:UNSEEN]
     assert sorted((wave, kind) for wave, kind, *_ in drawn) == sorted(
         itertools.product(waves.KINDS, bench.LOADS))
@@ -212,7 +216,7 @@ def test_draws_cover_each_wave_with_each_load_once():
 def test_slow_cases_lie_in_the_last_transition_interval(cell):
     for number in range(10):
         for edge in ("rise", "fall"):
-            slow = bench.draws(cell, number, edge, INDICES, RECEIVERS)[-SLOW:]
+            slow = bench.draws(cell, number, edge, INDICES, RECEIVERS)[-SLOW - STRESS:-STRESS]
             assert [wave for wave, *_ in slow] == list(waves.KINDS)
             for wave, kind, stratum, shape, load in slow:
                 assert (kind, stratum, load.kind, load.far) == ("cap", "slow", "cap", 0.0)
@@ -221,13 +225,23 @@ def test_slow_cases_lie_in_the_last_transition_interval(cell):
                 assert inside(load.near, INDEX_2[0], INDEX_2[-1])
 
 
+def test_stress_cases_are_the_fixed_shapes_at_the_slowest_transition_into_the_smallest_load():
+    for edge in ("rise", "fall"):
+        stress = bench.draws("inv_8", 3, edge, INDICES, RECEIVERS)[-STRESS:]
+        assert [(wave, kind, stratum) for wave, kind, stratum, _, _ in stress] == [
+            (wave, "cap", "stress") for wave, _ in bench.STRESS_SHAPES]
+        for (*_, shape, load), (wave, fields) in zip(stress, bench.STRESS_SHAPES):
+            assert shape == waves.Edge(wave, INDEX_1[-1], **fields)
+            assert load == playback.Load("cap", near=INDEX_2[0])
+
+
 # Unseen points
 
 def test_unseen_points_are_the_cap_and_rc_pi_draws():
     expected = [Point(shape.transition, load.near + load.far)
                 for edge in ("rise", "fall")
                 for _, kind, stratum, shape, load in bench.draws("inv_8", 0, edge, INDICES, None)
-                if kind in ("cap", "rc_pi") and stratum != "grid"]
+                if kind in ("cap", "rc_pi") and stratum in ("drawn", "slow")]
     assert unseen_points(INDICES, 0, "inv_8") == expected
     assert len(expected) == 2 * (2 * len(waves.KINDS) + SLOW)
 
@@ -401,6 +415,18 @@ def test_share_slow_takes_the_worst_of_delay_and_slew_over_slow_rows(delay, slew
     assert printed["delay_share"] == 1.1
 
 
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("delay, slew", [(0.6, 1.4), (1.4, 0.6)])
+def test_share_stress_takes_the_worst_over_stress_rows_only(delay, slew, order):
+    stress = [row(share(delay), share(0.1), "two_slope", stratum="stress"),
+              row(share(0.2), share(slew), "bump", stratum="stress")][::order]
+    others = [row(share(0.5), share(0.3), "two_slope", stratum="slow")]
+    printed = figures(others + stress, 0, 0)
+    assert printed["share_stress"] == 1.4
+    assert printed["share_slow"] == 0.5
+    assert printed["delay_share"] == delay and printed["slew_share"] == slew
+
+
 def test_smallest_point_enters_no_unseen_figure():
     printed = figures([row(share(0.4), share(0.3)), row(share(0.2), share(0.1), stratum="slow"),
                        small(share(5.0), share(6.0))], 0, 0)
@@ -511,7 +537,8 @@ def test_run_sends_every_case_of_a_cell_to_one_reference_call(monkeypatch, tmp_p
         assert kinds[0] == ("ramp", "cap", "grid")
         assert sorted(kinds[1:1 + UNSEEN]) == sorted(
             (wave, load, "drawn") for wave, load in itertools.product(waves.KINDS, bench.LOADS))
-        assert kinds[1 + UNSEEN:] == [(wave, "cap", "slow") for wave in waves.KINDS]
+        assert kinds[1 + UNSEEN:1 + UNSEEN + SLOW] == [(wave, "cap", "slow") for wave in waves.KINDS]
+        assert kinds[1 + UNSEEN + SLOW:] == [(wave, "cap", "stress") for wave, _ in bench.STRESS_SHAPES]
         assert [entry["point"] for entry in group] == [case.point for case in cases]
 
         # the cases are the cell's own draws, next cells from its own receiving pin

@@ -363,3 +363,33 @@ def test_the_command_prints_one_line_and_exits_non_zero(tmp_path):
     assert debug.returncode == 1
     assert debug.stderr.startswith("Traceback")
     assert debug.stderr.splitlines()[-1] == plain.stderr.strip()
+
+
+# A cell that the pending list leaves out of the written library
+
+def test_left_out_cell_builds_models_and_no_liberty(monkeypatch, tmp_path):
+    stale = tmp_path / "sky130_fd_sc_hd__inv_8.lib"
+    stale.write_text("library (old) {}\n")
+    written = []
+    monkeypatch.setattr(cli.pending, "left_out", lambda lib, corner: ["inv_8"])
+    monkeypatch.setattr(build, "build_models",
+                        lambda lib, short, corner: model.model_path(kit.ROOT, lib, corner.name, short))
+    monkeypatch.setattr(build, "build_liberty", lambda *args, **options: written.append(args))
+    monkeypatch.setattr(build, "liberty_path", lambda root, lib, corner, full: tmp_path / f"{full}.lib")
+
+    text = cli.build_one("hd", "inv_8", "tt", True)
+    assert "Liberty left out, as signoff/pending lists hd:liberty:sky130_fd_sc_hd__inv_8/tt/present" in text
+    assert not written and not stale.exists()
+
+
+def test_cell_that_is_not_left_out_writes_its_liberty(monkeypatch, tmp_path):
+    written = []
+    monkeypatch.setattr(cli.pending, "left_out", lambda lib, corner: ["xor2_1"])
+    monkeypatch.setattr(build, "build_models",
+                        lambda lib, short, corner: model.model_path(kit.ROOT, lib, corner.name, short))
+    monkeypatch.setattr(build, "build_liberty", lambda lib, short, corner, **options:
+                        written.append(short) or kit.ROOT / "build" / "lib" / f"{short}.lib")
+    monkeypatch.setattr(build, "liberty_report", lambda root, lib, corner, short: {"arcs": []})
+    monkeypatch.setattr(build, "grid_summary", lambda summary: "grid")
+    cli.build_one("hd", "inv_8", "tt", True)
+    assert written == ["inv_8"]

@@ -162,16 +162,27 @@ def test_xor2_1_arc_a_nor_gated_pfet_is_the_3d_element(lib):
 @pytest.mark.parametrize("a", [0, 1])
 def test_xor2_1_arc_b_pull_down_pieces_stay_apart(lib, a):
     nor, pmid = XOR2_NETS[lib]
+    below, nor_stack = XOR2_STACK[lib]
     arc = model(read_cell(lib, "xor2_1"), "B", {"A": a}, output="X",
                 sense="positive_unate" if a == 0 else "negative_unate")
-    assert arc.nodes == ["X", pmid, nor]
     assert arc.internal == [nor]
-    assert arc.stack == [pmid]
+
+    # with A low the node below the B nfet is a dead end of the output stage,
+    # with A high the one beside the B pfet of the NOR stage
+    if a == 0:
+        assert arc.nodes == ["X", below, pmid, nor]
+        assert arc.stack == [below, pmid]
+    else:
+        assert arc.nodes == ["X", pmid, nor, nor_stack]
+        assert arc.stack == [pmid, nor_stack]
 
     # B-A series pair and the NOR-gated nfet both lie between X and VGND
     found = {tuple(element.axes): element.held for element in arc.elements
-             if element.network == "dn" and element.currents == ["X"]}
-    assert found == {("B", "X"): {"A": a}, (nor, "X"): {}}
+             if element.network == "dn" and "X" in element.currents}
+    if a == 0:
+        assert found == {("B", "X", below): {}, (nor, "X"): {}}
+    else:
+        assert found == {("B", "X"): {"A": a}, (nor, "X"): {}}
     found = {tuple(element.axes): element.held for element in arc.elements
              if element.network == "up" and pmid in element.currents}
     assert found == {("B", pmid): {"A": a}, (nor, "X", pmid): {}}
@@ -367,12 +378,22 @@ def test_pin_that_reaches_the_output_through_an_inverter():
     check_axes(arc)
 
 
-@pytest.mark.parametrize("b, level", [(0, 1), (1, 0)])
-def test_internal_net_held_at_its_level(b, level):
-    arc = model(case("case_nand_inv", "elements_nand_inv.spice"), "A", {"B": b}, levels={"bn": level})
+def test_internal_net_held_at_its_level():
+    arc = model(case("case_nand_inv", "elements_nand_inv.spice"), "A", {"B": 0}, levels={"bn": 1})
     assert arc.nodes == ["Y"]
     assert arc.internal == []
-    assert [element.held for element in arc.elements] == [{"bn": level}, {"bn": level}]
+    assert [element.held for element in arc.elements] == [{"bn": 1}, {"bn": 1}]
+    check_axes(arc)
+
+
+def test_dead_end_behind_a_held_off_transistor_is_kept():
+    # with bn held low, mid hangs on Y through the A nfet alone
+    arc = model(case("case_nand_inv", "elements_nand_inv.spice"), "A", {"B": 1}, levels={"bn": 0})
+    assert arc.nodes == ["Y", "mid"]
+    assert arc.stack == ["mid"]
+    found = {element.name: (element.axes, element.held) for element in arc.elements}
+    assert found == {"dn0": (["A", "Y", "mid"], {}), "dn1": (["mid"], {"bn": 0}),
+                     "up0": (["A", "Y"], {"bn": 0})}
     check_axes(arc)
 
 

@@ -99,3 +99,25 @@ def test_main(capsys):
     printed = capsys.readouterr()
     assert len(printed.out.splitlines()) == 7
     assert "7 problems" in printed.err
+
+
+# Cells left out of the written library
+
+def test_left_out_reads_the_present_rows_of_its_library_and_corner(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(
+        "# liberty\n"
+        "hd:liberty:sky130_fd_sc_hd__xor2_1/tt/present     misses a delay share of 1.75 there\n"
+        "hdll:liberty:sky130_fd_sc_hdll__a21oi_2/tt/present misses a delay share of 1.09 there\n"
+        "hd:liberty:sky130_fd_sc_hd__mux2_1/ss/present     corner ss is not built yet\n"
+        "hd:liberty:sky130_fd_sc_hdll__inv_8/tt/present    a cell of the other library\n"
+        "hd:study:xor2_1                                   not a liberty row at all\n")
+    assert pending.left_out("hd", "tt", path) == ["xor2_1"]
+    assert pending.left_out("hdll", "tt", path) == ["a21oi_2"]
+    assert pending.left_out("hd", "ss", path) == ["mux2_1"]
+    assert pending.left_out("hdll", "ss", path) == []
+
+
+def test_left_out_without_a_pending_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        pending.left_out("hd", "tt", tmp_path / "absent")

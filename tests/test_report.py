@@ -16,7 +16,8 @@ WORST = {("wave", "ramp"): (1.4, 0.9), ("wave", "exp"): (0.5, 2.5),
          ("wave", "two_slope"): (0.8, 0.3), ("wave", "bump"): (0.2, 0.7),
          ("load", "cap"): (0.8, 2.5), ("load", "rc_pi"): (1.4, 0.7),
          ("load", "next_cell"): (0.1, None), ("stratum", "grid"): (1.1, 0.6),
-         ("stratum", "drawn"): (1.4, 0.9), ("stratum", "slow"): (0.5, 2.5)}
+         ("stratum", "drawn"): (1.4, 0.9), ("stratum", "slow"): (0.5, 2.5),
+         ("stratum", "stress"): (None, None)}
 
 
 def test_cell_medians_by_hand():
@@ -98,7 +99,8 @@ def test_worst_share_per_kind_by_hand(tmp_path):
     summaries = report.kind_summaries(points)
     assert set(summaries) == set(WORST)
     for kind, (delay, slew) in WORST.items():
-        assert summaries[kind]["delay_worst"] == pytest.approx(delay), kind
+        expected = None if delay is None else pytest.approx(delay)
+        assert summaries[kind]["delay_worst"] == expected, kind
         expected = None if slew is None else pytest.approx(slew)
         assert summaries[kind]["slew_worst"] == expected, kind
 
@@ -171,3 +173,13 @@ def test_bench_cost_names_a_bench_that_printed_none():
     signoffs = {"hd": {"figures": {"spec.inv_8_bench_core_seconds": 5.5}}, "hdll": {"figures": {}}}
     text = report.bench_cost(["inv_8"], signoffs)
     assert "not summed" in text and "hdll inv_8" in text and "hd inv_8" not in text
+
+
+def test_points_of_planted_faults_are_left_out(tmp_path):
+    root = signoff_tree(tmp_path)
+    fault = root / "build" / "signoff" / "hd" / "faults" / "charge_dropped" / "run" / "spec" / "bench"
+    fault.mkdir(parents=True)
+    shutil.copy(CASES / "report_points_hd_inv_8.csv", fault / "points.csv")
+    files, points = report.library_points("hd", root)
+    assert len(files) == 2 and len(points) == 8
+    assert all("faults" not in path.parts for path in files)

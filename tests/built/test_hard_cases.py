@@ -66,3 +66,31 @@ def test_inv_8_kick_of_the_steepest_two_slope_edge(tmp_path, lib, edge):
                                                      [Load("cap", near=0.0005)]):
         assert not model_result.excursions, reference.extremes
         assert max(shares) <= 1
+
+
+# The stress shape that found R7-1: a two-slope edge at 1.5 ns, knee 0.5, ratio 5, into 0.5 fF
+
+STRESS = waves.Edge("two_slope", 1.5, knee=0.5, ratio=5.0)
+
+
+def test_xor2_1_arc_b_with_its_dead_end_kept(tmp_path):
+    """Share 1.75 before the third keep rule (R7-5), 0.13 with it."""
+    [(_, _, shares)] = compared(tmp_path, "hd", "xor2_1", "B_A0", "rise", [STRESS],
+                                [Load("cap", near=0.0005)])
+    assert max(shares) <= 1
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: hd xor2_1 A_B1 rise at the stress shape, "
+                                       "4.57 ps against 7.00 ps, share 1.21 (R7-1)")
+def test_xor2_1_arc_a_at_the_stress_shape(tmp_path):
+    [(_, _, shares)] = compared(tmp_path, "hd", "xor2_1", "A_B1", "rise", [STRESS],
+                                [Load("cap", near=0.0005)])
+    assert max(shares) <= 1
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: hdll a21oi_2 B1_A11_A20 rise at the stress "
+                                       "shape, -29.2 ps against -31.4 ps, share 1.09")
+def test_a21oi_2_b1_at_the_stress_shape(tmp_path):
+    [(_, _, shares)] = compared(tmp_path, "hdll", "a21oi_2", "B1_A11_A20", "rise", [STRESS],
+                                [Load("cap", near=0.0005)])
+    assert max(shares) <= 1

@@ -15,7 +15,7 @@ from collections import Counter
 
 import pytest
 
-from hisens import kit
+from hisens import kit, pending
 
 RUNS = kit.ROOT / "build" / "run" / "tests" / "mapping"
 CASES = kit.ROOT / "tests" / "cases"
@@ -73,8 +73,11 @@ def liberty_cells(path):
 
 
 def missing_cells(lib, files):
+    """Cells of EXPECTED that no written file holds, less those the pending list leaves out."""
     present = {cell for path in files for cell in liberty_cells(path)}
-    return [short for short in EXPECTED if kit.cell_name(lib, short) not in present]
+    left_out = pending.left_out(lib, CORNER)
+    return [short for short in EXPECTED
+            if short not in left_out and kit.cell_name(lib, short) not in present]
 
 
 def run_tool(command, run_dir, name):

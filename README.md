@@ -24,7 +24,7 @@ Every `hisens` command reports an error as one line on stderr that names the lib
 
 `python3 benches/model_forms.py --report reports/model_forms.md` builds every cell in each model form (full, without stack nodes, without internal nodes) and plays a tuning set of transients through each form and the transistor netlist, then picks a form per cell class. It runs by hand, in about five minutes on four cores.
 
-The sign-off bench (`python3 -m hisens.bench`, run by `signoff run` for every cell) plays each arc-state and edge at the smallest grid point, at twelve drawn cases (the kit's ramp, an exponential, a two-slope edge and a ramp with a noise bump, each into a capacitor, an RC pi and the input of a next cell) and at each edge kind at the slowest transition of the kit's range, against the transistor netlist. `python3 -m hisens.report` draws its shares as histograms under `build/reports/histograms/`.
+The sign-off bench (`python3 -m hisens.bench`, run by `signoff run` for every cell) plays each arc-state and edge at the smallest grid point, at twelve drawn cases (the kit's ramp, an exponential, a two-slope edge and a ramp with a noise bump, each into a capacitor, an RC pi and the input of a next cell) and at the slowest transition of the kit's range (each edge kind drawn, and four fixed shapes into the smallest load), against the transistor netlist. `python3 -m hisens.report` draws its shares as histograms under `build/reports/histograms/`.
 
 ## Playing back your own edge and load
 
