@@ -213,6 +213,32 @@ would cost more than the analyses, because ngspice reads ``/proc`` before
 every command. Integrating the matrix over the grid by least squares gives the
 port charges in fC.
 
+A row of the matrix is an exact gradient only where nothing inside the
+element shares its charge between channels. The pull-up of a21oi_2 in arc B1
+holds the node between its A pfets and the B1 pfet, which the DC solve
+places, and the charge that node takes reaches Y through a share of the
+channels that moves with the bias. In hdll, with A1 high and A2 low, the Y
+row curls by up to 8.3 fF/V, and seven eighths of the curl lies past a rail. At
+full weight the least squares spread that into the point where the cell
+switches (B1 at 0.84 V, Y at 1.44 V), and the Y charge took slopes of -0.69
+and 0.71 fF along B1 and Y against -0.80 and 0.62 fF in the AC analysis. The
+CSM then put 0.3 to 0.5 uA too much into Y while Y fell, and was 1.8 ps
+late at mid-rail. An equation with an end outside the rails therefore weighs
+0.1 (``MARGIN_WEIGHT``), which gives slopes of -0.79 and 0.66 fF there. The
+margins keep charges for a kick past a rail, with less say over the range
+where cells switch. The NOR-gated pfet of xor2_1 has no inner net, but its
+rows curl too (up to 6.0 fF/V, 3.0 within the rails), and its charges
+account for most of what the weighting changed in xor2_1 arc A.
+
+At a two-slope edge of 1.5 ns (knee 0.5, ratio 5) into 0.5 fF, the bench's
+delay share of hdll a21oi_2 B1 (A1 high, A2 low) fell from 1.09 to 0.57, and
+that of hd xor2_1 A (B high) from 1.21 to 0.84. A 50 mV charge grid moved the
+a21oi_2 case by 0.07 ps, so the 100 mV grid stays. The weighted system needs
+about seven times the solver iterations, which adds 0.2 s to a 2D element and
+8 s to a 3D one, and 19 to 26 core-seconds to a build of xor2_1. No table
+gains a point. These runs were made outside the repository on the working
+tree of this change.
+
 Where both channel ends of an element sit at the same voltage (an output at
 its own rail, or both ends of a stack transistor equal), every device has
 vds = 0, and rounding decides which end BSIM4 takes as the source, and with

@@ -572,7 +572,22 @@ models of commit 5291ae3.
        -31.38 ps with the CSM's window, -31.58 ps at a ten times finer step.
        The spread is 0.27 of the allowance, past the 0.1 that the error budget
        gives to measurement. The CSM moves with it (-29.21 ps, -29.53 ps at
-       the finer step), so the share at the finer step is 1.03 against 1.09
-       in the bench.
-     - None yet. Recorded here; the cell stays a miss either way.
-     - The probe ``/work/scratch/refdiff.py`` outside the repository.
+       the finer step), so the share at the finer step was 1.03 against 1.09
+       in the bench, before the charge fit of R7-7 (0.52 and 0.57 after it).
+     - None yet. Recorded here: the step rule holds the reference to about
+       0.3 of the allowance, not 0.1, at slow inputs whose output switches
+       before the input's last crossing.
+     - A probe outside the repository on the models of commit 8b07ed8.
+   * - R7-7
+     - high
+     - The rest of R7-1 (hd xor2_1 A_B1 rise, 4.57 ps against 7.00 ps, share
+       1.21) and hdll a21oi_2 B1_A11_A20 rise at the same stress shape (share
+       1.09): mixed decks put the error in the charges of the NOR-gated pfet
+       and of a21oi_2's pull-up, whose capacitance rows are not exact
+       gradients (curls up to 8.3 fF/V, most of it past a rail), so the least
+       squares bent their slopes where the cells switch.
+     - Charge equations with an end outside the rails weigh 0.1 in the fit.
+       The shares fell to 0.84 and 0.57 in probes outside the repository.
+     - ``tests/test_characterise.py`` (the weighted fit); the listed cases of
+       ``tests/built/test_hard_cases.py``; the bench's ``share_stress`` in
+       CI.

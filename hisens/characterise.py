@@ -29,6 +29,8 @@ AC_FREQUENCY = 1e7
 CHECK_SHARE = 0.01
 # along a gate axis a miss is taken against the current at the point, never below this share of peak
 CHECK_FLOOR = 0.003
+# weight of a charge equation with an end outside the rails
+MARGIN_WEIGHT = 0.1
 POINT_LIMIT = {1: 8000, 2: 12000, 3: 60000}
 
 RAIL_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
@@ -199,14 +201,24 @@ def ac_commands(prefix, element, values):
 
 # Tables
 
-def integrate(axes_values, gradient):
+def integrate(axes_values, gradient, rails=None):
     """Least-squares potential Q on the grid whose gradient along axis j is gradient[j].
 
     Each grid edge gives one equation (Q[p + e_j] - Q[p]) / h = mean of the two
     end-point gradients. Q is anchored to zero at the first grid point.
+
+    With `rails` (low, high), an edge with an end outside that range weighs
+    MARGIN_WEIGHT. A row whose charge an inner net shares between channels is
+    not an exact gradient, mostly where a node is driven past a rail, and at
+    full weight the margins bent its slopes where the cell switches.
     """
     shape = tuple(len(values) for values in axes_values)
     index = np.arange(int(np.prod(shape))).reshape(shape)
+    inside = np.ones(shape, dtype=bool)
+    if rails is not None:
+        for k, values in enumerate(axes_values):
+            within = (np.asarray(values) >= rails[0] - 1e-9) & (np.asarray(values) <= rails[1] + 1e-9)
+            inside &= within.reshape([-1 if m == k else 1 for m in range(len(shape))])
     rows, cols, data, rhs = [], [], [], []
     equation = 0
     for j, values in enumerate(axes_values):
@@ -220,12 +232,13 @@ def integrate(axes_values, gradient):
         width = np.broadcast_to(
             steps.reshape([-1 if k == j else 1 for k in range(len(shape))]), index[tuple(low)].shape).ravel()
         slope = 0.5 * (gradient[j][tuple(low)] + gradient[j][tuple(high)]).ravel()
+        weight = np.where((inside[tuple(low)] & inside[tuple(high)]).ravel(), 1.0, MARGIN_WEIGHT)
         count = len(start)
         ids = equation + np.arange(count)
         rows += [ids, ids]
         cols += [end, start]
-        data += [1.0 / width, -1.0 / width]
-        rhs.append(slope)
+        data += [weight / width, -weight / width]
+        rhs.append(weight * slope)
         equation += count
     rows.append(np.array([equation]))
     cols.append(np.array([0]))
@@ -366,7 +379,7 @@ def element_tables(cell, prefix, element, corner, run_dir, name):
     charges_abs = {}
     for row, net in enumerate(element.axes):
         gradient = [capacitance[row, column] * 1e15 for column in range(rank)]
-        charges_abs[net] = integrate([charge_grid] * rank, gradient)
+        charges_abs[net] = integrate([charge_grid] * rank, gradient, rails=(0.0, vdd))
 
     axes, currents = to_table_frame(element, axes_abs, currents_abs, vdd)
     charge_axes, charges = to_table_frame(element, [charge_grid] * rank, charges_abs, vdd)

@@ -60,6 +60,35 @@ def test_integrate_3d():
     assert np.allclose(found, charge - charge[0, 0, 0], atol=1e-7)
 
 
+def test_integrate_rails_keep_a_margin_curl_out_of_the_rail_range():
+    grid = axis(1.8, 0.1)
+    x, y = np.meshgrid(grid, grid, indexing="ij")
+    charge = 3 * x * y + x ** 2 - 2 * y
+    gradient = [3 * y + 2 * x, 3 * x - 2 + 0 * y]
+
+    # a rotational field where the first axis lies below the lower rail
+    gradient[0] = gradient[0] + np.where(x < 0, 0.4 * y, 0.0)
+    rows = (grid >= 0) & (grid <= 1.8)
+    pairs = rows[:-1] & rows[1:]
+
+    def slope_error(found):
+        along_x = np.diff(found - charge, axis=0)[np.ix_(pairs, rows)]
+        along_y = np.diff(found - charge, axis=1)[np.ix_(rows, pairs)]
+        return max(np.abs(along_x).max(), np.abs(along_y).max())
+
+    plain = slope_error(integrate([grid, grid], gradient))
+    weighted = slope_error(integrate([grid, grid], gradient, rails=(0.0, 1.8)))
+    assert weighted < 0.25 * plain
+
+
+def test_integrate_rails_leave_an_exact_gradient_alone():
+    x, y = np.meshgrid(X, Y, indexing="ij")
+    charge = 3 * x * y + x ** 2 - 2 * y
+    gradient = [3 * y + 2 * x, 3 * x - 2 + 0 * y]
+    found = integrate([X, Y], gradient, rails=(0.0, 1.8))
+    assert np.allclose(found, charge - charge[0, 0], atol=1e-7)
+
+
 def test_integrate_error_stays_local():
     # a charge grid as dense as the 100 mV one, with uneven spacing
     size = 31

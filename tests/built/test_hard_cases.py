@@ -80,17 +80,15 @@ def test_xor2_1_arc_b_with_its_dead_end_kept(tmp_path):
     assert max(shares) <= 1
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: hd xor2_1 A_B1 rise at the stress shape, "
-                                       "4.57 ps against 7.00 ps, share 1.21 (R7-1)")
 def test_xor2_1_arc_a_at_the_stress_shape(tmp_path):
+    """Share 1.21 before the weighted charge fit (R7-7), 0.84 with it."""
     [(_, _, shares)] = compared(tmp_path, "hd", "xor2_1", "A_B1", "rise", [STRESS],
                                 [Load("cap", near=0.0005)])
     assert max(shares) <= 1
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: hdll a21oi_2 B1_A11_A20 rise at the stress "
-                                       "shape, -29.2 ps against -31.4 ps, share 1.09")
 def test_a21oi_2_b1_at_the_stress_shape(tmp_path):
+    """Share 1.09 in the bench before the weighted charge fit (R7-7), 0.57 with it."""
     [(_, _, shares)] = compared(tmp_path, "hdll", "a21oi_2", "B1_A11_A20", "rise", [STRESS],
                                 [Load("cap", near=0.0005)])
     assert max(shares) <= 1
