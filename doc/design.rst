@@ -189,14 +189,15 @@ earlier limit of 8,000, which went to 12,000.
 
 A 3D element starts at 100 mV (35 points an axis at 1.80 V, 42,875 in all)
 and gets the peak-share check on every axis with one mid-point sweep per
-axis, and planes on the failing axes within 60,000 points. Where planes are added on two or three
-axes, the lines where they cross are swept in one more deck per set of axes.
-The only 3D element of the six cells is xor2_1's NOR-gated pfet, between the
-output and the kept node below it. Its size, planes and cost are in the
-report *Table sizes of xor2_1 and mux2_1 S at tt*. With its charge tables on
-a 200 mV grid instead of 100 mV, a point of playback cost about a third less
-but the bench's delay share of hd xor2_1 rose from 0.74 to 1.08, so the
-charge grid stays at 100 mV.
+axis, and planes on the failing axes within 60,000 points. Where planes are
+added on two or three axes, the lines where they cross are swept in one more
+deck per set of axes. The 3D elements of the six cells are all in xor2_1:
+its NOR-gated pfet, between the output and the kept node below it, and in arc
+B the B transistor beside a dead end. Their sizes, planes and cost are in
+the report *Table sizes of xor2_1 and mux2_1 S at tt*. With the NOR-gated
+pfet's charge tables on a 200 mV grid instead of 100 mV, a point of playback
+cost about a third less but the bench's delay share of hd xor2_1 rose from
+0.74 to 1.08, so the charge grid stays at 100 mV.
 
 Every playback deck carries ``.option rshunt=1e12``, which puts 1 Tohm from
 every node to ground and draws at most 2.4 pA. ngspice stopped with a
@@ -602,41 +603,48 @@ Budget
 CI must end within an hour on two cores, and each step prints its
 core-seconds against its line of the architecture's budget (Hisens
 architecture, Budgets). The figures below come from ``.ci/run`` on a clean
-clone of commit d132b82, pinned to two cores that no other job used, which
-built all six cells of both libraries at tt. The same run at commit b945f2b,
-which adds the hdll fault ``first_side_state_arcs``, took 1,121
-core-seconds while another job shared the machine (report *Build and sign-off
-at tt*).
+clone of commit a0d7eae, pinned to two cores while table-size runs used
+others, which built all six cells of both libraries at tt and ended in 21
+minutes (report *Build and sign-off at tt*). The earlier run of commit
+d132b82, before the playback off the grid, the wider tables and the stress
+cases, took 824 core-seconds.
 
 =====================================================  ==============  =====================
 CI step                                                Line (core-s)   Measured (core-s)
 =====================================================  ==============  =====================
-characterisation, six cells, both libraries            1,500           129
-Liberty (four cells replayed, two refined)             800             535
-unit tests                                             200             10
-built tests                                            inside total    54
-sign-off of both libraries (benches, checks, faults)   3,500           95
-total                                                  6,000           824 (about 8 minutes)
+characterisation, six cells, both libraries            1,500           422
+Liberty (four cells replayed, two refined)             800             1,116
+unit tests                                             200             25
+built tests                                            inside total    75
+playback benches of both libraries                     900             452
+sign-off of both libraries (benches, checks, faults)   3,500           636
+total                                                  6,000           2,275 (about 21 minutes)
 =====================================================  ==============  =====================
 
-xor2_1 takes 234 of the 535 core-seconds of Liberty, because its 3D table
-makes a point of playback about ten times dearer than a 2D cell's. The
-parametric bench, the droop corner and ss and ff are not built, so their
-lines are not spent yet.
+The Liberty step is over its line by 316 core-seconds. Its playbacks parse
+every table file at the start of each transient (What a point costs), and
+the tables grew with the 0.8 V margin and the gate planes: the same step
+took 535 core-seconds at commit d132b82. xor2_1 takes 553 of the 1,116,
+because its 3D tables make a point of playback about ten times dearer than
+a 2D cell's. The build step as a whole (1,539) stays inside the 2,300 of
+its two lines. The parametric bench, the droop corner and ss and ff are not
+built, so their lines are not spent yet.
 
-The 3D line, measured on xor2_1, whose NOR-gated pfet is the only 3D element
-of the six cells (mux2_1 S has none), by ``benches/table_sizes.py`` under GNU
-time in its verbose mode (report *Table sizes of xor2_1 and mux2_1 S at tt*,
-with the 0.8 V margin and the gate-axis rule):
+The 3D line, measured on xor2_1, whose NOR-gated pfet and the B transistors
+beside dead ends in arc B are the only 3D elements of the six cells (mux2_1 S
+has none), by ``benches/table_sizes.py`` under GNU
+time in its verbose mode on commit a0d7eae (report *Table sizes of xor2_1 and
+mux2_1 S at tt*):
 
 =====================================  ======================================
 Item                                   Figure per library at tt
 =====================================  ======================================
-3D table, one refinement pass          42,875 to 47,915 points (35 an axis at
-                                       first), two planes on each channel axis
-its characterisation                   9 to 11 core-seconds, 10 to 13 s wall
-peak memory of its ngspice process     140 MiB
-the whole of xor2_1 pin A              141,194 points, 26 core-seconds, 151 MiB
+3D table, one refinement pass          42,875 at first (35 an axis), 45,360 to
+                                       47,915 after its planes
+its characterisation                   11 to 15 core-seconds of ngspice, 22 to
+                                       27 s wall
+peak memory of its ngspice process     140 to 153 MiB
+the whole of xor2_1 pin B (three 3D)   204,788 points, 92 core-seconds, 152 MiB
 =====================================  ======================================
 
 Parts not built yet
