@@ -23,6 +23,9 @@ from .build import timing_conventions
 
 SEED = 20261219
 LOADS = ("cap", "rc_pi", "next_cell")
+# the smallest grid point, the drawn cases, the drawn cases at the slowest transition, and the
+# fixed shapes there into the smallest load
+STRATA = ("grid", "drawn", "slow", "stress")
 RESISTANCE_RANGE = (100.0, 5000.0)
 # share of an RC pi's capacitance on its near end
 NEAR_SHARE = (0.1, 0.9)

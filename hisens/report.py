@@ -22,7 +22,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.ticker import MaxNLocator
 
-from . import build, kit
+from . import bench, build, kit, waves
 
 BENCH_FIGURES = ("delay_share", "slew_share", "small_load_share", "excursions", "missing_crossings",
                  "delay_error_pct", "delay_error_ps", "slew_error_pct", "slew_error_ps",
@@ -32,17 +32,13 @@ BENCH_BUDGET = 900
 STEPS = ("unit-tests", "build", "built-tests", "signoff-hd", "signoff-hdll")
 
 # Bench points files
-POINT_COLUMNS = ("lib", "corner", "cell", "arc", "edge", "wave", "load", "transition_ns", "load_pf",
-                 "delay_ns", "delay_reference_ns", "delay_share", "slew_ns", "slew_reference_ns",
-                 "slew_share", "stratum")
+POINT_COLUMNS = bench.POINT_COLUMNS
 POINT_NUMBERS = POINT_COLUMNS[7:-1]
 CROSSING_COLUMNS = ("delay_ns", "delay_reference_ns", "delay_share", "slew_ns", "slew_reference_ns",
                     "slew_share")
-WAVES = ("ramp", "exp", "two_slope", "bump")
-LOADS = ("cap", "rc_pi", "next_cell")
-# the smallest grid point, the drawn cases, the drawn cases at the slowest transition, and the
-# fixed shapes there into the smallest load
-STRATA = ("grid", "drawn", "slow", "stress")
+WAVES = waves.KINDS
+LOADS = bench.LOADS
+STRATA = bench.STRATA
 SHARES = (("delay", "delay_share"), ("slew", "slew_share"))
 
 # Histograms

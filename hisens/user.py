@@ -18,9 +18,6 @@ SWING_SHARE = 0.10
 # a longer edge is taken for times written in ns rather than seconds
 LONGEST_EDGE_S = 1e-6
 
-# dot lines a load body may hold; anything else would reach outside the subcircuit
-LOAD_DOT_LINES = (".param", ".model")
-
 EDGE_RAILS = {"rise": ("low", "high"), "fall": ("high", "low")}
 
 
@@ -93,21 +90,25 @@ def check_swing(path, corners, vdd, edge):
 # Load
 
 def read_load(path):
-    """Body lines of a load subcircuit between nodes `out` and `0`."""
+    """Body lines of a load subcircuit between nodes `out` and `0`.
+
+    The elements themselves are checked by the playback's own reading of a
+    load body, so the two never disagree.
+    """
     body = []
-    names_out = False
     for number, line in content_lines(read_text(path, "load"), ("*",)):
         keyword = line.split()[0].lower()
-        if keyword.startswith(".") and keyword not in LOAD_DOT_LINES:
+        if keyword.startswith(".") and keyword not in playback.LOAD_DOT_LINES:
             raise UserError(f"{path} line {number}: {keyword} is not allowed in a load, which is "
                             f"a subcircuit body of elements between out and 0")
-        if not keyword.startswith((".", "+")):
-            names_out = names_out or any(word.lower() == "out" for word in line.split()[1:])
         body.append(line)
     if not body:
         raise UserError(f"{path} holds no element")
-    if not names_out:
-        raise UserError(f"{path}: no element connects to node out, the cell's output")
+    try:
+        if not playback.names_out(body):
+            raise UserError(f"{path}: no element connects to node out, the cell's output")
+    except playback.PlaybackError as err:
+        raise UserError(f"{path}: {err}") from err
     return body
 
 

@@ -130,6 +130,8 @@ def test_load_may_hold_param_and_continuation_lines(tmp_path):
     (".subckt wire out\nc1 out 0 5f\n.ends\n", ["line 1", ".subckt"]),
     ("c1 out 0 5f\n.control\nrun\n.endc\n", ["line 2", ".control"]),
     ("c1 out 0 5f\n.end\n", ["line 2", ".end is not allowed"]),
+    ("c1 out 0 5f\nv1 out 0 1.8\n", ["resistors, capacitors and inductors only", "v1 out 0 1.8"]),
+    ("c1 out 0\n", ["two nodes and a value"]),
 ])
 def test_bad_loads_are_refused(tmp_path, text, words):
     with pytest.raises(UserError) as found:
