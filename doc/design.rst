@@ -212,7 +212,14 @@ the element's axes are biased from the frequency, and one AC sweep per axis
 with points 1 Hz apart visits the whole grid. A loop in the control language
 would cost more than the analyses, because ngspice reads ``/proc`` before
 every command. Integrating the matrix over the grid by least squares gives the
-port charges in fC.
+port charges in fC. The normal equations of the least squares are a weighted
+graph Laplacian with the anchor added, and conjugate gradients with a diagonal
+preconditioner solve them to a relative residual of 1e-14. On a 3D grid of
+42,875 points that takes about 0.7 s, against 10 to 30 s for the iterative
+least-squares solver used before and 12 to 35 s for a sparse LU, and the two
+solutions agree to 7e-10 fC on charges of about 4 fC (a smooth field with noise
+on the 3D grid, run outside the repository while the parametric model was
+built). A 3D element's charge and sensitivity tables need a dozen solutions.
 
 A row of the matrix is an exact gradient only where nothing inside the
 element shares its charge between channels. The pull-up of a21oi_2 in arc B1
@@ -597,6 +604,179 @@ Every case is written to ``points.csv`` in the bench's sign-off folder, from
 which ``python3 -m hisens.report`` draws the share histograms per cell and
 library under ``build/reports/histograms/``.
 
+Parametric model
+----------------
+
+Three parameters move a model: the n threshold shift, the p threshold shift
+and the supply droop. A threshold shift is set through the BSIM4 instance
+parameter ``delvto`` of every device of its polarity, added to the device's
+own value, which each deck reads first (``parametric.own_lines``). The kit
+sets ``delvto`` itself, so the own value is not zero:
+
+=====  ==============  ===========  ===========  ===========
+Lib    Device          W/L (um)     tt (mV)      ss (mV)
+=====  ==============  ===========  ===========  ===========
+hd     nfet_01v8       0.65/0.15    0            +44.929
+hd     pfet_01v8_hvt   1.0/0.15     -14.000      -74.745
+hd     pfet_01v8_hvt   0.42/0.15    -10.317      -100.578
+hdll   pfet_01v8_hvt   1.0/0.18     -11.667      -65.211
+=====  ==============  ===========  ===========  ===========
+
+These come from ``tests/test_delvto.py``, which holds every device size of the
+six cells in both libraries to its own value within 0.1 mV, and shows that a
+positive shift lowers the drain current of both polarities when ``delvto`` is
+raised on an nfet and lowered on a pfet. That is the sign convention: a
+positive shift is a larger threshold magnitude. The own value is kept in a
+vector of the constants plot, which outlives every analysis at full
+precision; a ``set`` variable rounded it to six digits.
+
+The valid range is plus and minus 100 mV for each shift and 0 to 15% droop.
+It is stored in the model metadata with the steps and knots, and
+``parametric.at`` refuses a vector outside it with one line naming each
+parameter that is out. The vectors of the bench are drawn over all of it,
+because a shift near the 10 mV step alone moves a short delay by less than
+the 2 ps floor and would not test the model (R2-1 in the design review
+table).
+
+Deflected tables
+~~~~~~~~~~~~~~~~
+
+Every element's deck, after its nominal sweeps, sweeps its currents again on
+the 100 mV charge grid at each knot of its own polarity (plus and minus 10,
+25, 50, 75 and 100 mV), and its capacitances at plus and minus 10, 50 and
+100 mV, all in the same ngspice process. A droop is taken the same way at 5,
+10 and 15%, currents and capacitances, and at 15% once more at every current
+knot of the element's own shift. A
+pull-down element droops by lowering VPWR to 0.85 VDD, which moves its held
+gates. A pull-up element's tables are read from VPWR, so its low rail
+(``vlow``, a 0 V source that its held-low gates sit on) rises by 0.15 VDD
+instead, which gives every terminal the same voltages relative to VPWR. A
+parameter that touches no device or rail of an element has no run and a
+zero sensitivity. Every DC sweep runs before the first AC analysis, whose
+bias sources stay on once ``hertz`` is set.
+
+From these runs each table stores:
+
+* a sensitivity per parameter: the central difference of the 10 mV pair for
+  a shift, the one-sided difference over the whole 15% for droop;
+* for each shift, the slope between every two neighbouring knots (current
+  tables on the 11 current knots, charge tables on the 7 charge knots), and
+  for droop the slopes between 0, 5, 10 and 15%;
+* for a current table with a droop rail, the 15% droop sensitivity at every
+  current knot of its own shift.
+
+Charge sensitivities and slopes are integrals of the capacitance differences,
+which is the same as differencing the integrated charges because the
+integration is linear. A table over 30,000 points takes every other point of
+each axis, which puts a 3D element's sensitivities on 200 mV.
+
+A model at a vector is formed in numpy, one table per element and vector
+(``parametric.at``). A shift or a droop adds the sum of each segment's slope
+times the part of the deflection inside that segment, so the formed table is
+exact at every knot and linear between them. A current table with a droop
+rail also adds the droop times the change of its 15% droop sensitivity from
+nominal to the element's own shift, linear between the shift knots. The change is
+resampled onto the nominal grid, and the model plays at VDD times one minus
+the droop with its logic levels scaled the same way. The transistor
+reference of a run at a vector alters every device's ``delvto`` (of the
+driven cell and of a next cell) and the supply before the transient.
+
+Why knots
+~~~~~~~~~
+
+The figures of this part come from probes run outside the repository on the
+working tree of this change, at tt: bench runs with every arc-state and edge
+played at each of the 50 vectors, and single cases of those runs played on
+the formed model, on a model characterised at the vector and on the
+transistors. The plan had one linear sensitivity per parameter. On hd inv_8 over the 50
+vectors, with every arc-state and edge played at each, that missed by a
+delay share of 4.40 and a slew share of 4.27 (median 0.04). The worst cases
+were slow inputs at shifts of plus or minus 87 to 98 mV. Below threshold the
+current goes as ``exp(-shift / (n Vt))`` with ``n Vt`` near 33 mV, so a
+change extrapolated linearly from 10 mV even turns a pull-down current
+around at +87 mV. A multiplicative form, the exponential of the relative
+sensitivity, gave 4.92 and 0.60. Models characterised at each knot and
+interpolated between them gave 0.24 and 0.15 with knots every 25 mV, 0.39
+and 0.29 every 50 mV, and 0.24 and 0.32 with the charges left linear. With
+the charges linear, a formed charge table of hd nand3_1 lost its own-node
+capacitance at n +87 mV and ngspice stopped on it with a timestep too
+small, so charges take knots too, at the three places whose AC sweeps a 3D
+element can afford.
+
+The droop at every knot is there because the two parameters meet at the
+held gates: on hd nand3_1 arc C (A and B high), input rise over 1.02 ns into
+a next cell, at n -88.0 mV, p +50.6 mV and 5.69% droop, the sum of the two
+changes gave 36.32 ps against 42.09 ps from the transistors (share 2.74).
+With the droop taken at the knots it gave 37.65 ps (2.11). A model
+characterised at that shift and supply gives 42.20 ps, so the rest is what
+remains of the cross terms between the three parameters, which the linear
+forming leaves out. The droop itself is not linear either where a held-on
+device sits in the stack: on hd a21oi_2 B1 (A1 high, A2 low), input rise
+into an RC pi at n +1.5 mV, p +59.6 mV and 5.84% droop, the 15% secant gave
+38.52 ps against 34.91 ps (share 1.80, and 1.57 at the droop alone). With the
+droop on knots 5% apart, as the plan named for this case, it gave 34.89 ps
+(0.01), and a model characterised at the vector 34.75 ps.
+
+What stays is the 100 mV grid of the deflected currents. At the formed
+table's own grid points the change is exact (hd inv_8 at n and p +100 mV to
+6e-7 A), but between them it is up to 1.3e-5 A off, 20 to 40 times more,
+because below threshold the change grows by a factor of about 20 across a
+100 mV cell. At slow inputs that moves the switching point: on hd buf_8 A,
+input rise at 4.21 ns into a next cell, at n -66.8 mV, p -63.2 mV and 11.8%
+droop, the formed model gave 104.21 ps against 111.18 ps from the
+transistors (share 1.25), where a model characterised at that vector gave
+109.41 ps (0.32). Taking the change as a ratio to the nominal current
+between grid points brought hdll inv_8's worst case from 0.99 to 0.24 but
+took hd buf_8's from 1.25 to 1.61, so the change stays additive. The
+parametric rows therefore take one wider bound for the class, twice the
+standing bound, with this reason in each row; ``tests/built/test_parametric_ends.py``
+lists the range-end cases that miss the interpolation share of 0.3 against
+a model characterised there.
+
+Sweeping the deflected currents on the 40 mV current grid, rather than the
+100 mV charge grid, cost 2.6 times the characterisation of inv_8 and
+nand3_1 (42 and 93 core-seconds against 17 and 49) and moved the worst
+share of hd nand3_1 from 3.13 to 2.72 and of hdll inv_8 from 0.98 to 0.48
+(before the droop knots), so the charge grid stays.
+
+The parametric bench
+~~~~~~~~~~~~~~~~~~~~
+
+``python3 -m hisens.bench --parametric`` draws 50 vectors with a fixed seed,
+uniformly over the whole range, and plays one unseen case per vector, the
+arc-states and edges taking turns, the wave and load kinds too. The
+transistors of every case run first in one session, each at its own vector
+and supply, and each CSM case then takes the window its transistor run
+found, so a formed model is played once. ``--every-arc`` plays every
+arc-state and edge at every vector, twice as many cases as the cell has
+arc-states for each vector, and runs by hand. ``python3 -m hisens.bench --sensitivity``
+compares the model's delay change with a transistor pair on the first
+arc-state at the smallest load and the middle transition of the kit's
+range, both edges, at a step a quarter of the usual:
+
+=============================================  ==============================================  =====
+Figure                                         Meaning                                         Bound
+=============================================  ==============================================  =====
+``param_delay_share``, ``param_slew_share``    worst share over the 50 cases                   2
+``param_excursions``                           model nodes that left the table range           0
+``param_missing_crossings``                    measurements with no crossing                   0
+``param_failed_runs``                          formed models that ngspice could not play,      0
+                                               each also two missing crossings
+``sensitivity_error_pct_PARAMETER``            ``|model change - transistor change|`` over     20
+                                               the transistor change, on the edge that moves
+                                               most, for plus and minus 20 mV of shift or
+                                               15% droop against nominal
+``delay_PARAMETER_ps_per_mv`` (``_pct``)       the model's and the transistors' delay change   none
+                                               per mV of shift or % of droop
+=============================================  ==============================================  =====
+
+A change of the wrong sign is more than 100% off, so the sensitivity row
+catches a flipped sign. Both planted faults act in ``characterise.quotient``,
+the one function that forms every difference quotient: the flipped p sign
+reads 199.6% on hd inv_8, and the step scaled by 1000 reads 99.9% for the n
+and p shifts on hdll inv_8 (runs outside the repository on the working tree
+of this change).
+
 Budget
 ------
 
@@ -652,15 +832,6 @@ Parts not built yet
 
 These parts stand on ``signoff/pending``. Their rules are fixed here so that
 the parts are built to them.
-
-Parametric model
-    Threshold shift is set through ``delvto``, added to each device's own value.
-    The model states one valid range: plus and minus 100 mV for the n and for
-    the p threshold shift, and 0 to 15% supply droop. The range is stored in
-    the model metadata, the 50 parameter vectors are drawn across all of it
-    with a fixed seed, and playback refuses a vector outside it. A shift near
-    the 10 mV step alone would not test the model, because it moves a short
-    delay by less than the 2 ps floor (see the design review table, R2-1).
 
 Timed paths
     A ``path_error_pct`` spec row with bound 10 takes the worst of a fixed list

@@ -2,9 +2,10 @@ Design review findings
 ======================
 
 This table keeps every finding on the plan (DR-1 to DR-13), on the change of
-the plan after the first landing (DR-14 to DR-18) and every case raised on it
-later (R2-1 and onwards, R5 on the multi-stage change) with the test or run
-that covers it in this project.
+the plan after the first landing (DR-14 to DR-18) and at the third review
+(DR-19 to DR-23), and every case raised on it later (R2-1 and onwards, R8 and
+R9 on the parametric model) with the test or run that covers it in this
+project.
 A finding whose part is not built yet says so, and its part stands on
 ``signoff/pending``.
 
@@ -34,10 +35,18 @@ Findings on the plan
      - high
      - A linear droop sensitivity from a 50 mV step misplaces the inv_8
        switching point at 1.53 V.
-     - Pull-up tables indexed from VPWR (built), droop sensitivity over the
-       whole range (not built yet).
-     - Not built yet: the parametric model and the droop corner
-       (``hisens:corner:droop``).
+     - Pull-up tables indexed from VPWR, droop sensitivity one-sided over the
+       whole range, taken again at every threshold-shift knot of the
+       element's own polarity.
+     - The sensitivity bench's droop row (``CELL_sensitivity_error_pct_droop``,
+       15% against nominal, bound 20) on every cell in CI; the
+       parametric bench's 50 vectors reach 15% droop.
+       ``tests/built/test_parametric.py`` holds hd inv_8 formed at 15% droop
+       to a model characterised at 1.53 V within 0.5%. The DR-2 case itself
+       (15% droop, 1.5 ns, 0.5 fF on inv_8 and a 3D arc) was run by the
+       reviewer of the parametric change outside the repository: shares at
+       most 0.57 on inv_8 and xor2_1 B_A0. At ss it is not run, and the
+       droop corner is not built (``hisens:corner:droop``).
    * - DR-3
      - medium
      - ``dQ/dt`` added to the node acts as a negative self-capacitance.
@@ -84,8 +93,11 @@ Findings on the plan
        50-vector bound still passes.
      - A sensitivity row against a transistor pair at plus and minus 20 mV,
        within 20% and of the same sign.
-     - Not built yet (``hisens:parametric:sensitivity``,
-       ``hisens:faults:p_sign_flipped``, ``hisens:faults:step_scaled``).
+     - ``CELL_sensitivity_error_pct_n_shift``, ``_p_shift`` and ``_droop`` on
+       every cell of both libraries in CI, and the faults
+       ``p_sign_flipped`` (hd inv_8, p row) and ``step_scaled`` (hdll inv_8,
+       n row), each a patch of ``characterise.quotient`` that rebuilds the
+       cell's models. ``tests/test_faults.py`` dry-runs every fault patch.
    * - DR-8
      - medium
      - The bench header had no ``.temp``, so ngspice ran at 27 C.
@@ -139,8 +151,11 @@ Findings on the plan
      - The kit's own ``delvto`` is not 0 (hd pfets -14 mV at tt).
      - Deflections are added to each device's own value.
      - ``tests/test_kit.py`` reads ``delvto`` of every device of hd inv_8 and
-       nand3_1 at tt before and after a +10 mV deflection. The ss corner is
-       not characterised yet, so its reading is not run.
+       nand3_1 at tt before and after a +10 mV deflection.
+       ``tests/test_delvto.py`` reads one device of every size of the six
+       cells of both libraries at tt and at ss, before and after plus and
+       minus 10 mV through the product's own control lines, against measured
+       own values within 0.1 mV.
 
 Findings on the change after the first landing
 -----------------------------------------------
@@ -207,6 +222,54 @@ Findings on the change after the first landing
      - Fault ``axes_swapped_delay`` against ``inv_8_delay_share``; the value the
        patched copy printed is in ``reports/``.
 
+Findings on the change at the third review
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run here
+   * - DR-19
+     - high
+     - After an install into a virtual environment, ``signoff run`` starts the
+       bench and the fault builds through the caller's ``PATH``.
+     - ``.venv/bin`` first on ``PATH`` in every Makefile recipe, CI checks
+       where ``liberty`` imports from.
+     - Not built here: it belongs to the install issue.
+   * - DR-20
+     - high
+     - A keep rule for cheaper table files judged by the step share passes
+       any change of the tables.
+     - Judge every table change by the bench's shares against transistors.
+     - Not built here: it belongs to the playback-cost issue. The parametric
+       model changed no nominal table value; its solver change moved charges
+       by at most 7e-10 fC, and ``[[rebuilt]]`` holds every Liberty sample.
+   * - DR-21
+     - medium
+     - The merged library sat outside every check.
+     - Merge after the pool, groups verbatim, with OpenSTA and Yosys tests.
+     - Not built here: it belongs to the install issue.
+   * - DR-22
+     - medium
+     - One ``gain`` instance per sensitivity parses 1.3 to 1.7 times the
+       table text, and resampling a 100 mV table onto 40 mV cuts its kinks.
+     - One table per element and vector, formed in numpy, with a bound
+       against nominal plus the scaled sensitivities at off-grid points.
+     - ``tests/test_parametric.py`` bounds the formed table at off-grid
+       points by the sum of each deflection times its sensitivity's spread
+       over the cells around the point, and shows a transposed, doubled or
+       negated sensitivity breaks the bound; the parametric bench in CI.
+   * - DR-23
+     - medium
+     - One charge sum per node would drop a receiving copy's input charge.
+     - A receiving copy's input pin keeps a sum.
+     - Not built here: it belongs to the playback-cost issue.
+
 Later cases on the plan
 -----------------------
 
@@ -228,8 +291,10 @@ Later cases on the plan
        the n and p threshold shift and 0 to 15% droop, stores it in the model
        metadata, draws the 50 vectors across the whole range and refuses a
        vector outside it.
-     - ``benches/threshold_shift_probe.py`` made the figures. The parametric
-       model is not built yet (``hisens:parametric:shift_range``).
+     - ``benches/threshold_shift_probe.py`` made the figures. The range is in
+       every model's metadata; ``tests/test_parametric.py`` refuses 100.1 mV
+       of either shift in both signs, -0.1% and 15.1% droop, and takes the
+       ends themselves.
    * - R2-2
      - The whole-path bound of 10% has no spec row, so a path 14% off would
        still sign off.
@@ -591,3 +656,102 @@ models of commit 5291ae3.
      - ``tests/test_characterise.py`` (the weighted fit); the listed cases of
        ``tests/built/test_hard_cases.py``; the bench's ``share_stress`` in
        CI.
+
+Cases on the parametric model
+-----------------------------
+
+The parametric model (deflected tables, the model formed at a vector, the
+parametric and sensitivity benches and their two planted faults) was searched
+for failing cases by one reviewer with no part in it, who had the
+specification, the plan and the change, with short runs on hd at tt (R8), and
+its change from one linear sensitivity to knots by another (R9).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run here
+   * - R8-1
+     - high
+     - One linear sensitivity from the 10 mV pair does not hold over plus and
+       minus 100 mV: hd inv_8 input rise at 1.5 ns and 0.5 fF, at n and p
+       +100 mV and 15% droop, gave 275.7 ps against 167.8 ps; the formed
+       pull-down table ran against its network at 1,318 points inside the
+       rails; a21oi_2 A2 at n -90.8 mV gave share 6.72 where a model
+       characterised at that vector gave 0.76.
+     - Threshold shifts piecewise linear between knots, current tables at
+       every 25 mV and the 10 mV pair, charge tables at 10, 50 and 100 mV;
+       droop taken at every current knot of the element's own shift. The
+       same inv_8 corner gave 169.6 ps after the knots.
+     - The parametric bench in CI on every cell;
+       ``tests/built/test_parametric_ends.py`` holds the formed model at the
+       range ends to one characterised there; the design notes (Parametric
+       model) give the shares before and after.
+   * - R8-2
+     - high
+     - The input check compared mid-supply crossings within 10 fs, and a
+       bump whose merged corners rest on exactly half the supply crossed it
+       over a stretch of time (26 cases of the 50 vectors in hd); the CSM deck
+       printed the supply to six digits.
+     - Every recorded input value against the PWL at its time within 1 uV;
+       supplies printed to nine digits.
+     - ``tests/test_playback.py`` (an edge resting on mid-supply, a shift
+       just inside and just past the tolerance).
+   * - R8-3
+     - high
+     - A formed charge table lost its own-node capacitance at a21oi_2
+       n -90.8 mV and ngspice stopped with a timestep too small, which
+       ended the whole bench with no figure.
+     - Charge tables take knots; a run that ngspice cannot finish counts in
+       ``param_failed_runs`` (bound 0) and as two missing crossings.
+     - ``tests/test_bench.py`` (a failing run is counted, not raised). A
+       printed check of every formed table (current sign against its
+       network, least own-node capacitance) is not built.
+   * - R8-4
+     - high
+     - Every arc-state and edge at every vector costs about 3,900
+       core-seconds for both libraries against the bench line of 1,300.
+     - CI plays one case per vector and cell, the arc-states and edges in
+       turn; ``--every-arc`` plays the full set by hand. Transistors run
+       first and each CSM case takes their window; both edges share a
+       vector's table files.
+     - The bench's core-seconds in the CI log. The full set stands on
+       ``signoff/pending`` (``hisens:parametric:every_arc``).
+   * - R8-5
+     - medium
+     - ``p_sign_flipped.patch`` did not apply to the reviewed tree, so the
+       fault could not be planted.
+     - Both patches act in ``characterise.quotient``.
+     - ``tests/test_faults.py`` dry-runs every ``[[fault]]`` patch, refusing
+       fuzz, and shows a stale patch fails.
+   * - R8-6
+     - medium
+     - Deflected currents on the 40 mV grid cost 2.6 times the
+       characterisation.
+     - Deflected currents on the 100 mV charge grid.
+     - The build step's core-seconds in the CI log.
+   * - R8-7
+     - low
+     - ``thinned`` halves every axis of a 3D table at once (18 cubed, 5,832
+       points, where 30,000 allows 35 by 35 by 18), and on xor2_1 the
+       thinned charge sensitivities miss the full ones by up to 46% of their
+       peak near vds = 0.
+     - None yet. Recorded here.
+     - Read only.
+   * - R8-8
+     - low
+     - The states at a vector are the nominal ones scaled by one minus the
+       droop, so a21oi_2's stack nodes start 35 to 40 mV off those of a DC
+       solve at the vector.
+     - None yet. Recorded here: the playback starts from ``.ic`` and settles
+       before the input moves.
+     - Read only.
+   * - R8-9
+     - low
+     - A test comment said the own ``delvto`` was kept at six digits.
+     - Comment and read-back tolerance corrected.
+     - ``tests/test_delvto.py``.

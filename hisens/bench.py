@@ -11,14 +11,15 @@ import csv
 import math
 import os
 import resource
+import shutil
 import sys
 import zlib
-from dataclasses import replace
+from dataclasses import asdict, replace
 from pathlib import Path
 
 import numpy as np
 
-from . import kit, kitlib, model, playback, spice, waves
+from . import kit, kitlib, model, parametric, playback, spice, waves
 from .build import timing_conventions
 
 SEED = 20261219
@@ -33,6 +34,7 @@ NEAR_SHARE = (0.1, 0.9)
 POINT_COLUMNS = ("lib", "corner", "cell", "arc", "edge", "wave", "load", "transition_ns", "load_pf",
                  "delay_ns", "delay_reference_ns", "delay_share", "slew_ns", "slew_reference_ns",
                  "slew_share", "stratum")
+VECTOR_COLUMNS = ("n_shift_mv", "p_shift_mv", "droop_pct")
 
 
 def allowance(reference):
@@ -263,25 +265,275 @@ def figures(rows, excursions, missing):
     return printed
 
 
+# Parametric bench: 50 vectors, one unseen case each, arc-states and edges in turn
+
+VECTOR_COUNT = 50
+# the key word of the parametric draws, past any arc-state number
+PARAMETRIC_STREAM = 1 << 21
+# a transistor pair for the sensitivity row: plus and minus this shift, nominal and full droop
+PAIR_SHIFT = 0.020
+PAIR_VECTORS = {
+    "n_shift": (parametric.Vector(n_shift=PAIR_SHIFT), parametric.Vector(n_shift=-PAIR_SHIFT)),
+    "p_shift": (parametric.Vector(p_shift=PAIR_SHIFT), parametric.Vector(p_shift=-PAIR_SHIFT)),
+    "droop": (parametric.Vector(droop=parametric.RANGES["droop"][1]), parametric.NOMINAL),
+}
+# the pair runs take a finer step, since their difference is a few picoseconds
+PAIR_STEP_SCALE = 0.25
+
+
+def vectors(count=VECTOR_COUNT):
+    return parametric.draw(count)
+
+
+def parametric_draw(cell, number, edge, vector_index, indices, receivers):
+    """The one case of a vector, arc-state and edge: its wave kind, load kind, edge and load.
+
+    Wave and load kinds take turns over the vectors, so every kind meets
+    every part of the range; the edge and load values are drawn from a
+    stream of the cell, arc-state, edge and vector.
+    """
+    key = [SEED, cell_key(cell), number, ("rise", "fall").index(edge), PARAMETRIC_STREAM + vector_index]
+    rng = np.random.default_rng(key)
+    wave = waves.KINDS[vector_index % len(waves.KINDS)]
+    load = LOADS[(vector_index // len(waves.KINDS)) % len(LOADS)]
+    return wave, load, waves.draw(wave, rng, indices.index_1), draw_load(load, rng, indices.index_2,
+                                                                          receivers, rng)
+
+
+def at_vector(load, vector):
+    """The load with its next cell, if any, formed at the vector too."""
+    if load.receiver is None:
+        return load
+    return replace(load, receiver=parametric.at(load.receiver, vector))
+
+
+def stripped(load, vector):
+    """The load at the vector with its next cell's tables left out, since a transistor run reads none."""
+    if load.receiver is None:
+        return load
+    return replace(load, receiver=parametric.at(load.receiver, vector, tables=False))
+
+
+def vector_cases(count, arc_count, every=False):
+    """(vector, arc-state number, edge) of every case the parametric bench plays.
+
+    By default a vector plays one case, the arc-states and edges taking
+    turns, so 50 vectors cost 50 cases a cell. With `every`, each vector
+    plays every arc-state and edge.
+    """
+    found = []
+    for index in range(count):
+        if every:
+            found += [(index, number, edge) for number in range(arc_count) for edge in ("rise", "fall")]
+        else:
+            turn = index % (2 * arc_count)
+            found.append((index, turn // 2, ("rise", "fall")[turn % 2]))
+    return found
+
+
+def parametric_run(lib, short, corner, header_path, netlist_path, out_dir, root=kit.ROOT, count=VECTOR_COUNT,
+                   every=False):
+    """Unseen cases of the model formed at each vector, against the transistors at the same vector.
+
+    Returns one row per case with its vector, as `run` does, and the number
+    of CSM runs that ngspice could not finish, each of which also counts as
+    a missing crossing.
+    """
+    csms = model.load(model.model_path(root, lib, corner.name, short))
+    thresholds, driver = timing_conventions(lib, corner)
+    indices = kitlib.cell_indices(lib, corner, kit.cell_name(lib, short))
+    header = Path(header_path).read_text()
+    subckt = Path(netlist_path).read_text()
+    receivers = receiving_pin(csms, short)
+
+    # The transistors run first, all in one session, and each CSM case then takes the window
+    # its transistor run found, so a vector's model is played once, not coarse and fine.
+    # Runs keep their arc-states without tables, which the transistor runs never read, and the
+    # models are formed again per vector for playback, to hold one vector's tables at a time.
+    entries, kinds = [], []
+    drawn = vectors(count)
+    for index, number, edge in vector_cases(count, len(csms), every):
+        vector = drawn[index]
+        csm = parametric.at(csms[number], vector)
+        wave, load_kind, shape, load = parametric_draw(short, number, edge, index, indices, receivers)
+        corners = waves.corners(shape, csm.vdd, thresholds, driver, edge, playback.START_NS)
+        case = playback.wave_case(csm, edge, corners, at_vector(load, vector), shape.transition)
+        entries.append((index, number, edge, replace(case, load=stripped(load, vector)), vector, load))
+        kinds.append((wave, load_kind))
+    runs = [playback.Run(parametric.at(csms[number], vector, tables=False), case)
+            for _, number, _, case, vector, _ in entries]
+    measured = playback.reference_runs(runs, subckt, header, thresholds, Path(out_dir) / "reference",
+                                       corner=corner)
+
+    played = []
+    formed = {}
+    failed = 0
+    folders = set()
+    for (index, number, edge, case, vector, load), reference in zip(entries, measured):
+        if index not in formed:
+            playback.forget_models()
+            formed = {index: {}}
+            # a vector's table files are tens of megabytes on xor2_1, so they go once it is played
+            for folder in folders:
+                shutil.rmtree(folder / "tables", ignore_errors=True)
+            folders = set()
+        models = formed[index]
+        if number not in models:
+            models[number] = parametric.at(csms[number], vector)
+        csm = models[number]
+        window = playback.clipped(reference.window, case.stop) if reference.window else None
+        case = replace(case, window=window, load=at_vector(load, vector))
+        # both edges share the arc-state's formed table files
+        folder = Path(out_dir) / f"v{index}_{csm.key}"
+        folders.add(folder)
+        try:
+            result = playback.play_cases(csm, [case], thresholds, folder, name=f"csm_{edge}")[0]
+        except spice.SpiceError as err:
+            # a formed model that ngspice cannot play is this case's miss, never the bench's crash
+            print(f"bench: vector {index} {csm.key} {edge}: {str(err).splitlines()[0]}", file=sys.stderr)
+            result = playback.Result(case.point, edge, None, None)
+            failed += 1
+        played.append((csm, edge, result, vector))
+    playback.forget_models()
+    for folder in folders:
+        shutil.rmtree(folder / "tables", ignore_errors=True)
+
+    rows = []
+    excursions = missing = 0
+    for (csm, edge, result, vector), reference, (wave, load_kind) in zip(played, measured, kinds):
+        excursions += len(result.excursions)
+        missing += result.missing + reference.missing
+        row = compare([result], [reference])[0]
+        rows.append(row | {"arc": csm.key, "wave": wave, "load": load_kind, "stratum": "vector",
+                           "vector": vector})
+    return rows, excursions, missing, failed
+
+
+def parametric_figures(rows, excursions, missing, failed):
+    printed = {}
+    for name, short in (("delay", "delay"), ("transition", "slew")):
+        entry = worst(rows, name)
+        if entry is not None:
+            share, error, reference = entry
+            printed[f"param_{short}_share"] = share
+            if reference != 0:
+                printed[f"param_{short}_error_pct"] = 100 * abs(error) / abs(reference)
+            printed[f"param_{short}_error_ps"] = 1000 * abs(error)
+    printed["param_excursions"] = excursions
+    printed["param_missing_crossings"] = missing
+    printed["param_failed_runs"] = failed
+    return printed
+
+
+def sensitivity_cases(csm, indices, thresholds, driver):
+    """The pair point of an arc-state: smallest load, the middle transition of the kit's range."""
+    transition = float(indices.index_1[len(indices.index_1) // 2])
+    load = playback.Load("cap", near=float(indices.index_2[0]))
+    found = {}
+    for edge in ("rise", "fall"):
+        shape = waves.Edge("ramp", transition)
+        found[edge] = (shape, load)
+    return found
+
+
+def sensitivity_run(lib, short, corner, header_path, netlist_path, out_dir, root=kit.ROOT):
+    """Delay changes of the first arc-state, model against a transistor pair, per parameter and edge.
+
+    Returns {parameter: {edge: (model change, transistor change)}} in ns.
+    """
+    csms = model.load(model.model_path(root, lib, corner.name, short))
+    nominal = csms[0]
+    thresholds, driver = timing_conventions(lib, corner)
+    indices = kitlib.cell_indices(lib, corner, kit.cell_name(lib, short))
+    subckt = Path(netlist_path).read_text()
+    header = Path(header_path).read_text()
+    points = sensitivity_cases(nominal, indices, thresholds, driver)
+
+    entries, runs = [], []
+    for parameter, pair in PAIR_VECTORS.items():
+        for side, vector in enumerate(pair):
+            csm = parametric.at(nominal, vector)
+            for edge, (shape, load) in points.items():
+                corners = waves.corners(shape, csm.vdd, thresholds, driver, edge, playback.START_NS)
+                case = replace(playback.wave_case(csm, edge, corners, load, shape.transition),
+                               step_scale=PAIR_STEP_SCALE)
+                result = playback.play_cases(csm, [case], thresholds,
+                                             Path(out_dir) / f"{parameter}_{side}_{edge}")[0]
+                runs.append(playback.Run(csm, replace(case, window=playback.clipped(result.window, case.stop))))
+                entries.append((parameter, side, edge, result))
+    measured = playback.reference_runs(runs, subckt, header, thresholds, Path(out_dir) / "reference",
+                                       corner=corner)
+    delays = {}
+    for (parameter, side, edge, result), reference in zip(entries, measured):
+        delays.setdefault(parameter, {}).setdefault(edge, [None, None, None, None])
+        delays[parameter][edge][side] = result.delay
+        delays[parameter][edge][2 + side] = reference.delay
+    changes = {}
+    for parameter, by_edge in delays.items():
+        for edge, (model_plus, model_minus, ref_plus, ref_minus) in by_edge.items():
+            if None in (model_plus, model_minus, ref_plus, ref_minus):
+                changes.setdefault(parameter, {})[edge] = None
+                continue
+            changes.setdefault(parameter, {})[edge] = (model_plus - model_minus, ref_plus - ref_minus)
+    return changes
+
+
+def sensitivity_figures(changes):
+    """Per parameter, on the edge whose transistor delay moves most: the model's error in percent.
+
+    The change of a pair is plus minus minus (full droop minus nominal), so a
+    model of the wrong sign is more than 100% off. Also printed: both changes
+    per unit of the parameter, in ps per mV of shift and ps per % of droop.
+    """
+    printed = {}
+    missing = 0
+    for parameter in parametric.PARAMETERS:
+        by_edge = changes.get(parameter, {})
+        found = {edge: pair for edge, pair in by_edge.items() if pair is not None}
+        missing += len(by_edge) - len(found)
+        if not found or len(found) != len(by_edge):
+            continue
+        edge = max(found, key=lambda key: abs(found[key][1]))
+        model_change, reference_change = found[edge]
+        if reference_change == 0:
+            continue
+        printed[f"sensitivity_error_pct_{parameter}"] = (100 * abs(model_change - reference_change)
+                                                          / abs(reference_change))
+        span = (2000 * PAIR_SHIFT if parameter != "droop" else 100 * parametric.RANGES["droop"][1])
+        unit = "ps_per_pct" if parameter == "droop" else "ps_per_mv"
+        printed[f"delay_{parameter}_{unit}"] = 1000 * model_change / span
+        printed[f"delay_{parameter}_reference_{unit}"] = 1000 * reference_change / span
+    printed["sensitivity_missing_crossings"] = missing
+    return printed
+
+
 def write_points(path, lib, corner, cell, rows):
-    """One CSV row a case; a share is empty where a crossing is missing."""
+    """One CSV row a case; a share is empty where a crossing is missing.
+
+    Rows of the parametric bench add their vector in mV and percent.
+    """
 
     def number(value, scale=1.0):
         return "" if value is None else f"{value * scale:.6g}"
 
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
+    parametric_rows = any("vector" in row for row in rows)
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(POINT_COLUMNS)
+        writer.writerow(POINT_COLUMNS + (VECTOR_COLUMNS if parametric_rows else ()))
         for row in rows:
             delay, slew = row["delay"], row["transition"]
-            writer.writerow([lib, corner, cell, row["arc"], row["edge"], row["wave"], row["load"],
-                             number(row["point"].transition), number(row["point"].load),
-                             number(row["delay_model"]), number(row["delay_reference"]),
-                             number(None if delay is None else delay[0]),
-                             number(row["transition_model"]), number(row["transition_reference"]),
-                             number(None if slew is None else slew[0]), row["stratum"]])
+            line = [lib, corner, cell, row["arc"], row["edge"], row["wave"], row["load"],
+                    number(row["point"].transition), number(row["point"].load),
+                    number(row["delay_model"]), number(row["delay_reference"]),
+                    number(None if delay is None else delay[0]),
+                    number(row["transition_model"]), number(row["transition_reference"]),
+                    number(None if slew is None else slew[0]), row["stratum"]]
+            if parametric_rows:
+                vector = row["vector"]
+                line += [number(vector.n_shift, 1000), number(vector.p_shift, 1000), number(vector.droop, 100)]
+            writer.writerow(line)
 
 
 def core_seconds():
@@ -295,7 +547,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--lib", required=True, choices=kit.LIBRARIES)
     parser.add_argument("--cell", required=True)
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--parametric", action="store_true",
+                      help=f"play {VECTOR_COUNT} parameter vectors, one unseen case each, arc-states and edges "
+                           f"in turn")
+    mode.add_argument("--sensitivity", action="store_true",
+                      help="compare the model's delay change with a transistor pair, per parameter")
+    parser.add_argument("--every-arc", action="store_true",
+                        help="with --parametric, play every arc-state and edge at each vector, not one case")
     args = parser.parse_args(argv)
+    if args.every_arc and not args.parametric:
+        parser.error("--every-arc goes with --parametric")
 
     missing_env = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
                                      "SIGNOFF_CORNER") if not os.environ.get(name)]
@@ -311,15 +573,23 @@ def main(argv=None):
         return 2
 
     out_dir = Path(os.environ["SIGNOFF_DIR"]) / "bench"
+    inputs = (args.lib, args.cell, corner, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], out_dir)
     try:
-        rows, excursions, missing = run(args.lib, args.cell, corner, os.environ["SIGNOFF_HEADER"],
-                                        os.environ["SIGNOFF_NETLIST"], out_dir)
+        if args.sensitivity:
+            printed = sensitivity_figures(sensitivity_run(*inputs))
+        elif args.parametric:
+            rows, excursions, missing, failed = parametric_run(*inputs, every=args.every_arc)
+            write_points(out_dir / "points.csv", args.lib, corner.name, args.cell, rows)
+            printed = parametric_figures(rows, excursions, missing, failed)
+        else:
+            rows, excursions, missing = run(*inputs)
+            write_points(out_dir / "points.csv", args.lib, corner.name, args.cell, rows)
+            printed = figures(rows, excursions, missing)
     except (spice.SpiceError, model.ModelError, playback.PlaybackError, kit.KitError,
-            ValueError, RuntimeError) as err:
+            parametric.ParameterError, ValueError, RuntimeError) as err:
         print(f"bench: {err}", file=sys.stderr)
         return 1
-    write_points(out_dir / "points.csv", args.lib, corner.name, args.cell, rows)
-    for name, value in figures(rows, excursions, missing).items():
+    for name, value in printed.items():
         print(f"{name} = {value:.6g}")
     print(f"bench_core_seconds = {core_seconds():.6g}")
     return 0

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import (characterise, elements, grid, kit, kitlib, liberty, logic, measure, model,
-               netlist, playback, spice)
+               netlist, parametric, playback, spice)
 
 
 def child_seconds():
@@ -38,10 +38,14 @@ def arc_states(cell, table, form="full"):
     return found
 
 
-def build_models(lib, short, corner, root=kit.ROOT, form="full"):
+def build_models(lib, short, corner, root=kit.ROOT, form="full", sensitivities=True, shift=None):
     """Characterise one cell at one corner and store its CSMs; returns the store path.
 
     `form` is one of elements.FORMS and is recorded in the model metadata.
+    Without `sensitivities` the model holds the nominal tables alone. A
+    `shift` (parametric.Vector, no droop) characterises every device at that
+    threshold shift, with no sensitivities, as a second simulation of the
+    model formed at a vector.
     """
     if form not in elements.FORMS:
         raise elements.ElementError(f"unknown model form {form!r}: expected one of "
@@ -55,8 +59,9 @@ def build_models(lib, short, corner, root=kit.ROOT, form="full"):
         raise elements.ElementError(f"{cell.name}: no input toggles an output")
 
     started = time.time()
+    spent = child_seconds()
     tables, _ = characterise.characterise_cell([arc_model for _, arc_model in states], corner,
-                                               run_root / "dc")
+                                               run_root / "dc", sensitivities=sensitivities, shift=shift)
     csms = []
     for arc, arc_model in states:
         state_voltages = {
@@ -75,7 +80,14 @@ def build_models(lib, short, corner, root=kit.ROOT, form="full"):
             "current_step_v": characterise.CURRENT_STEP,
             "current_step_3d_v": characterise.CURRENT_STEP_3D, "charge_step_v": characterise.CHARGE_STEP,
             "margin_v": characterise.MARGIN, "charge_unit": "fC", "current_unit": "A",
-            "form": form, "wall_seconds": round(time.time() - started, 1)}
+            "form": form, "wall_seconds": round(time.time() - started, 1),
+            "core_seconds": round(child_seconds() - spent, 1)}
+    if shift is not None:
+        meta["characterised_at"] = asdict(shift)
+    elif sensitivities:
+        meta |= {"parameters": parametric.parameter_record(), "sensitivity_step_v": characterise.CHARGE_STEP,
+                 "sensitivity_point_limit": characterise.SENSITIVITY_POINT_LIMIT,
+                 "delvto_sign": dict(parametric.DELVTO_SIGN)}
     path = model.model_path(root, lib, corner.name, short)
     model.save(csms, path, meta)
     return path

@@ -14,10 +14,10 @@ from dataclasses import dataclass, field, replace
 from itertools import combinations
 
 import numpy as np
-from scipy.sparse import coo_matrix
-from scipy.sparse.linalg import lsqr
+from scipy.sparse import coo_matrix, diags
+from scipy.sparse.linalg import cg
 
-from . import decks, spice
+from . import decks, parametric, spice
 
 # Table margin beyond the rails. hd inv_8 driven by a 0.01 ns edge into
 # 0.5 fF kicks its output to 2.218 V, past a 0.4 V margin.
@@ -31,7 +31,13 @@ CHECK_SHARE = 0.01
 CHECK_FLOOR = 0.003
 # weight of a charge equation with an end outside the rails
 MARGIN_WEIGHT = 0.1
+# conjugate gradients of the charge integration: relative residual and iteration limit
+INTEGRATE_TOLERANCE = 1e-14
+INTEGRATE_ITERATIONS = 20000
 POINT_LIMIT = {1: 8000, 2: 12000, 3: 60000}
+# sensitivities are swept on the charge grid and stored within this many points,
+# taking every other point of an axis while a table is larger
+SENSITIVITY_POINT_LIMIT = 30000
 
 RAIL_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 
@@ -61,6 +67,10 @@ class ElementTables:
     currents: dict
     charges: dict
     check: dict = field(default_factory=dict)
+    # (kind "I" or "Q", net) to {parameter: Table of the change per unit of the parameter}
+    sensitivities: dict = field(default_factory=dict)
+    # (kind, net) to {threshold shift: [slope Table of each segment between parametric.KNOTS[kind]]}
+    segments: dict = field(default_factory=dict)
 
 
 def axis(vdd, step):
@@ -84,18 +94,29 @@ def element_key(element):
 # Deck
 
 def node_names(prefix, element):
-    """Deck node of every net an element touches; nets inside the element stay private."""
+    """Deck node of every net an element touches; nets inside the element stay private.
+
+    A pull-up element's low nets go to `vlow`, a 0 V source, so that a supply
+    droop can be set on the rail its tables are not referenced to (DROOP_NODE).
+    """
+    low = LOW_NODE if element.network == "up" else "0"
     names = {}
     for net in element.nets:
         if net in element.axes:
             names[net] = f"{prefix}_x{element.axes.index(net)}"
         elif net in element.held:
-            names[net] = "vpwr" if element.held[net] else "0"
+            names[net] = "vpwr" if element.held[net] else low
         elif net in RAIL_NODES:
-            names[net] = RAIL_NODES[net]
+            names[net] = low if RAIL_NODES[net] == "0" else RAIL_NODES[net]
         else:
             names[net] = f"{prefix}_n{len(names)}"
     return names
+
+
+LOW_NODE = "vlow"
+# the rail a droop moves: pull-up tables are read from VPWR, so there the low rail
+# rises by the droop instead, which gives the same voltages between every terminal
+DROOP_NODE = {"up": LOW_NODE, "dn": "vpwr"}
 
 
 def source(prefix, index):
@@ -107,6 +128,8 @@ def element_lines(prefix, element, charge_values):
     """The element's devices, a source on each axis and the AC bias behind it."""
     names = node_names(prefix, element)
     lines = [f"* {prefix}: {element.network} element {element.name}"]
+    if LOW_NODE in names.values():
+        lines.append(f"{LOW_NODE} {LOW_NODE} 0 0")
     for device in element.devices:
         lines.append(device.line(name=f"{device.name}_{prefix}", nodes=names))
     for index in range(element.rank):
@@ -183,7 +206,7 @@ def ac_frequencies(count):
     return AC_FREQUENCY + np.arange(count)
 
 
-def ac_commands(prefix, element, values):
+def ac_commands(prefix, element, values, label=""):
     """One AC sweep over the charge grid per axis, with the stimulus on that axis."""
     rank = element.rank
     sources = [source(prefix, index) for index in range(rank)]
@@ -194,7 +217,7 @@ def ac_commands(prefix, element, values):
         for index, name in enumerate(sources):
             lines.append(f"alter {name} ac = {1 if index == column else 0}")
         lines.append(f"ac lin {count} {AC_FREQUENCY:.9g} {last:.9g}")
-        lines.append(f"wrdata {prefix}_ac{column}.dat " + " ".join(f"i({name})" for name in sources))
+        lines.append(f"wrdata {prefix}_ac{column}{label}.dat " + " ".join(f"i({name})" for name in sources))
         lines.append("destroy")
     return lines
 
@@ -212,6 +235,19 @@ def integrate(axes_values, gradient, rails=None):
     not an exact gradient, mostly where a node is driven past a rail, and at
     full weight the margins bent its slopes where the cell switches.
     """
+    return integrate_many(axes_values, [gradient], rails)[0]
+
+
+def integrate_many(axes_values, gradients, rails=None):
+    """`integrate` for several gradients on one grid.
+
+    The normal equations of the edge equations are a weighted graph Laplacian
+    with the anchor added, which is positive definite, so conjugate gradients
+    with a diagonal preconditioner solve them. On a 3D charge grid of 42,875
+    points that takes about a second, where a sparse LU took 12 to 35 s and
+    the least-squares iteration 30 s, and a 3D element's charge and
+    sensitivity tables need a dozen such solutions.
+    """
     shape = tuple(len(values) for values in axes_values)
     index = np.arange(int(np.prod(shape))).reshape(shape)
     inside = np.ones(shape, dtype=bool)
@@ -219,7 +255,8 @@ def integrate(axes_values, gradient, rails=None):
         for k, values in enumerate(axes_values):
             within = (np.asarray(values) >= rails[0] - 1e-9) & (np.asarray(values) <= rails[1] + 1e-9)
             inside &= within.reshape([-1 if m == k else 1 for m in range(len(shape))])
-    rows, cols, data, rhs = [], [], [], []
+    rows, cols, data = [], [], []
+    rhs = [[] for _ in gradients]
     equation = 0
     for j, values in enumerate(axes_values):
         steps = np.diff(values)
@@ -231,23 +268,32 @@ def integrate(axes_values, gradient, rails=None):
         end = index[tuple(high)].ravel()
         width = np.broadcast_to(
             steps.reshape([-1 if k == j else 1 for k in range(len(shape))]), index[tuple(low)].shape).ravel()
-        slope = 0.5 * (gradient[j][tuple(low)] + gradient[j][tuple(high)]).ravel()
         weight = np.where((inside[tuple(low)] & inside[tuple(high)]).ravel(), 1.0, MARGIN_WEIGHT)
+        for found, gradient in zip(rhs, gradients):
+            found.append(weight * 0.5 * (gradient[j][tuple(low)] + gradient[j][tuple(high)]).ravel())
         count = len(start)
         ids = equation + np.arange(count)
         rows += [ids, ids]
         cols += [end, start]
         data += [weight / width, -weight / width]
-        rhs.append(weight * slope)
         equation += count
     rows.append(np.array([equation]))
     cols.append(np.array([0]))
     data.append(np.array([1.0]))
-    rhs.append(np.array([0.0]))
     matrix = coo_matrix((np.concatenate(data), (np.concatenate(rows), np.concatenate(cols))),
                         shape=(equation + 1, index.size)).tocsr()
-    solution = lsqr(matrix, np.concatenate(rhs), atol=1e-12, btol=1e-12, iter_lim=20 * index.size)[0]
-    return solution.reshape(shape)
+    normal = (matrix.T @ matrix).tocsr()
+    preconditioner = diags(1.0 / normal.diagonal())
+    solutions = []
+    for found in rhs:
+        right = matrix.T @ np.concatenate(found + [np.array([0.0])])
+        solution, info = cg(normal, right, rtol=INTEGRATE_TOLERANCE, atol=0.0, maxiter=INTEGRATE_ITERATIONS,
+                            M=preconditioner)
+        if info != 0:
+            raise CharacteriseError(f"charge integration on {shape} points did not converge "
+                                    f"in {INTEGRATE_ITERATIONS} iterations")
+        solutions.append(solution.reshape(shape))
+    return solutions
 
 
 def interpolate_midpoints(values, along):
@@ -307,57 +353,186 @@ def read_capacitances(paths, rank, count):
     return matrix
 
 
-def element_deck(cell, prefix, element, corner, sweeps, charge_values, ac):
-    """One element's deck: the given DC sweeps, then the AC sweeps over the charge grid if `ac`."""
-    commands = ["save " + " ".join(f"i({source(prefix, index)})" for index in range(element.rank))]
+@dataclass(frozen=True)
+class Deflection:
+    """One deflected run of an element: its parameter and value, the lines that set it, and
+    whether its capacitances are swept too."""
+    label: str
+    parameter: str
+    value: float
+    lines: tuple
+    ac: bool = True
+    # the element's own threshold shift under a droop run, for the droop's change with shift
+    at: float = 0.0
+
+
+@dataclass(frozen=True)
+class Deflected:
+    """What an element's deck deflects: its runs, the device paths, the lines that restore nominal,
+    and `base` lines that shift every device before the first sweep."""
+    runs: tuple = ()
+    paths: tuple = ()
+    restore: tuple = ()
+    base: tuple = ()
+    # the axis of every deflected DC sweep, the charge grid
+    grid: tuple = ()
+
+
+NONE = Deflected()
+
+
+def deflections(prefix, element, vdd):
+    """Deflected runs of an element, each setting every device and the droop rail in full.
+
+    A threshold shift of a polarity the element has no device of, or a droop
+    of a rail it does not touch, leaves its tables as they are, so it has no
+    run and a sensitivity of zero.
+    """
+    names = node_names(prefix, element)
+    paths = [parametric.device_path(f"{device.name}_{prefix}", device.model) for device in element.devices]
+    polarities = [device.polarity for device in element.devices]
+    node = DROOP_NODE["up" if element.network == "up" else "dn"]
+
+    def lines(vector):
+        level = vdd * (1 - vector.droop) if node == "vpwr" else vdd * vector.droop
+        rail = [f"alter {node} dc = {level:.9g}"] if node in names.values() else []
+        return tuple(parametric.shift_lines(paths, polarities, vector) + rail)
+
+    found = []
+    for name in parametric.SHIFTS:
+        if parametric.POLARITY_OF[name] not in polarities:
+            continue
+        for knot in parametric.KNOTS["I"]:
+            if knot == 0.0:
+                continue
+            vector = parametric.Vector(**{name: knot})
+            # only the charge knots sweep capacitance, which costs a 3D element 8 s a run
+            ac = any(abs(knot - other) < 1e-12 for other in parametric.KNOTS["Q"])
+            found.append(Deflection(f"{name}_{parametric.label(knot)}", name, knot, lines(vector), ac=ac))
+    if node in names.values():
+        for knot in parametric.DROOP_KNOTS[1:]:
+            label = "droop" if knot == parametric.STEPS["droop"] else f"droop_{round(100 * knot)}pct"
+            found.append(Deflection(label, "droop", knot, lines(parametric.Vector(droop=knot))))
+        step = parametric.STEPS["droop"]
+        # a droop moves the held gates, whose devices a shift moves too, so the droop is also
+        # taken at every current knot of the element's own polarity
+        own = "p_shift" if element.network == "up" else "n_shift"
+        if parametric.POLARITY_OF[own] in polarities:
+            for knot in parametric.KNOTS["I"]:
+                if knot != 0.0:
+                    vector = parametric.Vector(**{own: knot, "droop": step})
+                    found.append(Deflection(f"droop_{parametric.label(knot)}", "droop", step, lines(vector),
+                                            ac=False, at=knot))
+    return Deflected(tuple(found), tuple(paths), lines(parametric.NOMINAL) if found else ())
+
+
+def shifted(prefix, element, shift):
+    """Every device of the element at a threshold shift, for all of its sweeps."""
+    paths = [parametric.device_path(f"{device.name}_{prefix}", device.model) for device in element.devices]
+    lines = parametric.shift_lines(paths, [device.polarity for device in element.devices], shift)
+    return Deflected(paths=tuple(paths), base=tuple(lines))
+
+
+def element_deck(cell, prefix, element, corner, sweeps, charge_values, ac, deflected=NONE):
+    """One element's deck: the DC sweeps, each deflection's sweep, then the AC sweeps if `ac`.
+
+    `deflected` is what `deflections` returns. Every DC sweep runs before the
+    first AC analysis, whose bias sources would otherwise stay on (see
+    ac_bias_lines). A deflection's DC sweep and AC sweeps are on the charge grid.
+    """
+    runs, restore = deflected.runs, deflected.restore
+    rank = element.rank
+    commands = ["save " + " ".join(f"i({source(prefix, index)})" for index in range(rank))]
+    commands += parametric.own_lines(deflected.paths)
+    commands += deflected.base
     for label, axes_values in sweeps.items():
         commands += sweep_commands(prefix, element, axes_values, f"{prefix}_{label}.dat")
         commands.append("destroy all")
+    for run in runs:
+        commands += run.lines
+        commands += sweep_commands(prefix, element, [deflected.grid] * rank, f"{prefix}_{run.label}.dat")
+        commands.append("destroy all")
+    commands += restore
     if ac:
         commands += ac_commands(prefix, element, charge_values)
+        for run in (run for run in runs if run.ac):
+            commands += run.lines
+            commands += ac_commands(prefix, element, charge_values, f"_{run.label}")
+        commands += restore
     return decks.render("dc_characterise", cell=cell, element=prefix,
-                        corner=corner.name, header=spice.header(corner).rstrip(), vdd=f"{corner.vdd:g}",
+                        corner=corner.name, header=spice.header(corner).rstrip(), vdd=f"{corner.vdd:.9g}",
                         netlist=element_lines(prefix, element, charge_values), commands=commands)
 
 
-def run_element(cell, prefix, element, corner, run_dir, deck_name, sweeps, charge_values, ac):
-    """Sweep currents by label, and the capacitance matrix if `ac`, from one ngspice process."""
+def run_element(cell, prefix, element, corner, run_dir, deck_name, sweeps, charge_values, ac,
+                deflected=NONE):
+    """Sweep currents by label, and the capacitance matrix by label if `ac`, from one ngspice process.
+
+    The nominal capacitance has the label "", a deflection's its own label.
+    """
     rank = element.rank
-    sweep_files = {label: run_dir / f"{prefix}_{label}.dat" for label in sweeps}
-    ac_files = [run_dir / f"{prefix}_ac{column}.dat" for column in range(rank)] if ac else []
+    runs = deflected.runs
+    read = dict(sweeps) | {run.label: [deflected.grid] * rank for run in runs}
+    sweep_files = {label: run_dir / f"{prefix}_{label}.dat" for label in read}
+    ac_labels = ["", *(f"_{run.label}" for run in runs if run.ac)] if ac else []
+    ac_files = {label: [run_dir / f"{prefix}_ac{column}{label}.dat" for column in range(rank)]
+                for label in ac_labels}
+    every_file = [*sweep_files.values(), *(path for paths in ac_files.values() for path in paths)]
 
     # wrdata appends under appendwrite, so files left by an earlier run would be read as ours
-    for path in [*sweep_files.values(), *ac_files]:
+    for path in every_file:
         path.unlink(missing_ok=True)
 
-    deck = element_deck(cell, prefix, element, corner, sweeps, charge_values, ac)
+    deck = element_deck(cell, prefix, element, corner, sweeps, charge_values, ac, deflected)
     log = spice.run(deck, run_dir, deck_name)
     spice.check_temperature(log, corner)
 
     measured = {}
-    for label, axes_values in sweeps.items():
+    for label, axes_values in read.items():
         shape = tuple(len(values) for values in axes_values)
         measured[label] = read_sweep(sweep_files[label], len(element.currents), shape)
-    capacitance = read_capacitances(ac_files, rank, len(charge_values)) if ac else None
-    for path in [*sweep_files.values(), *ac_files]:
+    capacitance = {label.removeprefix("_"): read_capacitances(paths, rank, len(charge_values))
+                   for label, paths in ac_files.items()}
+    for path in every_file:
         path.unlink()
     return measured, capacitance
 
 
-def element_tables(cell, prefix, element, corner, run_dir, name):
-    """Current and charge tables of one element, in the table frame."""
+def element_tables(cell, prefix, element, corner, run_dir, name, sensitivities=True, shift=None):
+    """Current and charge tables of one element, in the table frame, with their sensitivities.
+
+    `shift` (a parametric.Vector whose droop is zero) characterises the
+    element with its devices' thresholds shifted, as a second simulation of
+    the model formed at that vector; such tables take no sensitivities.
+    """
     vdd = corner.vdd
     rank = element.rank
     grid = axis(vdd, CURRENT_STEP_3D if rank == 3 else CURRENT_STEP)
     mids = np.round(0.5 * (grid[:-1] + grid[1:]), 9)
     charge_grid = axis(vdd, CHARGE_STEP)
+    if shift is not None and not shift.is_nominal():
+        if shift.droop:
+            raise CharacteriseError("a droop is characterised as a corner at its own supply")
+        deflected = shifted(prefix, element, shift)
+    else:
+        deflected = deflections(prefix, element, vdd) if sensitivities else NONE
 
     sweeps = {"grid": [grid] * rank}
     if rank >= 2:
         for along in range(rank):
             sweeps[f"mid{along}"] = [mids if k == along else grid for k in range(rank)]
+    # deflected currents are swept on the charge grid, and so is the nominal they are differenced
+    # against; a 40 mV grid cost 2.6 times the characterisation of inv_8 and nand3_1
+    deflected = replace(deflected, grid=tuple(charge_grid))
+    same_grid = len(grid) == len(charge_grid) and np.allclose(grid, charge_grid)
+    if deflected.runs and not same_grid:
+        sweeps["sensitivity_grid"] = [charge_grid] * rank
     measured, capacitance = run_element(cell, prefix, element, corner, run_dir, f"{name}_{prefix}", sweeps,
-                                        charge_grid, ac=True)
+                                        charge_grid, ac=True, deflected=deflected)
+    if deflected.runs and same_grid:
+        measured["sensitivity_grid"] = measured["grid"]
+    # the refinement's own decks take the same shift, none of the deflections
+    base = replace(deflected, runs=(), restore=())
 
     currents_abs = {net: measured["grid"][k] for k, net in enumerate(element.currents)}
     check = {}
@@ -365,31 +540,158 @@ def element_tables(cell, prefix, element, corner, run_dir, name):
     if rank == 2:
         def centre():
             found, _ = run_element(cell, prefix, element, corner, run_dir, f"{name}_{prefix}_centre",
-                                   {"centre": [mids, mids]}, charge_grid, ac=False)
+                                   {"centre": [mids, mids]}, charge_grid, ac=False, deflected=base)
             return found["centre"]
         currents_abs, axes_abs, check = refine_planes(element, grid, mids, measured, currents_abs, centre)
     elif rank == 3:
         def crossing(label, axes_values):
             found, _ = run_element(cell, prefix, element, corner, run_dir, f"{name}_{prefix}_{label}",
-                                   {label: axes_values}, charge_grid, ac=False)
+                                   {label: axes_values}, charge_grid, ac=False, deflected=base)
             return found[label]
         currents_abs, axes_abs, check = refine_planes_3d(element, grid, mids, measured, currents_abs,
                                                          crossing)
 
-    charges_abs = {}
-    for row, net in enumerate(element.axes):
-        gradient = [capacitance[row, column] * 1e15 for column in range(rank)]
-        charges_abs[net] = integrate([charge_grid] * rank, gradient, rails=(0.0, vdd))
-
+    charges_abs = element_charges(element, capacitance[""], charge_grid, vdd)
     axes, currents = to_table_frame(element, axes_abs, currents_abs, vdd)
     charge_axes, charges = to_table_frame(element, [charge_grid] * rank, charges_abs, vdd)
+    sensitivities, segments = sensitivity_tables(element, measured, capacitance, deflected.runs, charge_grid,
+                                                 charge_grid, vdd)
     return ElementTables(element.name, element.network, list(element.axes),
                          {net: Table(axes, currents[net]) for net in element.currents},
                          {net: Table(charge_axes, charges[net]) for net in element.axes},
-                         check)
+                         check, sensitivities, segments)
 
 
-def characterise_cell(arc_models, corner, run_dir, name="dc"):
+def element_charges(element, capacitance, charge_grid, vdd):
+    """Port charges (fC) on the charge grid, in absolute voltages, from one capacitance matrix."""
+    rank = element.rank
+    gradients = [[capacitance[row, column] * 1e15 for column in range(rank)] for row in range(rank)]
+    return dict(zip(element.axes, integrate_many([charge_grid] * rank, gradients, rails=(0.0, vdd))))
+
+
+def thinned(axes, values, limit=SENSITIVITY_POINT_LIMIT):
+    """Every other point of every axis, the last kept, until the table holds at most `limit` points."""
+    axes = [np.asarray(axis_) for axis_ in axes]
+    while int(np.prod([len(axis_) for axis_ in axes])) > limit:
+        keep = [sorted(set(range(0, len(axis_), 2)) | {len(axis_) - 1}) for axis_ in axes]
+        if all(len(k) == len(axis_) for k, axis_ in zip(keep, axes)):
+            raise CharacteriseError(f"a sensitivity table of {[len(a) for a in axes]} points cannot be "
+                                    f"thinned under {limit}")
+        values = values[np.ix_(*keep)]
+        axes = [axis_[k] for axis_, k in zip(axes, keep)]
+    return axes, values
+
+
+def quotient(parameter, upper, lower, step):
+    """The change per unit of a parameter between two deflections `step` apart."""
+    return (upper - lower) / step
+
+
+def sensitivity_tables(element, measured, capacitance, runs, grid, charge_grid, vdd):
+    """Sensitivities and segments of every current and charge table, in the table frame.
+
+    Sensitivities: threshold shifts are central differences of the plus and
+    minus 10 mV runs, droop a one-sided difference from nominal over the whole
+    step, and a parameter with no run has a sensitivity of zero. Segments: a
+    table's slopes between neighbouring knots of each threshold shift, and
+    for a current table with a droop rail its droop sensitivity at every
+    knot of its own shift. The integration is linear, so a charge
+    sensitivity or slope is the integral of the capacitance difference.
+    Returns (sensitivities, segments).
+    """
+    if not runs:
+        return {}, {}
+    rank = element.rank
+    shape = (len(grid),) * rank
+    charge_shape = (len(charge_grid),) * rank
+    by_value = {(run.parameter, round(run.value, 9)): run.label for run in runs if run.at == 0.0}
+    droop_at = {round(run.at, 9): run.label for run in runs if run.parameter == "droop" and run.at != 0.0}
+
+    def label_of(parameter, value):
+        return "" if value == 0.0 else by_value.get((parameter, round(value, 9)))
+
+    def difference(parameter, values_of):
+        step = parametric.STEPS[parameter]
+        upper, lower = (step, -step) if parametric.DIFFERENCES[parameter] == "central" else (step, 0.0)
+        if label_of(parameter, upper) is None or label_of(parameter, lower) is None:
+            return None
+        return quotient(parameter, values_of(label_of(parameter, upper)), values_of(label_of(parameter, lower)),
+                        upper - lower)
+
+    def slopes(parameter, values_of, knots):
+        """Slope of each segment between knots, or None where a knot has no run."""
+        found = []
+        for lower, upper in parametric.segments_of(knots):
+            ends = label_of(parameter, upper), label_of(parameter, lower)
+            if None in ends:
+                return None
+            found.append(quotient(parameter, values_of(ends[0]), values_of(ends[1]), upper - lower))
+        return found
+
+    arrays = {}
+    for k, net in enumerate(element.currents):
+        current = lambda label: measured[label or "sensitivity_grid"][k]  # noqa: E731
+        for parameter in parametric.PARAMETERS:
+            found = difference(parameter, current)
+            arrays[("I", net, parameter)] = np.zeros(shape) if found is None else found
+        for parameter in parametric.SHIFTS:
+            found = slopes(parameter, current, parametric.KNOTS["I"])
+            for index in range(len(parametric.KNOTS["I"]) - 1):
+                arrays[("sI", net, parameter, index)] = np.zeros(shape) if found is None else found[index]
+        found = slopes("droop", current, parametric.DROOP_KNOTS)
+        if found is not None:
+            for index, slope in enumerate(found):
+                arrays[("sI", net, "droop", index)] = slope
+        if droop_at:
+            own = "p_shift" if element.network == "up" else "n_shift"
+            step = parametric.STEPS["droop"]
+            for index, knot in enumerate(parametric.KNOTS["I"]):
+                if knot == 0.0:
+                    found = arrays[("I", net, "droop")]
+                else:
+                    found = quotient("droop", current(droop_at[round(knot, 9)]), current(label_of(own, knot)),
+                                     step)
+                arrays[("dI", net, "droop_at_shift", index)] = found
+
+    def integrated(matrix):
+        return ({net: np.zeros(charge_shape) for net in element.axes} if matrix is None
+                else element_charges(element, matrix, charge_grid, vdd))
+
+    capacitance_of = lambda label: capacitance[label]  # noqa: E731
+    for parameter in parametric.PARAMETERS:
+        charges = integrated(difference(parameter, capacitance_of))
+        for net in element.axes:
+            arrays[("Q", net, parameter)] = charges[net]
+    for parameter in parametric.SHIFTS:
+        found = slopes(parameter, capacitance_of, parametric.KNOTS["Q"])
+        for index in range(len(parametric.KNOTS["Q"]) - 1):
+            charges = integrated(None if found is None else found[index])
+            for net in element.axes:
+                arrays[("sQ", net, parameter, index)] = charges[net]
+    found = slopes("droop", capacitance_of, parametric.DROOP_KNOTS)
+    for index, slope in enumerate(found or []):
+        charges = integrated(slope)
+        for net in element.axes:
+            arrays[("sQ", net, "droop", index)] = charges[net]
+    currents = {key: values for key, values in arrays.items() if key[0] in ("I", "sI", "dI")}
+    charges = {key: values for key, values in arrays.items() if key[0] in ("Q", "sQ")}
+    current_axes, currents = to_table_frame(element, [grid] * rank, currents, vdd)
+    charge_axes, charges = to_table_frame(element, [charge_grid] * rank, charges, vdd)
+    sensitivities, segments = {}, {}
+    for key, values in (currents | charges).items():
+        axes = current_axes if key[0] in ("I", "sI", "dI") else charge_axes
+        table_axes, table_values = thinned(axes, values)
+        table = Table(table_axes, table_values)
+        if key[0] in ("sI", "sQ", "dI"):
+            kind, net, parameter, _ = key
+            segments.setdefault((kind[1], net), {}).setdefault(parameter, []).append(table)
+        else:
+            kind, net, parameter = key
+            sensitivities.setdefault((kind, net), {})[parameter] = table
+    return sensitivities, segments
+
+
+def characterise_cell(arc_models, corner, run_dir, name="dc", sensitivities=True, shift=None):
     """Tables of every element of every arc-state, one ngspice process per distinct element."""
     started = time.process_time()
     run_dir = spice.prepare(run_dir)
@@ -402,7 +704,7 @@ def characterise_cell(arc_models, corner, run_dir, name="dc"):
             key = element_key(element)
             if key not in measured:
                 measured[key] = element_tables(cell, f"e{arc_index}_{element_index}", element, corner,
-                                               run_dir, name)
+                                               run_dir, name, sensitivities, shift)
             results[(model.key, element.name)] = replace(measured[key], name=element.name)
     return results, time.process_time() - started
 

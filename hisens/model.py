@@ -67,7 +67,20 @@ def save(csms, path, meta):
             for net, table in tables.charges.items():
                 arrays |= table_keys(f"{csm.key}/{element['name']}/Q/{net}", table)
                 charges.append(net)
+            sensitivities = []
+            for (kind, net), by_parameter in tables.sensitivities.items():
+                for parameter, table in by_parameter.items():
+                    arrays |= table_keys(f"{csm.key}/{element['name']}/d{kind}/{net}/{parameter}", table)
+                    sensitivities.append([kind, net, parameter])
+            segments = []
+            for (kind, net), by_parameter in tables.segments.items():
+                for parameter, slopes in by_parameter.items():
+                    for index, table in enumerate(slopes):
+                        arrays |= table_keys(f"{csm.key}/{element['name']}/s{kind}/{net}/{parameter}/{index}",
+                                             table)
+                    segments.append([kind, net, parameter, len(slopes)])
             elements.append(dict(element, current_tables=currents, charge_tables=charges,
+                                 sensitivity_tables=sensitivities, segment_tables=segments,
                                  check=tables.check))
         arcs.append({"key": csm.key, "pin": csm.pin, "output": csm.output, "side": csm.side,
                      "sense": csm.sense, "nodes": csm.nodes, "elements": elements,
@@ -108,8 +121,16 @@ def load(path):
                         for net in element["current_tables"]}
             charges = {net: table(f"{arc['key']}/{name}/Q/{net}", rank)
                        for net in element["charge_tables"]}
+            sensitivities = {}
+            for kind, net, parameter in element.get("sensitivity_tables", []):
+                sensitivities.setdefault((kind, net), {})[parameter] = table(
+                    f"{arc['key']}/{name}/d{kind}/{net}/{parameter}", rank)
+            segments = {}
+            for kind, net, parameter, count in element.get("segment_tables", []):
+                segments.setdefault((kind, net), {})[parameter] = [
+                    table(f"{arc['key']}/{name}/s{kind}/{net}/{parameter}/{index}", rank) for index in range(count)]
             tables[name] = ElementTables(name, element["network"], element["axes"],
-                                         currents, charges, element.get("check", {}))
+                                         currents, charges, element.get("check", {}), sensitivities, segments)
             elements.append(element)
         csms.append(ArcCsm(document["cell"], document["lib"], document["corner"], arc["pin"],
                            arc["output"], arc["side"], arc["sense"], arc["nodes"], elements,

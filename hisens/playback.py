@@ -19,7 +19,7 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
-from . import decks, measure, spice, xspice
+from . import decks, measure, netlist, parametric, spice, xspice
 
 CHARGE_SCALE = 1e-15
 START_NS = 0.02
@@ -310,6 +310,11 @@ def padded(table):
 
 
 _written = {}
+
+
+def forget_models():
+    """Drop the record of written table files, and the models it holds, once a batch is played."""
+    _written.clear()
 
 
 def table_name(csm, element, kind, index, axes, values):
@@ -696,7 +701,7 @@ def csm_deck(csm, edge, first_wave, tables, runs, lowpass=None, structure=Struct
         circuit += [f"vrx {out} rx 0", f"crl {receiver_nodes[receiver.output]} 0 0"] + lines
         initial |= receiver_initial
     return decks.render("csm_playback", cell=csm.cell, arc=csm.key, edge=edge,
-                        temp=f"{float(csm.corner['temp']):g}", vdd=f"{csm.vdd:g}",
+                        temp=f"{float(csm.corner['temp']):g}", vdd=f"{csm.vdd:.9g}",
                         models=[card.rstrip() for card in cards], circuit=circuit,
                         initial=" ".join(f"v({node})={value:.9g}" for node, value in initial.items()),
                         runs=runs), nodes
@@ -796,16 +801,29 @@ def union(windows):
                   min(w.spacing for w in windows))
 
 
+# volts by which the recorded input may differ from its PWL, by rounding alone
+INPUT_TOLERANCE = 1e-6
+
+
 def check_input(case, times, vin, vdd):
-    """The recorded input must be the case's own edge, so a dropped alter cannot pass unseen."""
+    """The recorded input must be the case's own edge, so a dropped alter cannot pass unseen.
+
+    ngspice evaluates the PWL exactly at every time it records, so each
+    recorded value is compared with the edge at that time. A crossing time
+    would be ambiguous where an edge sits exactly on mid-supply for a while,
+    as a bump can after its corners are merged.
+    """
     wave_times = [t for t, _ in case.wave]
     wave_levels = [v for _, v in case.wave]
-    middle = 0.5 * vdd
-    expected = measure.crossing(wave_times, wave_levels, middle, case.edge)
-    found = measure.crossing(times, vin, middle, case.edge)
-    if expected is None or found is None or abs(found - expected) > 1e-5:
-        raise PlaybackError(f"{case.point} input {case.edge}: the run's input crosses mid-supply "
-                            f"at {found} ns, its edge at {expected} ns")
+    times, vin = np.asarray(times, dtype=float), np.asarray(vin, dtype=float)
+    if len(times) == 0 or len(times) != len(vin) or not np.all(np.isfinite(vin)):
+        raise PlaybackError(f"{case.point} input {case.edge}: the run recorded no usable input")
+    expected = np.interp(times, wave_times, wave_levels)
+    miss = np.abs(vin - expected)
+    worst = int(np.argmax(miss))
+    if miss[worst] > INPUT_TOLERANCE:
+        raise PlaybackError(f"{case.point} input {case.edge}: the run's input is {vin[worst]:.9g} V at "
+                            f"{times[worst]:.9g} ns, where its edge is {expected[worst]:.9g} V")
 
 
 def result_of(case, times, columns, node_names, thresholds, vdd, out_edge, bounds):
@@ -1045,7 +1063,27 @@ def reference_deck(cell, inputs, output, subckt, header, vdd, runs, structure=St
                     "crl rout 0 0"]
         circuit += [f"vrs_{pin} rs_{pin} 0 pwl(0 0 1e-9 0)" for pin in pins if pin != receiver.pin]
     return decks.render("transistor_reference", cell=cell, header=header.rstrip(),
-                        subckt=subckt.rstrip(), vdd=f"{vdd:g}", circuit=circuit, runs=runs)
+                        subckt=subckt.rstrip(), vdd=f"{vdd:.9g}", circuit=circuit, runs=runs)
+
+
+def run_vector(run):
+    """The parameter vector a run's CSM was formed at, nominal for a nominal model."""
+    found = run.csm.meta.get("vector")
+    return parametric.Vector(**found) if found else parametric.NOMINAL
+
+
+def shifted_devices(cell, subckt, copies):
+    """Paths and polarities of every MOSFET in the given copies (xdut, xrecv) of the cell."""
+    found = netlist.subckt_lines(netlist.logical_lines(subckt), cell)
+    if found is None:
+        raise PlaybackError(f"the netlist holds no .subckt {cell}")
+    devices = [netlist.parse_device(line, cell) for line in found[1] if not line.startswith("*")]
+    paths, polarities = [], []
+    for copy in copies:
+        for device in devices:
+            paths.append(parametric.device_path(f"{copy}.{device.name}", device.model))
+            polarities.append(device.polarity)
+    return paths, polarities
 
 
 def reference_session(cell, inputs, output, subckt, header, vdd, runs, run_dir, name, corner,
@@ -1056,18 +1094,32 @@ def reference_session(cell, inputs, output, subckt, header, vdd, runs, run_dir, 
     edge and every other input a flat level, so one deck serves every arc-state
     and edge of the cell, and the models load once. A next cell's side inputs
     take the levels of the run's receiving arc-state, or of the deck's one
-    where the run drives no next cell.
+    where the run drives no next cell. A run of a parametric CSM sets the
+    supply and every device's delvto of its vector first (both copies), and
+    its flat levels follow that supply.
     """
     run_dir = session_start(run_dir, name)
+    vectors = [run_vector(run) for run in runs]
     control = []
-    for number, run in enumerate(runs):
+    paths = polarities = ()
+    if any(not vector.is_nominal() for vector in vectors):
+        copies = ["xdut"] + (["xrecv"] if structure.receiver is not None else [])
+        paths, polarities = shifted_devices(cell, subckt, copies)
+        control += parametric.own_lines(paths)
+    for number, (run, vector) in enumerate(zip(runs, vectors)):
         csm, case = run.csm, run.case
+        supply = csm.vdd
+        if paths:
+            control += parametric.shift_lines(paths, polarities, vector)
+            control.append(f"alter vpwr dc = {supply:.9g}")
+        elif abs(supply - vdd) > 1e-12:
+            raise PlaybackError(f"{cell}: a run at {supply} V in a nominal deck at {vdd} V")
         sources = []
         for pin in inputs:
             if pin == csm.pin:
                 sources.append((f"vin_{pin}", pwl_corners(case.wave)))
             elif pin in csm.side:
-                sources.append((f"vin_{pin}", flat(vdd if csm.side[pin] else 0.0, case.stop)))
+                sources.append((f"vin_{pin}", flat(supply if csm.side[pin] else 0.0, case.stop)))
             else:
                 raise PlaybackError(f"{cell} {csm.key}: input {pin} is neither switched nor held")
         load = case.driven
@@ -1075,7 +1127,7 @@ def reference_session(cell, inputs, output, subckt, header, vdd, runs, run_dir, 
             receiver = load.receiver if load.receiver is not None else structure.receiver
             for pin in receiver_inputs(receiver):
                 if pin != receiver.pin:
-                    sources.append((f"vrs_{pin}", flat(vdd if receiver.side[pin] else 0.0, case.stop)))
+                    sources.append((f"vrs_{pin}", flat(supply if receiver.side[pin] else 0.0, case.stop)))
         probes = f"v(in_{csm.pin}) v(out)"
         control += run_lines(case, number, sources, load_alters(load, structure, transistor=True),
                              False, probes)
@@ -1091,7 +1143,8 @@ def reference_runs(runs, subckt, header, thresholds, run_dir, name="ref", corner
 
     A run that brings a window (from the CSM playback of the same point) runs
     once, so the models load once per cell and corner. The deck holds every
-    load device that any run needs.
+    load device that any run needs. Runs of parametric CSMs each take their
+    own vector and supply.
     """
     if not runs:
         raise PlaybackError("no point to run")
@@ -1100,16 +1153,15 @@ def reference_runs(runs, subckt, header, thresholds, run_dir, name="ref", corner
     if len(cells) != 1:
         raise PlaybackError(f"a reference session runs one cell, got {sorted(cells)}")
     inputs = list(first.meta.get("inputs") or [first.pin, *first.side])
-    vdd = first.vdd
     structure = structure_of(run.case.driven for run in runs)
 
     def session(batch, tag):
-        traces = reference_session(first.cell, inputs, first.output, subckt, header, vdd, batch,
-                                   run_dir / f"{name}_{tag}", name, corner, structure)
+        traces = reference_session(first.cell, inputs, first.output, subckt, header, batch[0].csm.vdd,
+                                   batch, run_dir / f"{name}_{tag}", name, corner, structure)
         found = []
         for run, (times, columns) in zip(batch, traces):
             out_edge = output_edge(run.csm.sense, run.case.edge)
-            found.append(result_of(run.case, times, columns, [run.csm.output], thresholds, vdd,
+            found.append(result_of(run.case, times, columns, [run.csm.output], thresholds, run.csm.vdd,
                                    out_edge, (-math.inf, math.inf)))
         return found
 

@@ -2,7 +2,9 @@
 
 Besides the Markdown, it draws histograms of the playback bench's delay and
 slew shares under build/reports/histograms/, one per library and one per cell,
-from the points files that the bench leaves in each sign-off folder.
+from the points files that the bench leaves in each sign-off folder. The
+parametric bench's points files sit in folders of their own and get histograms
+of their own.
 """
 
 import argparse
@@ -23,6 +25,7 @@ from matplotlib.figure import Figure
 from matplotlib.ticker import MaxNLocator
 
 from . import bench, build, kit, waves
+from .parametric import RANGES as PARAMETER_RANGES
 
 BENCH_FIGURES = ("delay_share", "slew_share", "small_load_share", "excursions", "missing_crossings",
                  "delay_error_pct", "delay_error_ps", "slew_error_pct", "slew_error_ps",
@@ -30,6 +33,20 @@ BENCH_FIGURES = ("delay_share", "slew_share", "small_load_share", "excursions", 
 # the nominal unseen bench's line of the CI budget, both libraries
 BENCH_BUDGET = 900
 STEPS = ("unit-tests", "build", "built-tests", "signoff-hd", "signoff-hdll")
+
+# Parametric and sensitivity benches, named CELL_param and CELL_sens
+PARAMETRIC_BENCH = "_param"
+PARAMETRIC_FIGURES = ("param_delay_share", "param_slew_share", "param_delay_error_pct",
+                      "param_slew_error_pct", "param_failed_runs", "bench_core_seconds")
+SENSITIVITY_FIGURES = ("sensitivity_error_pct_n_shift", "sensitivity_error_pct_p_shift",
+                       "sensitivity_error_pct_droop", "delay_n_shift_ps_per_mv",
+                       "delay_n_shift_reference_ps_per_mv", "delay_p_shift_ps_per_mv",
+                       "delay_p_shift_reference_ps_per_mv", "delay_droop_ps_per_pct",
+                       "delay_droop_reference_ps_per_pct", "bench_core_seconds")
+SHIFTS = ("n_shift", "p_shift")
+# both benches together, both libraries
+PARAMETRIC_BUDGET = 1300
+PARAMETRIC_SHARE_LIMIT = 2
 
 # Bench points files
 POINT_COLUMNS = bench.POINT_COLUMNS
@@ -40,6 +57,12 @@ WAVES = waves.KINDS
 LOADS = bench.LOADS
 STRATA = bench.STRATA
 SHARES = (("delay", "delay_share"), ("slew", "slew_share"))
+VECTOR_COLUMNS = bench.VECTOR_COLUMNS
+# the vector columns are in mV and percent, the model's ranges in V and a fraction of vdd
+VECTOR_RANGES = {column: tuple(scale * end for end in PARAMETER_RANGES[name])
+                 for column, name, scale in (("n_shift_mv", "n_shift", 1000),
+                                             ("p_shift_mv", "p_shift", 1000),
+                                             ("droop_pct", "droop", 100))}
 
 # Histograms
 HISTOGRAMS = Path("build") / "reports" / "histograms"
@@ -96,6 +119,80 @@ def bench_cost(cells, signoffs):
             f"budget line of {BENCH_BUDGET} for the nominal unseen bench.")
 
 
+def figure_text(value, figure=""):
+    if value is None:
+        return "missing"
+    if figure == "bench_core_seconds":
+        return f"{value:.1f}"
+    return f"{value:.3g}"
+
+
+def parametric_key(cell, bench_kind, figure):
+    """The report.json key of a figure of the cell's parametric ("param") or sensitivity ("sens") bench.
+
+    The spec rows put the cell's name before the printed figure, except the
+    core-seconds rows, which take the bench's name because both benches
+    print bench_core_seconds.
+    """
+    if figure == "bench_core_seconds":
+        return f"spec.{cell}_{bench_kind}_{figure}"
+    return f"spec.{cell}_{figure}"
+
+
+def parametric_rows(lib, cells, signoff, bench_kind="param"):
+    names = PARAMETRIC_FIGURES if bench_kind == "param" else SENSITIVITY_FIGURES
+    figures = signoff.get("figures", {})
+    return [[lib, cell] + [figure_text(figures.get(parametric_key(cell, bench_kind, name)), name)
+                           for name in names]
+            for cell in cells]
+
+
+def library_comparison(cells, signoffs):
+    """hd against hdll delay change per mV of threshold shift, for the model and the transistors.
+
+    One row per cell and shift, each source giving the hd and hdll figures
+    and their ratio.
+    """
+
+    def ratio(hd, hdll):
+        if hd is None or hdll is None:
+            return "missing"
+        return "none" if hdll == 0 else f"{hd / hdll:.3g}"
+
+    rows = []
+    for cell in cells:
+        for shift in SHIFTS:
+            row = [cell, shift]
+            for source in ("", "_reference"):
+                key = parametric_key(cell, "sens", f"delay_{shift}{source}_ps_per_mv")
+                hd, hdll = (signoffs.get(lib, {}).get("figures", {}).get(key) for lib in ("hd", "hdll"))
+                row += [figure_text(hd), figure_text(hdll), ratio(hd, hdll)]
+            rows.append(row)
+    return rows
+
+
+def parametric_cost(cells, signoffs):
+    """Core-seconds of the parametric and sensitivity benches against their line, or what is missing."""
+    spent, absent = 0.0, []
+    for lib, signoff in signoffs.items():
+        figures = signoff.get("figures", {})
+        for cell in cells:
+            for bench_kind in ("param", "sens"):
+                value = figures.get(parametric_key(cell, bench_kind, "bench_core_seconds"))
+                if value is None:
+                    absent.append(f"{lib} {cell}_{bench_kind}")
+                else:
+                    spent += value
+    if absent:
+        return (f"The total core-seconds of the parametric and sensitivity benches is missing "
+                f"against their budget line of {PARAMETRIC_BUDGET:,}, because {', '.join(absent)} "
+                f"printed none.")
+    side = "under" if spent <= PARAMETRIC_BUDGET else "over"
+    return (f"The parametric and sensitivity benches took {spent:,.0f} core-seconds in all, both "
+            f"libraries, against their budget line of {PARAMETRIC_BUDGET:,}, "
+            f"{abs(PARAMETRIC_BUDGET - spent):,.0f} {side} it.")
+
+
 def grid_rows(lib, corner, cells, root):
     rows = []
     for cell in cells:
@@ -142,26 +239,37 @@ def fault_rows(lib, signoff):
     return [[lib, item["name"], item["status"], item["text"]] for item in faults.get("items", [])]
 
 
-def read_points(path, lib):
-    """Rows of one bench points file, numbers as floats and an empty crossing column as None."""
+def read_points(path, lib, parametric=False):
+    """Rows of one bench points file, numbers as floats and an empty crossing column as None.
+
+    A parametric file adds the vector of each row, and a nominal file must
+    not carry the vector columns.
+    """
     path = Path(path)
+    columns = POINT_COLUMNS + (VECTOR_COLUMNS if parametric else ())
     points = []
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None:
             raise ReportError(f"{path}: empty, with no header")
-        absent = [name for name in POINT_COLUMNS if name not in reader.fieldnames]
+        absent = [name for name in columns if name not in reader.fieldnames]
         if absent:
             raise ReportError(f"{path}, line 1: the header has no column {', '.join(absent)}")
+        stray = [] if parametric else [name for name in VECTOR_COLUMNS if name in reader.fieldnames]
+        if stray:
+            raise ReportError(f"{path}, line 1: the parametric bench's column {', '.join(stray)} "
+                              f"in a nominal bench's points file")
         for row in reader:
-            points.append(point_of_row(row, lib, f"{path}, line {reader.line_num}"))
+            points.append(point_of_row(row, lib, f"{path}, line {reader.line_num}", parametric))
     return points
 
 
-def point_of_row(row, lib, where):
+def point_of_row(row, lib, where, parametric=False):
     if None in row or None in row.values():
         raise ReportError(f"{where}: the row and the header differ in their number of fields")
-    point = {name: row[name].strip() for name in POINT_COLUMNS}
+    columns = POINT_COLUMNS + (VECTOR_COLUMNS if parametric else ())
+    point = {name: row[name].strip() for name in columns}
+    strata = ("vector",) if parametric else STRATA
 
     if point["lib"] != lib:
         raise ReportError(f"{where}: library {point['lib']!r} in the {lib} sign-off folder")
@@ -169,8 +277,8 @@ def point_of_row(row, lib, where):
         raise ReportError(f"{where}: wave {point['wave']!r} is not one of {', '.join(WAVES)}")
     if point["load"] not in LOADS:
         raise ReportError(f"{where}: load {point['load']!r} is not one of {', '.join(LOADS)}")
-    if point["stratum"] not in STRATA:
-        raise ReportError(f"{where}: stratum {point['stratum']!r} is not one of {', '.join(STRATA)}")
+    if point["stratum"] not in strata:
+        raise ReportError(f"{where}: stratum {point['stratum']!r} is not one of {', '.join(strata)}")
     cell = point["cell"]
     if cell.startswith(kit.prefix(lib)):
         cell = kit.short_name(lib, cell)
@@ -192,19 +300,40 @@ def point_of_row(row, lib, where):
         if name.endswith("_share") and value < 0:
             raise ReportError(f"{where}: {name} {text} is negative")
         point[name] = value
+
+    for name in VECTOR_COLUMNS if parametric else ():
+        text = point[name]
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise ReportError(f"{where}: {name} {text!r} is not a number")
+        low, high = VECTOR_RANGES[name]
+        if not low <= value <= high:
+            raise ReportError(f"{where}: {name} {text} is outside the model's range {low:g} to {high:g}")
+        point[name] = value
     return point
 
 
-def library_points(lib, root):
+def parametric_folder(relative):
+    """Whether a points file, relative to its library's sign-off folder, is the parametric bench's."""
+    return any(part.endswith(PARAMETRIC_BENCH) for part in Path(relative).parts[:-1])
+
+
+def library_points(lib, root, parametric=False):
     """Every points file under the library's sign-off folder, at any depth, and their rows.
 
     The runs of planted faults sit in the folder too, under faults/, and are
-    left out: their shares belong to a broken copy of the project.
+    left out: their shares belong to a broken copy of the project. The
+    parametric bench's files lie under its bench folder (CELL_param) and are
+    read only with `parametric`, the others only without it.
     """
     folder = Path(root) / "build" / "signoff" / lib
     files = sorted(path for path in folder.rglob("points.csv")
-                   if path.relative_to(folder).parts[0] != "faults")
-    return files, [point for path in files for point in read_points(path, lib)]
+                   if path.relative_to(folder).parts[0] != "faults"
+                   and parametric_folder(path.relative_to(folder)) == parametric)
+    return files, [point for path in files for point in read_points(path, lib, parametric)]
 
 
 def share_summary(points):
@@ -239,7 +368,7 @@ def summary_cells(summary):
             shown(summary["delay_worst"]), shown(summary["slew_worst"])]
 
 
-def draw_shares(points, title, path):
+def draw_shares(points, title, path, limit=SHARE_LIMIT):
     """Delay share above slew share, on one log axis with the limit marked, saved as a PNG."""
     figure = Figure(figsize=(7, 5.5))
     FigureCanvasAgg(figure)
@@ -247,7 +376,7 @@ def draw_shares(points, title, path):
 
     values = {name: [point[column] for point in points if point[column] is not None]
               for name, column in SHARES}
-    top = 1.5 * max([10 * SHARE_LIMIT] + values["delay"] + values["slew"])
+    top = 1.5 * max([10 * limit] + values["delay"] + values["slew"])
     bins = np.geomspace(SHARE_FLOOR, top, 41)
     for axes, (name, _), colour in zip((delay_axes, slew_axes), SHARES, ("tab:blue", "tab:orange")):
         # A log axis has no zero, so shares under the floor are drawn in its first bin.
@@ -255,7 +384,7 @@ def draw_shares(points, title, path):
         missing = len(points) - len(values[name])
         axes.hist(shown, bins=bins, color=colour, alpha=0.8,
                   label=f"{name} share, {len(values[name])} points, {missing} missing")
-        axes.axvline(SHARE_LIMIT, color="tab:red", linestyle="--", label=f"limit {SHARE_LIMIT}")
+        axes.axvline(limit, color="tab:red", linestyle="--", label=f"limit {limit}")
         axes.set_ylabel(f"{name} points")
         axes.yaxis.set_major_locator(MaxNLocator(integer=True))
         axes.legend(loc="best", fontsize="small")
@@ -268,21 +397,27 @@ def draw_shares(points, title, path):
     figure.savefig(path, dpi=100)
 
 
-def draw_histograms(lib, points, root):
-    """The library figure and one figure per cell, as (cells, path, share summary) rows."""
+def draw_histograms(lib, points, root, parametric=False):
+    """The library figure and one figure per cell, as (cells, path, share summary) rows.
+
+    The parametric bench's figures end in _parametric rather than _share and
+    mark the parametric class's limit.
+    """
+    suffix, name, limit = (("parametric", "Parametric bench", PARAMETRIC_SHARE_LIMIT) if parametric
+                           else ("share", "Bench", SHARE_LIMIT))
     cells = sorted({point["cell"] for point in points})
-    groups = [("all cells", f"{lib}_share.png", f"{lib} ({len(cells)} cells)", points)]
+    groups = [("all cells", f"{lib}_{suffix}.png", f"{lib} ({len(cells)} cells)", points)]
     for cell in cells:
-        groups.append((cell, f"{lib}_{cell}_share.png", f"{lib} {cell}",
+        groups.append((cell, f"{lib}_{cell}_{suffix}.png", f"{lib} {cell}",
                        [point for point in points if point["cell"] == cell]))
 
     drawn = []
-    for name, file_name, label, chosen in groups:
+    for cell, file_name, label, chosen in groups:
         path = Path(root) / HISTOGRAMS / file_name
         corners = sorted({point["corner"] for point in chosen})
         corner_label = f"corner{'s' if len(corners) > 1 else ''} {', '.join(corners)}"
-        draw_shares(chosen, f"Bench shares of {label}, {corner_label}", path)
-        drawn.append((name, path, share_summary(chosen)))
+        draw_shares(chosen, f"{name} shares of {label}, {corner_label}", path, limit)
+        drawn.append((cell, path, share_summary(chosen)))
     return drawn
 
 
@@ -352,6 +487,65 @@ def histogram_section(root, revision):
     return lines
 
 
+def parametric_section(root, cells, signoffs):
+    rows, figures, absent = [], [], []
+    for lib in kit.LIBRARIES:
+        rows += parametric_rows(lib, cells, signoffs.get(lib, {}))
+        files, points = library_points(lib, root, parametric=True)
+        if not files:
+            absent.append(f"The {lib} library has no parametric points file, so no parametric "
+                          f"histogram was drawn for it.")
+            continue
+        if not points:
+            absent.append(f"The parametric points files of the {lib} library hold no point, so no "
+                          f"parametric histogram was drawn for it.")
+            continue
+        for cell, path, summary in draw_histograms(lib, points, root, parametric=True):
+            figures.append([lib, cell, f"`{path.relative_to(root)}`"] + summary_cells(summary))
+
+    lines = ["## Parametric bench against transistor runs", "",
+             f"The parametric bench (`CELL_param`) forms the model at each of {bench.VECTOR_COUNT} "
+             f"vectors of n and p threshold shift and supply droop, and plays one unseen case per "
+             f"vector against the transistors at the same vector. Shares are taken as in the "
+             f"nominal bench, against the class bound of {PARAMETRIC_SHARE_LIMIT}. The error "
+             f"columns belong to the case with the worst share. A figure that the run did not "
+             f"print reads missing, here and in the sensitivity tables.", ""]
+    lines += table(["lib", "cell"] + list(PARAMETRIC_FIGURES), rows)
+    lines += ["", "The bench writes its `points.csv`, with the vector of every case, to a sign-off "
+              "folder of its own. The histograms below are drawn from these files alone, with the "
+              f"limit of {PARAMETRIC_SHARE_LIMIT} marked, so the nominal points are not mixed in."]
+    if absent:
+        lines += ["", " ".join(absent)]
+    if figures:
+        lines += [""]
+        lines += table(["lib", "cells", "PNG file", "points", "missing delays", "missing slews",
+                        "worst delay share", "worst slew share"], figures)
+    return lines
+
+
+def sensitivity_section(cells, signoffs):
+    rows = []
+    for lib in kit.LIBRARIES:
+        rows += parametric_rows(lib, cells, signoffs.get(lib, {}), "sens")
+    lines = ["## Delay sensitivity against transistor pairs", "",
+             "The sensitivity bench (`CELL_sens`) plays the first arc-state at the smallest load "
+             f"with plus and minus {1000 * bench.PAIR_SHIFT:g} mV of each threshold shift, and with "
+             f"{100 * PARAMETER_RANGES['droop'][1]:g}% droop against nominal. An error is the "
+             "model's delay change against the transistors' on the edge that moves most, in "
+             "percent, so a change of the wrong sign reads over 100. The changes are in ps per mV "
+             "of shift and ps per % of droop, the model's first and the transistors' (reference) "
+             "second.", ""]
+    lines += table(["lib", "cell"] + list(SENSITIVITY_FIGURES), rows)
+    lines += ["", "### hd against hdll per mV of threshold shift", "",
+              "Each ratio is the hd change over the hdll change of the same cell and shift. It "
+              "reads none where the hdll change is zero.", ""]
+    lines += table(["cell", "shift", "hd model (ps/mV)", "hdll model (ps/mV)", "model hd/hdll",
+                    "hd transistors (ps/mV)", "hdll transistors (ps/mV)", "transistors hd/hdll"],
+                   library_comparison(cells, signoffs))
+    lines += ["", parametric_cost(cells, signoffs)]
+    return lines
+
+
 def steps(root):
     rows = []
     for step in STEPS:
@@ -395,6 +589,8 @@ def render(root, corner, cells, note):
     lines += table(["lib", "cell"] + list(BENCH_FIGURES), bench)
     lines += ["", bench_cost(cells, signoffs)]
     lines += [""] + histogram_section(root, revision)
+    lines += [""] + parametric_section(root, cells, signoffs)
+    lines += [""] + sensitivity_section(cells, signoffs)
     lines += ["", "## Sign-off verdicts and kit median", ""]
     lines += table(["lib", "verdict", f"kit median error at {corner} (%)",
                     "per cell, from the compared entries (%)"], medians)

@@ -1,13 +1,15 @@
-"""DC characterisation: axes, charges, ngspice sweeps and AC grids, planes and distinct elements."""
+"""DC characterisation: axes, charges, sweeps and AC grids, planes, distinct elements and sensitivities."""
 
 import math
 import re
+from dataclasses import replace
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from hisens import characterise, elements, kit, logic, netlist, spice
+from hisens import characterise, elements, kit, logic, netlist, parametric, spice
 from hisens.characterise import (AC_FREQUENCY, CharacteriseError, axis, integrate, read_capacitances,
                                  read_sweep, refine_planes, refine_planes_3d, to_table_frame)
 
@@ -657,13 +659,14 @@ def test_element_tables_sweeps_by_rank(monkeypatch, tmp_path, rank, step, labels
     mids = np.round(0.5 * (grid[:-1] + grid[1:]), 9)
     asked = []
 
-    def fake_run(cell, prefix, element, corner, run_dir, deck_name, sweeps, charge_values, ac):
+    def fake_run(cell, prefix, element, corner, run_dir, deck_name, sweeps, charge_values, ac,
+                 deflected=characterise.NONE):
         asked.append({label: [len(values) for values in axes_values]
                       for label, axes_values in sweeps.items()})
         measured = {label: [sum(np.meshgrid(*axes_values, indexing="ij"))]
                     for label, axes_values in sweeps.items()}
         count = len(charge_values)
-        capacitance = np.full((rank, rank) + (count,) * rank, 1e-15) if ac else None
+        capacitance = {"": np.full((rank, rank) + (count,) * rank, 1e-15)} if ac else {}
         return measured, capacitance
 
     monkeypatch.setattr(characterise, "run_element", fake_run)
@@ -671,7 +674,7 @@ def test_element_tables_sweeps_by_rank(monkeypatch, tmp_path, rank, step, labels
     monkeypatch.setattr(characterise, "CHARGE_STEP", 0.5)
     element = SimpleNamespace(name="dn0", network="dn", rank=rank, axes=["A", "n", "Y"][-rank:],
                               currents=["Y"])
-    tables = characterise.element_tables("cell", "e0", element, corner, tmp_path, "dc")
+    tables = characterise.element_tables("cell", "e0", element, corner, tmp_path, "dc", sensitivities=False)
 
     # a planar table meets every mid-point, so no further sweep is asked for
     assert len(asked) == 1
@@ -706,7 +709,7 @@ def test_characterise_cell_measures_each_distinct_element_once(monkeypatch, tmp_
     models = nand3_arc_models()
     measured = []
 
-    def fake_tables(cell, prefix, element, corner, run_dir, name):
+    def fake_tables(cell, prefix, element, corner, run_dir, name, sensitivities=True, shift=None):
         measured.append(prefix)
         return characterise.ElementTables(element.name, element.network, list(element.axes), {}, {},
                                           {"prefix": prefix})
@@ -745,3 +748,938 @@ def test_to_table_frame_keeps_pull_down():
     axes, tables = to_table_frame(SimpleNamespace(network="dn"), [first, second], {"Y": values}, 1.8)
     assert np.array_equal(axes[0], first) and np.array_equal(axes[1], second)
     assert tables["Y"] is values
+
+
+# Parameter deflections
+
+CASES = Path(__file__).parent / "cases"
+NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
+
+
+def case_elements(name, pin, side):
+    cell = netlist.read_cell("hd", name, CASES / f"elements_{name.removeprefix('case_')}.spice")
+    arc = elements.arc_model(cell, logic.Arc(pin, "Y", side, "negative_unate"))
+    return {element.name: element for element in arc.elements}
+
+
+def shift_of(element, prefix, polarity, value):
+    """Expected delvto lines of every device of an element when one polarity shifts by `value` (V)."""
+    lines = []
+    for index, device in enumerate(element.devices):
+        own = "n" if "nfet" in device.model else "p"
+        change = (value if own == polarity else 0.0) * parametric.DELVTO_SIGN[own]
+        path = parametric.device_path(f"{device.name}_{prefix}", device.model)
+        lines.append(f"alter @{path}[delvto] = own{index} {'-' if change < 0 else '+'} {abs(change):g}")
+    return lines
+
+
+KNOT_TAGS = ("m100", "m75", "m50", "m25", "m10", "p10", "p25", "p50", "p75", "p100")
+KNOT_VALUES = (-0.1, -0.075, -0.05, -0.025, -0.01, 0.01, 0.025, 0.05, 0.075, 0.1)
+
+
+# the charge knots, whose runs alone sweep capacitance
+CHARGE_TAGS = ("m100", "m50", "m10", "p10", "p50", "p100")
+CHARGE_KNOT_VALUES = (-0.1, -0.05, -0.01, 0.01, 0.05, 0.1)
+
+
+def knot_runs(parameter):
+    """(label, parameter, value, ac, own shift) of every knot run of a shift."""
+    return [(f"{parameter}_{tag}", parameter, value, tag in CHARGE_TAGS, 0.0)
+            for tag, value in zip(KNOT_TAGS, KNOT_VALUES)]
+
+
+# the droop knots at 5, 10 and 15%, each with its capacitance
+DROOP_RUNS = [("droop_5pct", "droop", 0.05, True, 0.0), ("droop_10pct", "droop", 0.1, True, 0.0),
+              ("droop", "droop", 0.15, True, 0.0)]
+
+
+def droop_runs():
+    """The full droop at every current knot of the own shift, without capacitance."""
+    return [(f"droop_{tag}", "droop", 0.15, False, value) for tag, value in zip(KNOT_TAGS, KNOT_VALUES)]
+
+
+def summary(deflected):
+    return [(run.label, run.parameter, run.value, run.ac, run.at) for run in deflected.runs]
+
+
+def test_node_names_send_the_low_nets_of_a_pull_up_element_to_vlow():
+    nor2 = case_elements("case_nor2", "A", {"B": 0})
+    assert characterise.node_names("e0", nor2["up1"])["B"] == "vlow"
+    assert characterise.node_names("e0", nor2["dn0"])["B"] == "0"
+    assert characterise.node_names("e0", nor2["dn0"])["VGND"] == "0"
+    nand2 = case_elements("case_nand2", "A", {"B": 1})
+    assert characterise.node_names("e0", nand2["up0"])["B"] == "vpwr"
+    assert characterise.node_names("e0", nand2["dn0"])["B"] == "vpwr"
+
+
+def test_element_lines_hold_vlow_only_where_it_is_used():
+    nor2 = case_elements("case_nor2", "A", {"B": 0})
+    values = np.array([0.0, 0.9, 1.8])
+    lines = characterise.element_lines("e0", nor2["up1"], values)
+    assert lines[1] == "vlow vlow 0 0"
+    assert "X1_e0 e0_x0 vlow e0_x1 vpwr sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u" in lines
+    for name in ("up0", "dn0"):
+        lines = characterise.element_lines("e0", nor2[name], values)
+        assert not any(line.startswith("vlow") for line in lines)
+
+
+def test_pull_up_element_with_a_low_net_gets_p_knots_and_a_droop_on_vlow():
+    up1 = case_elements("case_nor2", "A", {"B": 0})["up1"]
+    deflected = characterise.deflections("e1", up1, 1.8)
+    assert summary(deflected) == knot_runs("p_shift") + DROOP_RUNS + droop_runs()
+    for run in deflected.runs[:10]:
+        assert run.lines == (*shift_of(up1, "e1", "p", run.value), "alter vlow dc = 0"), run.label
+    assert [run.lines for run in deflected.runs[10:13]] == [
+        (*shift_of(up1, "e1", "p", 0.0), f"alter vlow dc = {level}") for level in ("0.09", "0.18", "0.27")]
+    for run in deflected.runs[13:]:
+        assert run.lines == (*shift_of(up1, "e1", "p", run.at), "alter vlow dc = 0.27"), run.label
+
+    # a positive p shift lowers the pfet's delvto
+    by_label = {run.label: run for run in deflected.runs}
+    device = "alter @m.x1_e1.msky130_fd_pr__pfet_01v8_hvt[delvto]"
+    assert by_label["p_shift_p10"].lines[0] == f"{device} = own0 - 0.01"
+    assert by_label["p_shift_m75"].lines[0] == f"{device} = own0 + 0.075"
+    assert by_label["p_shift_p100"].lines[0] == f"{device} = own0 - 0.1"
+    assert by_label["droop_m25"].lines[0] == f"{device} = own0 + 0.025"
+    assert by_label["droop_p50"].lines[0] == f"{device} = own0 - 0.05"
+    assert deflected.paths == ("m.x1_e1.msky130_fd_pr__pfet_01v8_hvt",)
+    assert deflected.restore == (*shift_of(up1, "e1", "p", 0.0), "alter vlow dc = 0")
+    assert deflected.base == () and deflected.grid == ()
+
+
+@pytest.mark.parametrize("name", ["up0", "dn0"])
+def test_element_without_a_droop_rail_gets_no_droop_run(name):
+    element = case_elements("case_nor2", "A", {"B": 0})[name]
+    polarity = "p" if name.startswith("up") else "n"
+    deflected = characterise.deflections("e0", element, 1.8)
+    assert summary(deflected) == knot_runs(f"{polarity}_shift")
+    for run in deflected.runs:
+        assert run.lines == tuple(shift_of(element, "e0", polarity, run.value)), run.label
+    assert deflected.restore == tuple(shift_of(element, "e0", polarity, 0.0))
+
+
+def test_pull_down_element_with_a_net_held_high_gets_n_knots_and_a_droop_on_vpwr():
+    dn0 = case_elements("case_nand2", "A", {"B": 1})["dn0"]
+    deflected = characterise.deflections("e0", dn0, 1.8)
+    assert summary(deflected) == knot_runs("n_shift") + DROOP_RUNS + droop_runs()
+    assert len(deflected.paths) == len(dn0.devices) == 4
+    for run in deflected.runs[:10]:
+        assert run.lines == (*shift_of(dn0, "e0", "n", run.value), "alter vpwr dc = 1.8"), run.label
+    assert [run.lines for run in deflected.runs[10:13]] == [
+        (*shift_of(dn0, "e0", "n", 0.0), f"alter vpwr dc = {level}") for level in ("1.71", "1.62", "1.53")]
+    for run in deflected.runs[13:]:
+        assert run.lines == (*shift_of(dn0, "e0", "n", run.at), "alter vpwr dc = 1.53"), run.label
+    assert deflected.restore == (*shift_of(dn0, "e0", "n", 0.0), "alter vpwr dc = 1.8")
+
+    # a positive n shift raises the nfet's delvto
+    by_label = {run.label: run for run in deflected.runs}
+    assert by_label["n_shift_m25"].lines[0].endswith("[delvto] = own0 - 0.025")
+    assert by_label["n_shift_p50"].lines[3].endswith("[delvto] = own3 + 0.05")
+    assert by_label["droop_m100"].lines[3].endswith("[delvto] = own3 - 0.1")
+
+    # a pull-up gate held high sits on vpwr, which a pull-up droop leaves alone
+    up0 = case_elements("case_nand2", "A", {"B": 1})["up0"]
+    assert summary(characterise.deflections("e0", up0, 1.8)) == knot_runs("p_shift")
+
+
+def test_whole_element_gets_both_shifts_and_a_droop_on_vpwr():
+    devices = [netlist.Device("X0", "Y", "A", "VPWR", "VPB", PFET),
+               netlist.Device("X1", "Y", "A", "VGND", "VNB", NFET)]
+    element = elements.Element("dn0", "dn", devices, ["A", "Y"], ["Y"], {}, whole=True)
+    deflected = characterise.deflections("e0", element, 1.95)
+    assert summary(deflected) == knot_runs("n_shift") + knot_runs("p_shift") + DROOP_RUNS + droop_runs()
+    assert [run.label for run in deflected.runs if run.ac] == [
+        *(f"n_shift_{tag}" for tag in CHARGE_TAGS), *(f"p_shift_{tag}" for tag in CHARGE_TAGS),
+        "droop_5pct", "droop_10pct", "droop"]
+
+    by_label = {run.label: run for run in deflected.runs}
+    assert by_label["n_shift_p10"].lines[:2] == (
+        "alter @m.x0_e0.msky130_fd_pr__pfet_01v8_hvt[delvto] = own0 + 0",
+        "alter @m.x1_e0.msky130_fd_pr__nfet_01v8[delvto] = own1 + 0.01")
+    assert by_label["n_shift_m25"].lines[:2] == (
+        "alter @m.x0_e0.msky130_fd_pr__pfet_01v8_hvt[delvto] = own0 + 0",
+        "alter @m.x1_e0.msky130_fd_pr__nfet_01v8[delvto] = own1 - 0.025")
+    assert by_label["p_shift_p10"].lines[:2] == (
+        "alter @m.x0_e0.msky130_fd_pr__pfet_01v8_hvt[delvto] = own0 - 0.01",
+        "alter @m.x1_e0.msky130_fd_pr__nfet_01v8[delvto] = own1 + 0")
+    assert by_label["p_shift_m100"].lines[:2] == (
+        "alter @m.x0_e0.msky130_fd_pr__pfet_01v8_hvt[delvto] = own0 + 0.1",
+        "alter @m.x1_e0.msky130_fd_pr__nfet_01v8[delvto] = own1 + 0")
+    for run in deflected.runs[:20]:
+        assert run.lines[2] == "alter vpwr dc = 1.95"
+    assert by_label["droop_5pct"].lines[2] == f"alter vpwr dc = {1.95 * 0.95:.9g}"
+    assert by_label["droop"].lines[2] == f"alter vpwr dc = {1.95 * 0.85:.9g}"
+
+    # a whole element takes its droop along the n shift, and the pfet stays put
+    for run in deflected.runs[23:]:
+        assert run.lines == (*shift_of(element, "e0", "n", run.at), f"alter vpwr dc = {1.95 * 0.85:.9g}")
+    assert by_label["droop_p75"].lines[:2] == (
+        "alter @m.x0_e0.msky130_fd_pr__pfet_01v8_hvt[delvto] = own0 + 0",
+        "alter @m.x1_e0.msky130_fd_pr__nfet_01v8[delvto] = own1 + 0.075")
+
+
+def test_element_without_a_device_of_its_own_polarity_takes_the_droop_at_nominal_alone():
+    devices = [netlist.Device("X0", "Y", "A", "VPWR", "VPB", PFET)]
+    element = elements.Element("dn0", "dn", devices, ["A", "Y"], ["Y"], {})
+    deflected = characterise.deflections("e0", element, 1.8)
+    assert summary(deflected) == knot_runs("p_shift") + DROOP_RUNS
+
+
+def test_shifted_sets_every_device_before_the_sweeps():
+    dn0 = case_elements("case_nand2", "A", {"B": 1})["dn0"]
+    deflected = characterise.shifted("e0", dn0, parametric.Vector(n_shift=-0.03, p_shift=0.05))
+    assert deflected.runs == () and deflected.restore == ()
+    assert len(deflected.paths) == 4
+    assert deflected.base == tuple(f"alter @{path}[delvto] = own{k} - 0.03"
+                                   for k, path in enumerate(deflected.paths))
+
+
+# Element decks with deflections
+
+CHARGE_VALUES = np.array([-0.8, 0.0, 0.8, 1.6, 2.4])
+
+
+def deck_commands(monkeypatch, element, deflected, sweeps, ac=True):
+    monkeypatch.setattr(characterise.spice, "header", lambda corner: "* models\n")
+    corner = SimpleNamespace(name="tt", vdd=1.8)
+    deck = characterise.element_deck("cell", "e0", element, corner, sweeps, CHARGE_VALUES, ac, deflected)
+    lines = deck.splitlines()
+    return lines[lines.index(".control") + 1:lines.index("quit")]
+
+
+def up1_deflected(grid):
+    up1 = case_elements("case_nor2", "A", {"B": 0})["up1"]
+    return up1, replace(characterise.deflections("e0", up1, 1.8), grid=tuple(grid))
+
+
+def test_element_deck_runs_each_deflection_after_the_nominal_sweeps(monkeypatch):
+    grid = np.array([-0.8, 0.2, 1.2, 2.2])
+    up1, deflected = up1_deflected(grid)
+    commands = deck_commands(monkeypatch, up1, deflected, {"grid": [grid, grid]})
+
+    expected = ["save i(ve0_x0) i(ve0_x1)", *parametric.own_lines(deflected.paths)]
+    expected += characterise.sweep_commands("e0", up1, [grid, grid], "e0_grid.dat") + ["destroy all"]
+    for run in deflected.runs:
+        sweep = characterise.sweep_commands("e0", up1, [grid, grid], f"e0_{run.label}.dat")
+        expected += [*run.lines, *sweep, "destroy all"]
+    expected += [*deflected.restore, *characterise.ac_commands("e0", up1, CHARGE_VALUES)]
+    for label in (*(f"p_shift_{tag}" for tag in CHARGE_TAGS), "droop_5pct", "droop_10pct", "droop"):
+        [run] = [run for run in deflected.runs if run.label == label]
+        expected += [*run.lines, *characterise.ac_commands("e0", up1, CHARGE_VALUES, f"_{label}")]
+    expected += deflected.restore
+    assert commands == expected
+
+
+def test_element_deck_sweeps_capacitance_of_the_charge_knots_and_droop_alone(monkeypatch):
+    grid = np.array([-0.8, 0.2, 1.2, 2.2])
+    up1, deflected = up1_deflected(grid)
+    commands = deck_commands(monkeypatch, up1, deflected, {"grid": [grid, grid]})
+
+    written = [line.split()[1] for line in commands if line.startswith("wrdata ")]
+    labels = ("", *(f"_p_shift_{tag}" for tag in CHARGE_TAGS), "_droop_5pct", "_droop_10pct", "_droop")
+    assert [name for name in written if "_ac" in name] == [
+        f"e0_ac{column}{label}.dat" for label in labels for column in (0, 1)]
+    assert [name for name in written if "_ac" not in name] == [
+        "e0_grid.dat", *(f"e0_p_shift_{tag}.dat" for tag in KNOT_TAGS), "e0_droop_5pct.dat",
+        "e0_droop_10pct.dat", "e0_droop.dat", *(f"e0_droop_{tag}.dat" for tag in KNOT_TAGS)]
+    assert sum(line.startswith("ac lin") for line in commands) == len(labels) * 2
+
+    # without AC the deflections still sweep their currents
+    plain = deck_commands(monkeypatch, up1, deflected, {"grid": [grid, grid]}, ac=False)
+    assert not any(line.startswith("ac lin") for line in plain)
+    assert sum(line.startswith("wrdata ") for line in plain) == 1 + len(deflected.runs)
+
+
+def test_element_deck_of_a_shifted_element_shifts_before_the_first_sweep(monkeypatch):
+    dn0 = case_elements("case_nand2", "A", {"B": 1})["dn0"]
+    deflected = characterise.shifted("e0", dn0, parametric.Vector(n_shift=0.04))
+    grid = np.array([-0.8, 0.2, 1.2, 2.2])
+    commands = deck_commands(monkeypatch, dn0, deflected, {"grid": [grid, grid]}, ac=False)
+    shifts = parametric.own_lines(deflected.paths) + list(deflected.base)
+    assert commands[1:1 + len(shifts)] == shifts
+    sweep = characterise.sweep_commands("e0", dn0, [grid, grid], "e0_grid.dat")
+    assert commands[1 + len(shifts):] == sweep + ["destroy all"]
+
+
+def test_element_deck_without_deflections_is_unchanged(monkeypatch):
+    dn0 = case_elements("case_nand2", "A", {"B": 1})["dn0"]
+    grid = np.array([-0.8, 0.2, 1.2, 2.2])
+    commands = deck_commands(monkeypatch, dn0, characterise.NONE, {"grid": [grid, grid]})
+    sweep = characterise.sweep_commands("e0", dn0, [grid, grid], "e0_grid.dat")
+    assert commands == (["save i(ve0_x0) i(ve0_x1)", *sweep, "destroy all"]
+                        + characterise.ac_commands("e0", dn0, CHARGE_VALUES))
+    assert not any("delvto" in line or "own" in line for line in commands)
+
+
+def fake_ngspice(grid, values, rank, currents):
+    """A stand-in for spice.run that writes every wrdata file of a deck, DC sweeps on `grid` and AC
+    sweeps on `values`; returns the names written."""
+    written = []
+    points = list(np.ndindex(*(len(grid),) * rank))
+    capacitance = synthetic_capacitances(rank, len(values))
+
+    def run(deck, run_dir, name="deck", allow=()):
+        for line in deck.splitlines():
+            if not line.startswith("wrdata "):
+                continue
+            file_name = line.split()[1]
+            written.append(file_name)
+            column = re.match(r"e0_ac(\d)", file_name)
+            if column:
+                write_ac(run_dir / file_name, capacitance, int(column.group(1)))
+            else:
+                scale = [grid[point[-1]] for point in points]
+                write_pairs(run_dir / file_name, scale, [np.arange(len(points)) + k for k in range(currents)])
+        return ""
+
+    return run, written, capacitance
+
+
+@pytest.mark.parametrize("ac", [True, False])
+def test_run_element_reads_the_capacitance_of_ac_runs_alone(monkeypatch, tmp_path, ac):
+    grid, values = np.array([-0.8, 0.0, 0.8, 1.6, 2.4]), np.array([0.0, 0.9, 1.8])
+    up1, deflected = up1_deflected(grid)
+    run, written, matrix = fake_ngspice(grid, values, 2, len(up1.currents))
+    monkeypatch.setattr(characterise.spice, "run", run)
+    monkeypatch.setattr(characterise.spice, "header", lambda corner: "* models\n")
+    monkeypatch.setattr(characterise.spice, "check_temperature", lambda log, corner: None)
+    corner = SimpleNamespace(name="tt", vdd=1.8)
+
+    measured, capacitance = characterise.run_element("cell", "e0", up1, corner, tmp_path, "dc_e0",
+                                                     {"grid": [grid, grid]}, values, ac, deflected)
+    assert set(measured) == {"grid"} | {run.label for run in deflected.runs}
+    assert {f"droop_{tag}" for tag in KNOT_TAGS} <= set(measured)
+    assert all(found[0].shape == (5, 5) for found in measured.values())
+    if ac:
+        assert set(capacitance) == {"", *(f"p_shift_{tag}" for tag in CHARGE_TAGS), "droop_5pct", "droop_10pct",
+                                    "droop"}
+        for found in capacitance.values():
+            assert np.allclose(found, matrix, rtol=1e-9)
+    else:
+        assert capacitance == {}
+        assert not any("_ac" in name for name in written)
+    assert not list(tmp_path.glob("*.dat"))
+
+
+# Thinned sensitivity tables
+
+def grid_table(*lengths):
+    axes = [np.linspace(-0.8, 2.6, length) for length in lengths]
+    return axes, np.arange(float(np.prod(lengths))).reshape(lengths)
+
+
+def test_thinned_leaves_a_table_under_the_limit():
+    axes, values = grid_table(5, 7)
+    found_axes, found = characterise.thinned(axes, values, limit=35)
+    assert all(np.array_equal(a, b) for a, b in zip(found_axes, axes))
+    assert np.array_equal(found, values)
+
+
+def test_thinned_keeps_every_other_point_and_the_last():
+    axes, values = grid_table(10, 7)
+    found_axes, found = characterise.thinned(axes, values, limit=40)
+    rows, columns = [0, 2, 4, 6, 8, 9], [0, 2, 4, 6]
+    assert np.array_equal(found_axes[0], axes[0][rows]) and np.array_equal(found_axes[1], axes[1][columns])
+    assert np.array_equal(found, values[np.ix_(rows, columns)])
+    assert found_axes[0][-1] == 2.6 and found_axes[1][-1] == 2.6
+
+
+def test_thinned_halves_again_while_over_the_limit():
+    axes, values = grid_table(35, 35)
+    found_axes, found = characterise.thinned(axes, values, limit=100)
+    kept = [0, 4, 8, 12, 16, 20, 24, 28, 32, 34]
+    assert found.shape == (10, 10)
+    assert np.array_equal(found_axes[0], axes[0][kept])
+    assert np.array_equal(found, values[np.ix_(kept, kept)])
+
+
+def test_thinned_brings_a_3d_charge_grid_table_under_the_stored_limit():
+    count = len(axis(1.8, characterise.CHARGE_STEP))
+    assert count ** 3 > characterise.SENSITIVITY_POINT_LIMIT
+    axes, values = grid_table(count, count, count)
+    found_axes, found = characterise.thinned(axes, values)
+    assert found.shape == (18, 18, 18)
+    assert found[-1, -1, -1] == values[-1, -1, -1]
+
+
+@pytest.mark.parametrize("lengths, limit", [((2, 2), 3), ((2, 3), 3), ((1, 2), 1)])
+def test_thinned_table_that_cannot_get_under_the_limit(lengths, limit):
+    axes, values = grid_table(*lengths)
+    with pytest.raises(CharacteriseError, match="cannot be thinned"):
+        characterise.thinned(axes, values, limit=limit)
+
+
+# Sensitivity tables from measured runs
+
+VDD_SENSITIVITY = 1.8
+# the nominal sweep on the current grid, which a sensitivity never reads
+CURRENT_GRID = np.array([-0.8, -0.2, 0.4, 1.0, 1.6, 2.2, 2.6])
+# every deflected sweep, and the nominal one it is differenced against, is on the charge grid
+CHARGE_GRID = np.array([-0.8, 0.1, 1.0, 1.9, 2.6])
+CHANNEL_2D = SimpleNamespace(network="up", rank=2, axes=["Y", "pmid"], currents=["Y", "pmid"])
+# a knot run's current is the nominal one times exp(shift / bend), a bend per shift and current
+BENDS = {"n_shift": (0.04, -0.06), "p_shift": (-0.05, 0.03)}
+# a droop scales the current by 1 - fall x droop x (1 + shift / bend) + curve x droop^2, one of each per current
+DROOP_FALLS = (1.3, 0.9)
+DROOP_BENDS = (0.08, -0.12)
+DROOP_CURVES = (2.0, -1.5)
+# the capacitances of a charge knot run scale as exp(shift / bend)
+CHARGE_BENDS = {"n_shift": 0.05, "p_shift": -0.08}
+DROOP_KNOT_TAGS = {0.05: "droop_5pct", 0.1: "droop_10pct", 0.15: "droop"}
+
+
+def with_zero(knots):
+    return tuple(sorted((*knots, 0.0)))
+
+
+SEGMENT_ENDS = {"I": list(zip(with_zero(KNOT_VALUES)[:-1], with_zero(KNOT_VALUES)[1:])),
+                "Q": list(zip(with_zero(CHARGE_KNOT_VALUES)[:-1], with_zero(CHARGE_KNOT_VALUES)[1:]))}
+DROOP_ENDS = [(0.0, 0.05), (0.05, 0.1), (0.1, 0.15)]
+
+
+def own_shift(element):
+    return "p_shift" if element.network == "up" else "n_shift"
+
+
+def nominal_current(index, v0, v1):
+    """Two nominal currents of the absolute axis voltages, unlike each other and nowhere zero on the grid."""
+    if index == 0:
+        return 1 + v0 ** 2 - 0.3 * v1 + 0.1 * v0 * v1
+    return -0.5 * (1 + v0 ** 3 - 0.3 * v1 + 0.1 * v0 * v1)
+
+
+def droop_factor(index, shift, droop):
+    return 1 - DROOP_FALLS[index] * droop * (1 + shift / DROOP_BENDS[index]) + DROOP_CURVES[index] * droop ** 2
+
+
+def current(index, shift, value, droop, v0, v1):
+    """A current at one threshold shift and a droop, exponential in the shift and bent in the droop."""
+    return nominal_current(index, v0, v1) * math.exp(value / BENDS[shift][index]) * droop_factor(index, value, droop)
+
+
+CAPACITANCE = np.array([[2.0e-15, -0.4e-15], [-0.7e-15, 3.0e-15]])
+
+
+def capacitances(scale):
+    """A constant, unsymmetric capacitance matrix over the charge grid (farads)."""
+    matrix = scale * CAPACITANCE
+    return np.broadcast_to(matrix[:, :, None, None], (2, 2) + (len(CHARGE_GRID),) * 2).copy()
+
+
+def charge(scale, net, v0, v1):
+    """The charge of `capacitances(scale)` at absolute voltages, zero at the grid's first point (fC)."""
+    row = scale * 1e15 * CAPACITANCE[["Y", "pmid"].index(net)]
+    return row[0] * (v0 - CHARGE_GRID[0]) + row[1] * (v1 - CHARGE_GRID[0])
+
+
+def capacitance_scale(parameter, value):
+    if parameter == "droop":
+        return 1 - 2 * value + 4 * value ** 2
+    return math.exp(value / CHARGE_BENDS[parameter])
+
+
+def measured_runs(parameters, own="n_shift"):
+    """Sweeps, capacitances and runs of every knot of the given shifts, and of droop if it is named.
+
+    As `deflections` does, the full droop is also taken at every current knot
+    of the own shift when the element has a device of that polarity.
+    """
+    mesh = np.meshgrid(CHARGE_GRID, CHARGE_GRID, indexing="ij")
+    coarse = np.meshgrid(CURRENT_GRID, CURRENT_GRID, indexing="ij")
+    measured = {"grid": [nominal_current(k, *coarse) for k in range(2)],
+                "sensitivity_grid": [nominal_current(k, *mesh) for k in range(2)]}
+    capacitance = {"": capacitances(1.0)}
+    runs = []
+    for parameter in parameters:
+        if parameter == "droop":
+            continue
+        for tag, value in zip(KNOT_TAGS, KNOT_VALUES):
+            label = f"{parameter}_{tag}"
+            measured[label] = [current(k, parameter, value, 0.0, *mesh) for k in range(2)]
+            if tag in CHARGE_TAGS:
+                capacitance[label] = capacitances(capacitance_scale(parameter, value))
+            runs.append(characterise.Deflection(label, parameter, value, (), ac=tag in CHARGE_TAGS))
+    if "droop" in parameters:
+        for value, label in DROOP_KNOT_TAGS.items():
+            measured[label] = [current(k, own, 0.0, value, *mesh) for k in range(2)]
+            capacitance[label] = capacitances(capacitance_scale("droop", value))
+            runs.append(characterise.Deflection(label, "droop", value, ()))
+        if own in parameters:
+            for tag, value in zip(KNOT_TAGS, KNOT_VALUES):
+                measured[f"droop_{tag}"] = [current(k, own, value, 0.15, *mesh) for k in range(2)]
+                runs.append(characterise.Deflection(f"droop_{tag}", "droop", 0.15, (), ac=False, at=value))
+    return measured, capacitance, tuple(runs)
+
+
+def sensitivity_tables(element, parameters):
+    measured, capacitance, runs = measured_runs(parameters, own_shift(element))
+    return characterise.sensitivity_tables(element, measured, capacitance, runs, CHARGE_GRID, CHARGE_GRID,
+                                           VDD_SENSITIVITY)
+
+
+def absolute(element, axes):
+    """Absolute voltages of the table axes: VPWR - u for a pull-up element."""
+    if element.network == "up":
+        axes = [VDD_SENSITIVITY - np.asarray(values) for values in axes]
+    return np.meshgrid(*axes, indexing="ij")
+
+
+def expected_slope(element, axes, kind, net, parameter, lower, upper, parameters):
+    """The difference quotient of the hand-written runs between two deflections, at the table points."""
+    v0, v1 = absolute(element, axes)
+    if parameter not in parameters:
+        return np.zeros(v0.shape)
+    if kind == "Q":
+        # the charge is linear in the capacitance scale
+        change = capacitance_scale(parameter, upper) - capacitance_scale(parameter, lower)
+        return charge(change, net, v0, v1) / (upper - lower)
+    index = element.currents.index(net)
+
+    def at(value):
+        if parameter == "droop":
+            return current(index, own_shift(element), 0.0, value, v0, v1)
+        return current(index, parameter, value, 0.0, v0, v1)
+
+    return (at(upper) - at(lower)) / (upper - lower)
+
+
+def expected_sensitivity(element, axes, kind, net, parameter, parameters):
+    """Central quotient of the 10 mV pair, or droop against nominal, at the table points."""
+    lower, upper = (0.0, 0.15) if parameter == "droop" else (-0.01, 0.01)
+    return expected_slope(element, axes, kind, net, parameter, lower, upper, parameters)
+
+
+def expected_droop_at(element, axes, net, knot):
+    """The full droop's quotient at an own shift by hand: a exp(knot / b) (0.15 g - c (1 + knot / d))."""
+    v0, v1 = absolute(element, axes)
+    index = element.currents.index(net)
+    return (nominal_current(index, v0, v1) * math.exp(knot / BENDS[own_shift(element)][index])
+            * (0.15 * DROOP_CURVES[index] - DROOP_FALLS[index] * (1 + knot / DROOP_BENDS[index])))
+
+
+SENSITIVITY_CASES = [
+    ("up", ("p_shift", "droop")),
+    ("dn", ("n_shift",)),
+    ("dn", ("n_shift", "p_shift", "droop")),
+    ("dn", ("p_shift", "droop")),
+]
+
+
+def frame_of(network, grid):
+    return np.round(VDD_SENSITIVITY - grid[::-1], 9) if network == "up" else grid
+
+
+def segment_names(element, kind, parameters):
+    """The segments a table should hold: both shifts, the droop knots with a droop, and at a current
+    table the droop at every shift knot where the element has its own polarity."""
+    names = {"n_shift", "p_shift"}
+    if "droop" in parameters:
+        names.add("droop")
+        if kind == "I" and own_shift(element) in parameters:
+            names.add("droop_at_shift")
+    return names
+
+
+@pytest.mark.parametrize("network, parameters", SENSITIVITY_CASES)
+def test_sensitivity_tables_difference_each_parameter_in_the_table_frame(network, parameters):
+    element = SimpleNamespace(network=network, rank=2, axes=["Y", "pmid"], currents=["Y", "pmid"])
+    sensitivities, _ = sensitivity_tables(element, parameters)
+
+    assert set(sensitivities) == {("I", "Y"), ("I", "pmid"), ("Q", "Y"), ("Q", "pmid")}
+    frame = frame_of(network, CHARGE_GRID)
+    for (kind, net), by_parameter in sensitivities.items():
+        assert set(by_parameter) == set(parametric.PARAMETERS)
+        for parameter, table in by_parameter.items():
+            assert all(np.allclose(values, frame, rtol=0, atol=1e-12) for values in table.axes)
+            expected = expected_sensitivity(element, table.axes, kind, net, parameter, parameters)
+            assert np.allclose(table.values, expected, rtol=1e-6, atol=1e-6), (kind, net, parameter)
+
+
+@pytest.mark.parametrize("network, parameters", SENSITIVITY_CASES)
+def test_sensitivity_tables_slope_each_segment_between_its_knots(network, parameters):
+    element = SimpleNamespace(network=network, rank=2, axes=["Y", "pmid"], currents=["Y", "pmid"])
+    _, segments = sensitivity_tables(element, parameters)
+
+    assert set(segments) == {("I", "Y"), ("I", "pmid"), ("Q", "Y"), ("Q", "pmid")}
+    frame = frame_of(network, CHARGE_GRID)
+    for (kind, net), by_name in segments.items():
+        assert set(by_name) == segment_names(element, kind, parameters)
+        ends = {shift: SEGMENT_ENDS[kind] for shift in parametric.SHIFTS}
+        if "droop" in by_name:
+            ends["droop"] = DROOP_ENDS
+        for name, slope_ends in ends.items():
+            slopes = by_name[name]
+            assert len(slopes) == len(slope_ends)
+            for table, (lower, upper) in zip(slopes, slope_ends):
+                assert all(np.allclose(values, frame, rtol=0, atol=1e-12) for values in table.axes)
+                expected = expected_slope(element, table.axes, kind, net, name, lower, upper, parameters)
+                if name not in parameters:
+                    assert np.array_equal(table.values, expected)
+                # the charges come out of an iterative integration
+                tolerance = (1e-9, 1e-12) if kind == "I" else (1e-6, 1e-6)
+                assert np.allclose(table.values, expected, *tolerance), (kind, net, name, lower, upper)
+
+
+def test_sensitivity_tables_bend_the_droop_between_its_knots():
+    element = SimpleNamespace(network="dn", rank=2, axes=["Y", "pmid"], currents=["Y", "pmid"])
+    sensitivities, segments = sensitivity_tables(element, ("n_shift", "droop"))
+    for key in (("I", "Y"), ("I", "pmid"), ("Q", "Y")):
+        slopes = [table.values for table in segments[key]["droop"]]
+        assert np.max(np.abs(slopes[0] - slopes[2])) > 1e-3 * np.max(np.abs(slopes[0])), key
+        # the three slopes over 5% each add up to the one-sided difference over 15%
+        assert np.allclose(sum(slopes) / 3, sensitivities[key]["droop"].values, rtol=1e-6, atol=1e-9), key
+
+
+@pytest.mark.parametrize("network, parameters", [
+    ("up", ("p_shift", "droop")),
+    ("dn", ("n_shift", "p_shift", "droop")),
+])
+def test_sensitivity_tables_take_the_droop_at_every_current_knot_of_the_own_shift(network, parameters):
+    element = SimpleNamespace(network=network, rank=2, axes=["Y", "pmid"], currents=["Y", "pmid"])
+    sensitivities, segments = sensitivity_tables(element, parameters)
+
+    frame = frame_of(network, CHARGE_GRID)
+    for net in element.currents:
+        tables = segments[("I", net)]["droop_at_shift"]
+        assert len(tables) == len(parametric.KNOTS["I"])
+        for table, knot in zip(tables, parametric.KNOTS["I"]):
+            assert all(np.allclose(values, frame, rtol=0, atol=1e-12) for values in table.axes)
+            expected = expected_droop_at(element, table.axes, net, knot)
+            assert np.allclose(table.values, expected, rtol=1e-9, atol=1e-12), (net, knot)
+        # the table at zero shift is the nominal droop sensitivity itself
+        nominal = sensitivities[("I", net)]["droop"]
+        assert np.array_equal(tables[parametric.KNOTS["I"].index(0.0)].values, nominal.values)
+        # the droop moves the current differently at every knot
+        assert len({round(float(table.values[0, 0]), 9) for table in tables}) == len(tables)
+    assert "droop_at_shift" not in segments[("Q", "Y")] and "droop_at_shift" not in segments[("Q", "pmid")]
+
+
+def test_sensitivity_tables_of_a_droop_without_the_own_shift_take_no_droop_at_shift():
+    element = SimpleNamespace(network="dn", rank=2, axes=["Y", "pmid"], currents=["Y", "pmid"])
+    sensitivities, segments = sensitivity_tables(element, ("p_shift", "droop"))
+    assert not any("droop_at_shift" in by_name for by_name in segments.values())
+    assert all(len(by_name["droop"]) == 3 for by_name in segments.values())
+    assert np.any(sensitivities[("I", "Y")]["droop"].values != 0)
+
+
+def test_sensitivity_tables_droop_by_hand_at_one_point():
+    element = SimpleNamespace(network="dn", rank=2, axes=["Y", "pmid"], currents=["Y", "pmid"])
+    _, segments = sensitivity_tables(element, ("n_shift", "droop"))
+    # At -0.8 V on both axes the Y current is 1.944. At +50 mV it is exp(1.25) = 3.4903430 of that, and
+    # a 15% droop changes it by 0.15 x 2 x 0.15 - 1.3 x 0.15 x (1 + 0.05 / 0.08) = -0.271875 of it.
+    assert segments[("I", "Y")]["droop_at_shift"][8].values[0, 0] == pytest.approx(
+        1.944 * 3.4903430 * -0.271875 / 0.15, rel=1e-7)
+    # at -100 mV the droop raises the current, by 0.045 - 1.3 x 0.15 x (1 - 1.25) = 0.09375 of exp(-2.5)
+    assert segments[("I", "Y")]["droop_at_shift"][0].values[0, 0] == pytest.approx(
+        1.944 * 0.0820850 * 0.09375 / 0.15, rel=1e-6)
+    # from 10 to 15% at nominal shift the factor goes from 1 - 0.13 + 0.02 to 1 - 0.195 + 0.045
+    assert segments[("I", "Y")]["droop"][2].values[0, 0] == pytest.approx(1.944 * -0.04 / 0.05, rel=1e-9)
+
+
+def test_sensitivity_tables_slope_by_hand_at_one_point():
+    element = SimpleNamespace(network="dn", rank=2, axes=["Y", "pmid"], currents=["Y", "pmid"])
+    _, segments = sensitivity_tables(element, ("n_shift",))
+    # at -0.8 V on both axes the Y current is 1.944, and from 50 to 75 mV it grows by
+    # exp(0.075 / 0.04) - exp(0.05 / 0.04) = 3.0304762 of that
+    assert segments[("I", "Y")]["n_shift"][8].values[0, 0] == pytest.approx(235.6498264, rel=1e-9)
+    # from -10 to 0 mV, against the nominal sweep
+    assert segments[("I", "Y")]["n_shift"][4].values[0, 0] == pytest.approx(
+        1.944 * (1 - math.exp(-0.25)) / 0.01, rel=1e-9)
+    # the Y charge at 2.6 V on both axes is 3.4 * (2 - 0.4) fC at nominal, and from
+    # 10 to 50 mV its capacitance grows by exp(1) - exp(0.2) = 1.4968791 of that
+    assert segments[("Q", "Y")]["n_shift"][4].values[-1, -1] == pytest.approx(203.575554, rel=1e-6)
+
+
+def test_sensitivity_tables_of_a_pull_up_element_are_mirrored():
+    measured, capacitance, runs = measured_runs(("p_shift", "droop"), "p_shift")
+    sensitivities, segments = characterise.sensitivity_tables(CHANNEL_2D, measured, capacitance, runs,
+                                                              CHARGE_GRID, CHARGE_GRID, VDD_SENSITIVITY)
+    table = sensitivities[("I", "Y")]["droop"]
+    # the table's first point is VPWR - 2.6 V on both axes, the sweep's last point
+    plain = (measured["droop"][0] - measured["sensitivity_grid"][0]) / 0.15
+    assert table.axes[0][0] == pytest.approx(-0.8)
+    assert table.values[0, 0] == pytest.approx(plain[-1, -1])
+    assert table.values[-1, 0] == pytest.approx(plain[0, -1])
+
+    slope = segments[("I", "pmid")]["p_shift"][7]
+    plain = (measured["p_shift_p50"][1] - measured["p_shift_p25"][1]) / 0.025
+    assert np.allclose(slope.values, np.flip(plain), rtol=1e-12, atol=0)
+    assert slope.values[0, -1] == pytest.approx(plain[-1, 0])
+
+    droop = segments[("I", "Y")]["droop"][1]
+    plain = (measured["droop_10pct"][0] - measured["droop_5pct"][0]) / 0.05
+    assert np.allclose(droop.values, np.flip(plain), rtol=1e-12, atol=0)
+    droop = segments[("I", "Y")]["droop_at_shift"][1]
+    plain = (measured["droop_m75"][0] - measured["p_shift_m75"][0]) / 0.15
+    assert np.allclose(droop.values, np.flip(plain), rtol=1e-12, atol=0)
+
+
+def test_sensitivity_tables_without_runs():
+    measured, capacitance, _ = measured_runs(())
+    assert characterise.sensitivity_tables(CHANNEL_2D, measured, capacitance, (), CHARGE_GRID, CHARGE_GRID,
+                                           VDD_SENSITIVITY) == ({}, {})
+
+
+# One quotient for every sensitivity
+
+BOTH_POLARITIES = SimpleNamespace(network="dn", rank=2, axes=["Y", "pmid"], currents=["Y", "pmid"])
+DROOP_SEGMENTS = ("droop", "droop_at_shift")
+
+
+def quotient_tables():
+    return sensitivity_tables(BOTH_POLARITIES, ("n_shift", "p_shift", "droop"))
+
+
+def same_droop_segments(found, expected):
+    for key, by_name in expected.items():
+        for name in DROOP_SEGMENTS:
+            assert (name in by_name) == (name in found[key]), (key, name)
+            for index, table in enumerate(by_name.get(name, [])):
+                found_values = found[key][name][index].values
+                assert np.allclose(found_values, table.values, rtol=1e-12, atol=0), (key, name, index)
+
+
+def test_quotient_of_the_wrong_p_sign_turns_every_p_slope_and_no_n_slope(monkeypatch):
+    sensitivities, segments = quotient_tables()
+    plain = characterise.quotient
+
+    def flipped(parameter, upper, lower, step):
+        if parameter == "p_shift":
+            return plain(parameter, lower, upper, step)
+        return plain(parameter, upper, lower, step)
+
+    monkeypatch.setattr(characterise, "quotient", flipped)
+    found_sensitivities, found_segments = quotient_tables()
+
+    for key, by_shift in segments.items():
+        for index, table in enumerate(by_shift["p_shift"]):
+            found = found_segments[key]["p_shift"][index].values
+            assert np.any(found != table.values), (key, index)
+            assert np.allclose(found, -table.values, rtol=1e-9, atol=1e-12), (key, index)
+        for index, table in enumerate(by_shift["n_shift"]):
+            assert np.allclose(found_segments[key]["n_shift"][index].values, table.values, rtol=1e-12, atol=0)
+    same_droop_segments(found_segments, segments)
+    for key, by_parameter in sensitivities.items():
+        found = found_sensitivities[key]
+        assert np.any(found["p_shift"].values != by_parameter["p_shift"].values), key
+        expected = -by_parameter["p_shift"].values
+        assert np.allclose(found["p_shift"].values, expected, rtol=1e-9, atol=1e-12), key
+        for parameter in ("n_shift", "droop"):
+            assert np.allclose(found[parameter].values, by_parameter[parameter].values, rtol=1e-12, atol=0)
+
+
+def test_quotient_of_a_thousandfold_step_shrinks_every_shift_slope(monkeypatch):
+    sensitivities, segments = quotient_tables()
+    plain = characterise.quotient
+
+    def scaled(parameter, upper, lower, step):
+        return plain(parameter, upper, lower, step if parameter == "droop" else 1000 * step)
+
+    monkeypatch.setattr(characterise, "quotient", scaled)
+    found_sensitivities, found_segments = quotient_tables()
+
+    for key, by_shift in segments.items():
+        for shift in parametric.SHIFTS:
+            for index, table in enumerate(by_shift[shift]):
+                found = found_segments[key][shift][index].values
+                assert np.allclose(found, table.values / 1000, rtol=1e-9, atol=1e-15), (key, shift, index)
+    same_droop_segments(found_segments, segments)
+    for key, by_parameter in sensitivities.items():
+        for parameter in parametric.SHIFTS:
+            expected = by_parameter[parameter].values / 1000
+            assert np.allclose(found_sensitivities[key][parameter].values, expected, rtol=1e-9, atol=1e-15)
+        assert np.allclose(found_sensitivities[key]["droop"].values, by_parameter["droop"].values,
+                           rtol=1e-12, atol=0)
+
+
+def test_quotient_of_a_droop_that_takes_its_step_twice_halves_every_droop_table(monkeypatch):
+    sensitivities, segments = quotient_tables()
+    plain = characterise.quotient
+
+    def doubled(parameter, upper, lower, step):
+        return plain(parameter, upper, lower, 2 * step if parameter == "droop" else step)
+
+    monkeypatch.setattr(characterise, "quotient", doubled)
+    found_sensitivities, found_segments = quotient_tables()
+
+    for key, by_name in segments.items():
+        for name in DROOP_SEGMENTS:
+            for index, table in enumerate(by_name.get(name, [])):
+                found = found_segments[key][name][index].values
+                assert np.allclose(found, table.values / 2, rtol=1e-9, atol=1e-12), (key, name, index)
+        expected = sensitivities[key]["droop"].values / 2
+        assert np.allclose(found_sensitivities[key]["droop"].values, expected, rtol=1e-9, atol=1e-12), key
+        for shift in parametric.SHIFTS:
+            for index, table in enumerate(by_name[shift]):
+                assert np.allclose(found_segments[key][shift][index].values, table.values, rtol=1e-12, atol=0)
+
+
+# Sensitivities of an element's tables
+
+def deflected_run(slopes):
+    """A stand-in for run_element: planar sweeps, each deflection moving every current by slope x value.
+
+    A droop run at an own shift moves the currents by that shift's slope too.
+    Only runs with `ac` get a capacitance, which grows by 5 times the
+    deflection, so every charge quotient is 5 times the nominal charge.
+    """
+    asked = []
+
+    def fake_run(cell, prefix, element, corner, run_dir, deck_name, sweeps, charge_values, ac,
+                 deflected=characterise.NONE):
+        asked.append((dict(sweeps), deflected))
+        measured = {label: [sum(np.meshgrid(*axes_values, indexing="ij"))] * len(element.currents)
+                    for label, axes_values in sweeps.items()}
+        planar = sum(np.meshgrid(*[np.array(deflected.grid)] * element.rank, indexing="ij"))
+        own = "p_shift" if element.network == "up" else "n_shift"
+        capacitance = {}
+        if ac:
+            shape = (element.rank, element.rank) + (len(charge_values),) * element.rank
+            capacitance[""] = np.full(shape, 1e-15)
+        for run in deflected.runs:
+            moved = planar + run.value * slopes[run.parameter] + run.at * slopes.get(own, 0.0)
+            measured[run.label] = [moved] * len(element.currents)
+            if ac and run.ac:
+                capacitance[run.label] = np.full(capacitance[""].shape, 1e-15 * (1 + 5 * run.value))
+        return measured, capacitance
+
+    return fake_run, asked
+
+
+@pytest.mark.parametrize("current_step", [characterise.CURRENT_STEP, 0.5])
+def test_element_tables_measure_sensitivities(monkeypatch, tmp_path, current_step):
+    corner = kit.corner("hd", "tt")
+    up1 = case_elements("case_nor2", "A", {"B": 0})["up1"]
+    fake_run, asked = deflected_run({"p_shift": 3e-4, "droop": -2e-3})
+    monkeypatch.setattr(characterise, "run_element", fake_run)
+    monkeypatch.setattr(characterise, "CHARGE_STEP", 0.5)
+    monkeypatch.setattr(characterise, "CURRENT_STEP", current_step)
+    tables = characterise.element_tables("cell", "e0", up1, corner, tmp_path, "dc")
+
+    [(asked_sweeps, deflected)] = asked
+    charge_grid = axis(corner.vdd, 0.5)
+    # a current grid that is the charge grid is not swept twice
+    if current_step == 0.5:
+        assert list(asked_sweeps) == ["grid", "mid0", "mid1"]
+    else:
+        assert list(asked_sweeps) == ["grid", "mid0", "mid1", "sensitivity_grid"]
+        assert all(np.array_equal(values, charge_grid) for values in asked_sweeps["sensitivity_grid"])
+    assert np.array_equal(deflected.grid, charge_grid)
+    assert summary(deflected) == knot_runs("p_shift") + DROOP_RUNS + droop_runs()
+
+    assert set(tables.sensitivities) == {("I", "Y"), ("I", "pmid"), ("Q", "Y"), ("Q", "pmid")}
+    assert set(tables.segments) == {("I", "Y"), ("I", "pmid"), ("Q", "Y"), ("Q", "pmid")}
+    frame = np.round(corner.vdd - charge_grid[::-1], 9)
+    for net in ("Y", "pmid"):
+        found = tables.sensitivities[("I", net)]
+        assert np.allclose(found["p_shift"].values, 3e-4, rtol=1e-9, atol=0)
+        assert np.allclose(found["droop"].values, -2e-3, rtol=1e-9, atol=0)
+        assert np.array_equal(found["n_shift"].values, np.zeros(found["n_shift"].values.shape))
+        assert all(np.allclose(values, frame) for values in found["p_shift"].axes)
+        charge_change = tables.sensitivities[("Q", net)]["p_shift"].values
+        assert np.allclose(charge_change, 5 * tables.charges[net].values, rtol=1e-6, atol=1e-6)
+
+        # the currents and capacitances move linearly, so every segment of a kind takes one slope
+        by_name = tables.segments[("I", net)]
+        assert set(by_name) == {"n_shift", "p_shift", "droop", "droop_at_shift"}
+        assert len(by_name["p_shift"]) == len(by_name["n_shift"]) == 10
+        for table in by_name["p_shift"]:
+            assert np.allclose(table.values, 3e-4, rtol=1e-8, atol=0)
+            assert all(np.allclose(values, frame) for values in table.axes)
+        for table in by_name["n_shift"]:
+            assert np.array_equal(table.values, np.zeros(table.values.shape))
+        assert len(by_name["droop"]) == 3 and len(by_name["droop_at_shift"]) == 11
+        for table in by_name["droop"] + by_name["droop_at_shift"]:
+            assert np.allclose(table.values, -2e-3, rtol=1e-8, atol=0)
+            assert all(np.allclose(values, frame) for values in table.axes)
+        by_name = tables.segments[("Q", net)]
+        assert set(by_name) == {"n_shift", "p_shift", "droop"}
+        assert len(by_name["p_shift"]) == len(by_name["n_shift"]) == 6 and len(by_name["droop"]) == 3
+        for table in by_name["p_shift"] + by_name["droop"]:
+            assert np.allclose(table.values, 5 * tables.charges[net].values, rtol=1e-6, atol=1e-6)
+        for table in by_name["n_shift"]:
+            assert np.array_equal(table.values, np.zeros(table.values.shape))
+
+
+@pytest.mark.parametrize("rank", [1, 2, 3])
+def test_element_tables_difference_the_deflections_on_the_charge_grid(monkeypatch, tmp_path, rank):
+    corner = kit.corner("hd", "tt")
+    charge_grid = axis(corner.vdd, characterise.CHARGE_STEP)
+    run = characterise.Deflection("n_shift_p10", "n_shift", 0.01, (), ac=False)
+    monkeypatch.setattr(characterise, "deflections",
+                        lambda prefix, element, vdd: characterise.Deflected(runs=(run,)))
+    fake_run, asked = deflected_run({"n_shift": 1e-3})
+    monkeypatch.setattr(characterise, "run_element", fake_run)
+    handed = []
+
+    def fake_sensitivities(element, measured, capacitance, runs, grid, charge_values, vdd):
+        handed.append((measured, runs, grid, charge_values))
+        return {}, {}
+
+    monkeypatch.setattr(characterise, "sensitivity_tables", fake_sensitivities)
+    element = SimpleNamespace(name="dn0", network="dn", rank=rank, axes=["A", "n", "Y"][-rank:],
+                              currents=["Y"])
+    characterise.element_tables("cell", "e0", element, corner, tmp_path, "dc")
+
+    [(asked_sweeps, deflected)] = asked
+    [(measured, runs, grid, charge_values)] = handed
+    assert runs == (run,)
+    assert np.array_equal(deflected.grid, charge_grid)
+    assert np.array_equal(grid, charge_grid) and np.array_equal(charge_values, charge_grid)
+    assert measured["sensitivity_grid"][0].shape == (len(charge_grid),) * rank
+    assert measured["n_shift_p10"][0].shape == (len(charge_grid),) * rank
+    if rank == 3:
+        # the 3D current grid is the charge grid, so its own sweep is the nominal one
+        assert characterise.CURRENT_STEP_3D == characterise.CHARGE_STEP
+        assert "sensitivity_grid" not in asked_sweeps
+        assert measured["sensitivity_grid"] is measured["grid"]
+    else:
+        assert all(np.array_equal(values, charge_grid) for values in asked_sweeps["sensitivity_grid"])
+        assert len(measured["grid"][0]) != len(charge_grid)
+
+
+def test_element_tables_at_a_threshold_shift_take_no_sensitivities(monkeypatch, tmp_path):
+    dn0 = case_elements("case_nand2", "A", {"B": 1})["dn0"]
+    fake_run, asked = deflected_run({})
+    monkeypatch.setattr(characterise, "run_element", fake_run)
+    monkeypatch.setattr(characterise, "CHARGE_STEP", 0.5)
+    vector = parametric.Vector(n_shift=0.03)
+    tables = characterise.element_tables("cell", "e0", dn0, kit.corner("hd", "tt"), tmp_path, "dc",
+                                         shift=vector)
+
+    [(asked_sweeps, deflected)] = asked
+    assert list(asked_sweeps) == ["grid", "mid0", "mid1"]
+    assert deflected == replace(characterise.shifted("e0", dn0, vector), grid=deflected.grid)
+    assert tables.sensitivities == {} and tables.segments == {}
+
+
+def test_element_tables_without_sensitivities_deflect_nothing(monkeypatch, tmp_path):
+    dn0 = case_elements("case_nand2", "A", {"B": 1})["dn0"]
+    fake_run, asked = deflected_run({})
+    monkeypatch.setattr(characterise, "run_element", fake_run)
+    monkeypatch.setattr(characterise, "CHARGE_STEP", 0.5)
+    tables = characterise.element_tables("cell", "e0", dn0, kit.corner("hd", "tt"), tmp_path, "dc",
+                                         sensitivities=False)
+    assert replace(asked[0][1], grid=()) == characterise.NONE
+    assert tables.sensitivities == {} and tables.segments == {}
+
+
+def test_element_tables_refuse_a_droop_as_a_shift(tmp_path):
+    dn0 = case_elements("case_nand2", "A", {"B": 1})["dn0"]
+    with pytest.raises(CharacteriseError, match="droop"):
+        characterise.element_tables("cell", "e0", dn0, kit.corner("hd", "tt"), tmp_path, "dc",
+                                    shift=parametric.Vector(n_shift=0.01, droop=0.05))
+
+
+def test_characterise_cell_passes_sensitivities_and_shift_on(monkeypatch, tmp_path):
+    asked = []
+
+    def fake_tables(cell, prefix, element, corner, run_dir, name, sensitivities, shift):
+        asked.append((sensitivities, shift))
+        return characterise.ElementTables(element.name, element.network, list(element.axes), {}, {})
+
+    monkeypatch.setattr(characterise, "element_tables", fake_tables)
+    vector = parametric.Vector(p_shift=-0.02)
+    characterise.characterise_cell(nand3_arc_models(), kit.corner("hd", "tt"), tmp_path, sensitivities=False,
+                                   shift=vector)
+    assert asked and set(asked) == {(False, vector)}

@@ -358,8 +358,17 @@ def input_case(edge, window=None):
     return Case(Point(0.1, 0.01), edge, wave, 1.0, window)
 
 
+def steepest(wave):
+    times, levels = np.array(wave).T
+    return float(np.max(np.abs(np.diff(levels) / np.diff(times))))
+
+
+# a shift that moves the ramp's input by just under and just over the tolerance
+SHIFT_LIMIT = playback.INPUT_TOLERANCE / steepest(input_case("rise").wave)
+
+
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-@pytest.mark.parametrize("shift", [0.0, 0.999e-5, -0.999e-5])
+@pytest.mark.parametrize("shift", [0.0, 0.9 * SHIFT_LIMIT, -0.9 * SHIFT_LIMIT])
 def test_check_input_passes_the_own_edge(edge, shift):
     case = input_case(edge)
     times, vin = recorded(case.wave, case.stop, shift)
@@ -367,7 +376,7 @@ def test_check_input_passes_the_own_edge(edge, shift):
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-@pytest.mark.parametrize("shift", [1.001e-5, -1.001e-5, 0.01])
+@pytest.mark.parametrize("shift", [1.1 * SHIFT_LIMIT, -1.1 * SHIFT_LIMIT, 1e-5, 0.01])
 def test_check_input_raises_on_a_shifted_edge(edge, shift):
     case = input_case(edge)
     times, vin = recorded(case.wave, case.stop, shift)
@@ -382,6 +391,16 @@ def test_check_input_raises_on_a_flat_or_opposite_input():
         playback.check_input(case, times, np.zeros_like(vin), VDD)
     with pytest.raises(PlaybackError):
         playback.check_input(case, times, VDD - vin, VDD)
+    with pytest.raises(PlaybackError):
+        playback.check_input(case, [], [], VDD)
+
+
+def test_check_input_takes_an_edge_that_rests_on_mid_supply():
+    # a bump whose merged corners hold the input at exactly half the supply for 0.1 ps
+    wave = [(0.02, VDD), (0.1267166, VDD / 2), (0.1268195, VDD / 2), (0.2, 0.0)]
+    case = Case(Point(0.1, 0.01), "fall", wave, 1.0)
+    times, vin = recorded(wave, case.stop)
+    playback.check_input(case, times, vin, VDD)
 
 
 # Output crossings

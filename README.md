@@ -26,6 +26,10 @@ Every `hisens` command reports an error as one line on stderr that names the lib
 
 The sign-off bench (`python3 -m hisens.bench`, run by `signoff run` for every cell) plays each arc-state and edge at the smallest grid point, at twelve drawn cases (the kit's ramp, an exponential, a two-slope edge and a ramp with a noise bump, each into a capacitor, an RC pi and the input of a next cell) and at the slowest transition of the kit's range (each edge kind drawn, and four fixed shapes into the smallest load), against the transistor netlist. `python3 -m hisens.report` draws its shares as histograms under `build/reports/histograms/`.
 
+## Threshold shift and supply droop
+
+Every model also stores how its tables move with an n or p threshold shift (the BSIM4 `delvto` of every device of that polarity, added to the kit's own value; a positive shift is a larger threshold magnitude) and with a supply droop, within plus and minus 100 mV of shift and 0 to 15% droop. `hisens.parametric.at(csm, Vector(n_shift, p_shift, droop))` forms a cell's model at a vector (volts and a fraction of the supply), and refuses one outside that range. Two more benches run under `signoff run` for every cell: `python3 -m hisens.bench --parametric` plays 50 vectors drawn with a fixed seed against the transistors at the same shift and supply, one unseen case each, and `python3 -m hisens.bench --sensitivity` compares the model's delay change at plus and minus 20 mV of shift and at 15% droop with a transistor pair. `--parametric --every-arc` plays every arc-state and edge at each vector, twelve times the cases of the CI bench on mux2_1, and is run by hand. The design notes (Parametric model) explain the knots and the figures.
+
 ## Playing back your own edge and load
 
 `hisens playback` plays a built CSM on an input edge and a load of your own, and prints the delay and slew measured with the kit's thresholds and derate. The edge is a PWL file with one corner a line, time in seconds and then volts, where lines starting with `*` or `#` are comments. It must start within 10% of VDD of one rail and end within 10% of the other, in the direction that `--edge` gives for the input. The load is a subcircuit body between nodes `out` and `0`, which may hold resistor, capacitor and inductor lines, `.param` and `.model` only. The cell must be built first, for which `hisens build --lib hd --cells CELL --models-only` is enough. The two files in `tests/cases/` make an example:
