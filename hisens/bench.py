@@ -237,19 +237,25 @@ def run(lib, short, corner, header_path, netlist_path, out_dir, root=kit.ROOT):
     return rows, excursions, missing
 
 
+def worst_figures(rows, prefix=""):
+    """The worst delay and slew share of the rows, with that case's error in percent and ps."""
+    printed = {}
+    for name, short in (("delay", "delay"), ("transition", "slew")):
+        entry = worst(rows, name)
+        if entry is not None:
+            share, error, reference = entry
+            printed[f"{prefix}{short}_share"] = share
+            if reference != 0:
+                printed[f"{prefix}{short}_error_pct"] = 100 * abs(error) / abs(reference)
+            printed[f"{prefix}{short}_error_ps"] = 1000 * abs(error)
+    return printed
+
+
 def figures(rows, excursions, missing):
     """Worst shares over the unseen cases, at the smallest point, and per wave, load and stratum."""
     unseen = [row for row in rows if row["stratum"] != "grid"]
     small = [row for row in rows if row["stratum"] == "grid"]
-    printed = {}
-    for name, short in (("delay", "delay"), ("transition", "slew")):
-        entry = worst(unseen, name)
-        if entry is not None:
-            share, error, reference = entry
-            printed[f"{short}_share"] = share
-            if reference != 0:
-                printed[f"{short}_error_pct"] = 100 * abs(error) / abs(reference)
-            printed[f"{short}_error_ps"] = 1000 * abs(error)
+    printed = worst_figures(unseen)
     found = [entry for entry in (worst(small, "delay"), worst(small, "transition")) if entry is not None]
     if found:
         printed["small_load_share"] = max(entry[0] for entry in found)
@@ -410,15 +416,7 @@ def parametric_run(lib, short, corner, header_path, netlist_path, out_dir, root=
 
 
 def parametric_figures(rows, excursions, missing, failed):
-    printed = {}
-    for name, short in (("delay", "delay"), ("transition", "slew")):
-        entry = worst(rows, name)
-        if entry is not None:
-            share, error, reference = entry
-            printed[f"param_{short}_share"] = share
-            if reference != 0:
-                printed[f"param_{short}_error_pct"] = 100 * abs(error) / abs(reference)
-            printed[f"param_{short}_error_ps"] = 1000 * abs(error)
+    printed = worst_figures(rows, "param_")
     printed["param_excursions"] = excursions
     printed["param_missing_crossings"] = missing
     printed["param_failed_runs"] = failed

@@ -102,16 +102,23 @@ def bench_rows(lib, cells, signoff):
     return rows
 
 
-def bench_cost(cells, signoffs):
-    """The benches' own core-seconds against their budget line, or why they are not summed."""
+def core_seconds_of(signoffs, benches):
+    """Summed bench_core_seconds of (cell, bench name) pairs in every library, and the pairs without one."""
     spent, absent = 0.0, []
     for lib, signoff in signoffs.items():
-        for cell in cells:
-            value = signoff.get("figures", {}).get(f"spec.{cell}_bench_core_seconds")
+        figures = signoff.get("figures", {})
+        for cell, bench_name in benches:
+            value = figures.get(f"spec.{bench_name}_bench_core_seconds")
             if value is None:
-                absent.append(f"{lib} {cell}")
+                absent.append(f"{lib} {bench_name}")
             else:
                 spent += value
+    return spent, absent
+
+
+def bench_cost(cells, signoffs):
+    """The benches' own core-seconds against their budget line, or why they are not summed."""
+    spent, absent = core_seconds_of(signoffs, [(cell, cell) for cell in cells])
     if absent:
         return (f"The benches' core-seconds are not summed, because {', '.join(absent)} "
                 f"printed none.")
@@ -173,16 +180,8 @@ def library_comparison(cells, signoffs):
 
 def parametric_cost(cells, signoffs):
     """Core-seconds of the parametric and sensitivity benches against their line, or what is missing."""
-    spent, absent = 0.0, []
-    for lib, signoff in signoffs.items():
-        figures = signoff.get("figures", {})
-        for cell in cells:
-            for bench_kind in ("param", "sens"):
-                value = figures.get(parametric_key(cell, bench_kind, "bench_core_seconds"))
-                if value is None:
-                    absent.append(f"{lib} {cell}_{bench_kind}")
-                else:
-                    spent += value
+    spent, absent = core_seconds_of(signoffs, [(cell, f"{cell}_{bench_kind}") for cell in cells
+                                               for bench_kind in ("param", "sens")])
     if absent:
         return (f"The total core-seconds of the parametric and sensitivity benches is missing "
                 f"against their budget line of {PARAMETRIC_BUDGET:,}, because {', '.join(absent)} "
