@@ -723,7 +723,7 @@ its change from one linear sensitivity to knots by another (R9).
        ``signoff/pending`` (``hisens:parametric:every_arc``).
    * - R8-5
      - medium
-     - ``p_sign_flipped.patch`` did not apply to the reviewed tree, so the
+     - ``p_sign_flipped.patch`` did not apply to the tree of the fault hunt, so the
        fault could not be planted.
      - Both patches act in ``characterise.quotient``.
      - ``tests/test_faults.py`` dry-runs every ``[[fault]]`` patch, refusing

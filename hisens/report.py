@@ -285,29 +285,28 @@ def point_of_row(row, lib, where, parametric=False):
         raise ReportError(f"{where}: cell {point['cell']!r} is not a cell of {lib}")
     point["cell"] = cell
 
-    for name in POINT_NUMBERS:
+    def number(name):
         text = point[name]
-        if text == "" and name in CROSSING_COLUMNS:
-            point[name] = None
-            continue
         try:
             value = float(text)
         except ValueError:
             value = math.nan
         if not math.isfinite(value):
             raise ReportError(f"{where}: {name} {text!r} is not a number")
+        return value
+
+    for name in POINT_NUMBERS:
+        if point[name] == "" and name in CROSSING_COLUMNS:
+            point[name] = None
+            continue
+        value = number(name)
         if name.endswith("_share") and value < 0:
-            raise ReportError(f"{where}: {name} {text} is negative")
+            raise ReportError(f"{where}: {name} {point[name]} is negative")
         point[name] = value
 
     for name in VECTOR_COLUMNS if parametric else ():
         text = point[name]
-        try:
-            value = float(text)
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise ReportError(f"{where}: {name} {text!r} is not a number")
+        value = number(name)
         low, high = VECTOR_RANGES[name]
         if not low <= value <= high:
             raise ReportError(f"{where}: {name} {text} is outside the model's range {low:g} to {high:g}")
