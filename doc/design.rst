@@ -770,6 +770,27 @@ Figure                                         Meaning                          
                                                per mV of shift or % of droop
 =============================================  ==============================================  =====
 
+Played with ``--every-arc`` on the working tree of commit ea942a9, outside
+the repository, the 50 vectors gave these worst shares, every arc-state and
+edge of both libraries inside the bound of 2:
+
+=====  =======  ===========  ===========  ============
+Lib    Cell     Delay share  Slew share   Core-seconds
+=====  =======  ===========  ===========  ============
+hd     inv_8    0.33         0.66         39
+hd     buf_8    1.25         0.38         60
+hd     nand3_1  0.87         0.46         120
+hd     a21oi_2  1.95         0.81         194
+hd     xor2_1   0.49         0.72         663
+hd     mux2_1   0.38         0.85         426
+hdll   inv_8    0.32         0.98         23
+hdll   buf_8    0.10         0.20         37
+hdll   nand3_1  0.52         0.37         120
+hdll   a21oi_2  0.65         0.76         169
+hdll   xor2_1   0.35         0.68         666
+hdll   mux2_1   0.44         0.78         424
+=====  =======  ===========  ===========  ============
+
 A change of the wrong sign is more than 100% off, so the sensitivity row
 catches a flipped sign. Both planted faults act in ``characterise.quotient``,
 the one function that forms every difference quotient: the flipped p sign
