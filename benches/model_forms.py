@@ -216,7 +216,8 @@ def study_cell(lib, short):
             continue
         spent = build.child_seconds()
         try:
-            path = build.build_models(lib, short, corner, root=FORMS_ROOT / form, form=form)
+            # a whole-cell element holds both networks, whose parameters do not add
+            path = build.build_models(lib, short, corner, root=FORMS_ROOT / form, form=form, sensitivities=False)
             csms[form] = model.load(path)
             entry["forms"][form] = {"core_seconds": build.child_seconds() - spent,
                                     "least_capacitance_ff": least_capacitance(csms[form]),

@@ -644,7 +644,10 @@ Deflected tables
 Every element's deck, after its nominal sweeps, sweeps its currents again on
 the 100 mV charge grid at each knot of its own polarity (plus and minus 10,
 25, 50, 75 and 100 mV), and its capacitances at plus and minus 10, 50 and
-100 mV, all in the same ngspice process. A droop is taken the same way at 5,
+100 mV, all in the same ngspice process. A 3D element sweeps its capacitances
+at plus and minus 10 mV alone, because each of its AC runs costs about 9 s,
+and its charges stay linear; xor2_1 played 397 of 400 cases with linear
+charges and no ngspice stop (R9-2). A droop is taken the same way at 5,
 10 and 15%, currents and capacitances, and at 15% once more at every current
 knot of the element's own shift. A
 pull-down element droops by lowering VPWR to 0.85 VDD, which moves its held
@@ -658,7 +661,9 @@ bias sources stay on once ``hertz`` is set.
 From these runs each table stores:
 
 * a sensitivity per parameter: the central difference of the 10 mV pair for
-  a shift, the one-sided difference over the whole 15% for droop;
+  a shift, taken as the mean of the two slopes beside zero so that it comes
+  from the very quotients the model plays, and the one-sided difference over
+  the whole 15% for droop;
 * for each shift, the slope between every two neighbouring knots (current
   tables on the 11 current knots, charge tables on the 7 charge knots), and
   for droop the slopes between 0, 5, 10 and 15%;
@@ -667,7 +672,9 @@ From these runs each table stores:
 
 Charge sensitivities and slopes are integrals of the capacitance differences,
 which is the same as differencing the integrated charges because the
-integration is linear. A table over 30,000 points takes every other point of
+integration is linear. Every slope is formed by ``characterise.quotient``, and
+a parameter that has runs but misses one of its knots is an error rather
+than a zero table. A table over 30,000 points takes every other point of
 each axis, which puts a 3D element's sensitivities on 200 mV.
 
 A model at a vector is formed in numpy, one table per element and vector

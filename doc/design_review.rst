@@ -755,3 +755,67 @@ its change from one linear sensitivity to knots by another (R9).
      - A test comment said the own ``delvto`` was kept at six digits.
      - Comment and read-back tolerance corrected.
      - ``tests/test_delvto.py``.
+   * - R9-1
+     - high
+     - With the droop linear at zero shift, hd nand3_1 B_A1_C1 rise (0.922 ns,
+       0.68 fF) at n -82.6 mV, p +33.3 mV and 6.65% droop missed by share
+       2.15 even with every knot table exact, against 0.27 at the shift
+       alone and 0.37 at the droop alone: the held-on A nfet meets both.
+     - Droop on knots 5% apart, and the full droop taken again at every
+       current knot of the element's own shift.
+     - ``tests/test_parametric.py`` and ``tests/test_characterise.py`` (the
+       droop at every knot and its forming); the parametric bench in CI. The
+       reviewer's emulation gave 0.56 with this form and exact knot tables.
+   * - R9-2
+     - high
+     - Charges linear from the 10 mV pair stopped 11 of 300 nand3_1
+       playbacks with a timestep too small.
+     - Charge knots at 10, 50 and 100 mV for rank 1 and 2 elements; a 3D
+       element keeps linear charges, which xor2_1 played without a stop.
+     - The parametric bench's ``param_failed_runs`` (bound 0) on every cell
+       in CI.
+   * - R9-3
+     - high
+     - Slopes stored on the 100 mV grid are exact only at its points: hd
+       inv_8 at n +100 mV is 27% off the local current where the stage
+       switches (3.66 uA formed, 8.07 uA characterised), and a held nfet of
+       nand3_1 reads a current against its vds.
+     - None yet. The parametric rows take the class bound of 2 with this as
+       their measured reason. Sweeping the knots at 40 mV along gate axes
+       alone (about 2.5 times a 100 mV sweep) gave hd inv_8 0.23 and 0.30
+       against 0.33 and 0.67 in the reviewer's emulation.
+     - ``tests/built/test_parametric_ends.py`` lists the range-end cases over
+       the interpolation share; the design notes (Parametric model) give the
+       worst shares with every arc-state and edge.
+   * - R9-4
+     - medium
+     - The stored central difference was not played, so a sign flip placed in
+       it alone (2.74%) or a step scaled at its definition (every
+       sensitivity silently zero, 1.24% and 3.10%) passed the sensitivity
+       row.
+     - The central difference is the mean of the two slopes beside zero; the
+       inner knots come from the step; knots must rise through zero; a
+       parameter with runs but a missing knot is an error.
+     - ``tests/test_characterise.py`` (a missing knot fails; the central
+       difference from the slopes); the two faults in ``quotient``.
+   * - R9-5
+     - medium
+     - Characterisation with the knots cost about twice today's, about 1,600
+       core-seconds for both libraries against the line of 1,500.
+     - 3D elements sweep capacitance at the step pair alone (about 37 s an
+       element). Their knots are still swept on the full 100 mV grid and
+       thinned afterwards.
+     - The build step's core-seconds in the CI log, and
+       ``hisens:budget:characterisation_line`` while it is over.
+   * - R9-6
+     - low
+     - A whole-cell element holds both networks, where the parameters do
+       not add (hd buf_8: the n and p cross term is 28% of peak).
+     - ``parametric.at`` refuses such an element away from nominal, and the
+       model-forms study builds without sensitivities.
+     - ``tests/test_parametric.py``.
+   * - R9-7
+     - low
+     - A store without segment tables played silently in the linear form.
+     - ``parametric.stored_ranges`` refuses a record without knots.
+     - ``tests/test_parametric.py``.

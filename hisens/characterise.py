@@ -406,8 +406,10 @@ def deflections(prefix, element, vdd):
             if knot == 0.0:
                 continue
             vector = parametric.Vector(**{name: knot})
-            # only the charge knots sweep capacitance, which costs a 3D element 8 s a run
-            ac = any(abs(knot - other) < 1e-12 for other in parametric.KNOTS["Q"])
+            # only the charge knots sweep capacitance, and a 3D element, where an AC sweep costs
+            # 9 s, only the step pair
+            knots = parametric.KNOTS["Q"] if element.rank < 3 else parametric.PAIR_KNOTS
+            ac = any(abs(knot - other) < 1e-12 for other in knots)
             found.append(Deflection(f"{name}_{parametric.label(knot)}", name, knot, lines(vector), ac=ac))
     if node in names.values():
         for knot in parametric.DROOP_KNOTS[1:]:
@@ -590,14 +592,16 @@ def quotient(parameter, upper, lower, step):
 def sensitivity_tables(element, measured, capacitance, runs, grid, charge_grid, vdd):
     """Sensitivities and segments of every current and charge table, in the table frame.
 
-    Sensitivities: threshold shifts are central differences of the plus and
-    minus 10 mV runs, droop a one-sided difference from nominal over the whole
-    step, and a parameter with no run has a sensitivity of zero. Segments: a
-    table's slopes between neighbouring knots of each threshold shift, and
-    for a current table with a droop rail its droop sensitivity at every
-    knot of its own shift. The integration is linear, so a charge
-    sensitivity or slope is the integral of the capacitance difference.
-    Returns (sensitivities, segments).
+    Segments: a table's slopes between neighbouring knots of each threshold
+    shift and of droop (a 3D element's charges have none), and for a current
+    table with a droop rail its droop sensitivity at every knot of its own
+    shift. Sensitivities: a shift's is the central difference of the step
+    pair, the mean of the two slopes beside zero, so it comes from the same
+    quotients the model plays; droop's is the one-sided difference over the
+    whole step. A parameter with no run at all has zero tables, and one with
+    runs but a missing knot is an error. Every slope is formed by `quotient`.
+    The integration is linear, so a charge sensitivity or slope is the
+    integral of the capacitance difference. Returns (sensitivities, segments).
     """
     if not runs:
         return {}, {}
@@ -610,34 +614,40 @@ def sensitivity_tables(element, measured, capacitance, runs, grid, charge_grid, 
     def label_of(parameter, value):
         return "" if value == 0.0 else by_value.get((parameter, round(value, 9)))
 
-    def difference(parameter, values_of):
-        step = parametric.STEPS[parameter]
-        upper, lower = (step, -step) if parametric.DIFFERENCES[parameter] == "central" else (step, 0.0)
-        if label_of(parameter, upper) is None or label_of(parameter, lower) is None:
-            return None
-        return quotient(parameter, values_of(label_of(parameter, upper)), values_of(label_of(parameter, lower)),
-                        upper - lower)
+    def has_runs(parameter):
+        return any(key[0] == parameter for key in by_value)
+
+    def run_label(parameter, value):
+        label = label_of(parameter, value)
+        if label is None:
+            raise CharacteriseError(f"{element.name}: {parameter} has runs but none at {value:g}")
+        return label
 
     def slopes(parameter, values_of, knots):
-        """Slope of each segment between knots, or None where a knot has no run."""
-        found = []
-        for lower, upper in parametric.segments_of(knots):
-            ends = label_of(parameter, upper), label_of(parameter, lower)
-            if None in ends:
-                return None
-            found.append(quotient(parameter, values_of(ends[0]), values_of(ends[1]), upper - lower))
-        return found
+        """Slope of each segment between knots; None for a parameter with no run at all."""
+        if not has_runs(parameter):
+            return None
+        return [quotient(parameter, values_of(run_label(parameter, upper)), values_of(run_label(parameter, lower)),
+                         upper - lower)
+                for lower, upper in parametric.segments_of(knots)]
 
+    def central(found, knots):
+        """The central difference of the step pair: the mean of the two slopes beside zero."""
+        zero = list(knots).index(0.0)
+        return 0.5 * (found[zero - 1] + found[zero])
+
+    droop_knots = (0.0, parametric.STEPS["droop"])
+    charge_knots = parametric.KNOTS["Q"] if rank < 3 else parametric.PAIR_KNOTS
     arrays = {}
     for k, net in enumerate(element.currents):
         current = lambda label: measured[label or "sensitivity_grid"][k]  # noqa: E731
-        for parameter in parametric.PARAMETERS:
-            found = difference(parameter, current)
-            arrays[("I", net, parameter)] = np.zeros(shape) if found is None else found
         for parameter in parametric.SHIFTS:
             found = slopes(parameter, current, parametric.KNOTS["I"])
+            arrays[("I", net, parameter)] = np.zeros(shape) if found is None else central(found, parametric.KNOTS["I"])
             for index in range(len(parametric.KNOTS["I"]) - 1):
                 arrays[("sI", net, parameter, index)] = np.zeros(shape) if found is None else found[index]
+        found = slopes("droop", current, droop_knots)
+        arrays[("I", net, "droop")] = np.zeros(shape) if found is None else found[0]
         found = slopes("droop", current, parametric.DROOP_KNOTS)
         if found is not None:
             for index, slope in enumerate(found):
@@ -649,7 +659,7 @@ def sensitivity_tables(element, measured, capacitance, runs, grid, charge_grid, 
                 if knot == 0.0:
                     found = arrays[("I", net, "droop")]
                 else:
-                    found = quotient("droop", current(droop_at[round(knot, 9)]), current(label_of(own, knot)),
+                    found = quotient("droop", current(droop_at[round(knot, 9)]), current(run_label(own, knot)),
                                      step)
                 arrays[("dI", net, "droop_at_shift", index)] = found
 
@@ -658,16 +668,21 @@ def sensitivity_tables(element, measured, capacitance, runs, grid, charge_grid, 
                 else element_charges(element, matrix, charge_grid, vdd))
 
     capacitance_of = lambda label: capacitance[label]  # noqa: E731
-    for parameter in parametric.PARAMETERS:
-        charges = integrated(difference(parameter, capacitance_of))
+    for parameter in parametric.SHIFTS:
+        found = slopes(parameter, capacitance_of, charge_knots)
+        charges = integrated(None if found is None else central(found, charge_knots))
         for net in element.axes:
             arrays[("Q", net, parameter)] = charges[net]
-    for parameter in parametric.SHIFTS:
-        found = slopes(parameter, capacitance_of, parametric.KNOTS["Q"])
-        for index in range(len(parametric.KNOTS["Q"]) - 1):
-            charges = integrated(None if found is None else found[index])
-            for net in element.axes:
-                arrays[("sQ", net, parameter, index)] = charges[net]
+        # a 3D element's charges stay linear, on the step pair
+        if rank < 3:
+            for index in range(len(charge_knots) - 1):
+                charges = integrated(None if found is None else found[index])
+                for net in element.axes:
+                    arrays[("sQ", net, parameter, index)] = charges[net]
+    found = slopes("droop", capacitance_of, droop_knots)
+    charges = integrated(None if found is None else found[0])
+    for net in element.axes:
+        arrays[("Q", net, "droop")] = charges[net]
     found = slopes("droop", capacitance_of, parametric.DROOP_KNOTS)
     for index, slope in enumerate(found or []):
         charges = integrated(slope)

@@ -23,16 +23,23 @@ from . import characterise
 PARAMETERS = ("n_shift", "p_shift", "droop")
 
 # finite-difference steps: central for the shifts, one-sided over the whole range for droop
-STEPS = {"n_shift": 0.010, "p_shift": 0.010, "droop": 0.15}
+SHIFT_STEP = 0.010
+STEPS = {"n_shift": SHIFT_STEP, "p_shift": SHIFT_STEP, "droop": 0.15}
 RANGES = {"n_shift": (-0.100, 0.100), "p_shift": (-0.100, 0.100), "droop": (0.0, 0.15)}
 UNITS = {"n_shift": "V", "p_shift": "V", "droop": "fraction of vdd"}
 DIFFERENCES = {"n_shift": "central", "p_shift": "central", "droop": "one-sided"}
 
 # knots of the piecewise-linear threshold sensitivity of current and of charge
-# tables; the plus and minus 10 mV pair is also the central difference
-KNOTS = {"I": (-0.100, -0.075, -0.050, -0.025, -0.010, 0.0, 0.010, 0.025, 0.050, 0.075, 0.100),
-         "Q": (-0.100, -0.050, -0.010, 0.0, 0.010, 0.050, 0.100)}
+# tables; the step pair beside zero also gives the central difference
+KNOTS = {"I": (-0.100, -0.075, -0.050, -0.025, -SHIFT_STEP, 0.0, SHIFT_STEP, 0.025, 0.050, 0.075, 0.100),
+         "Q": (-0.100, -0.050, -SHIFT_STEP, 0.0, SHIFT_STEP, 0.050, 0.100)}
+# a 3D element sweeps its capacitance at the step pair alone, so its charges stay linear
+PAIR_KNOTS = (-SHIFT_STEP, 0.0, SHIFT_STEP)
 SHIFTS = ("n_shift", "p_shift")
+
+for _knots in (*KNOTS.values(), PAIR_KNOTS):
+    if list(_knots) != sorted(set(_knots)) or 0.0 not in _knots:
+        raise ValueError(f"threshold-shift knots {_knots} must rise through zero")
 # knots of the piecewise-linear droop, 5% apart
 DROOP_KNOTS = (0.0, 0.05, 0.10, 0.15)
 
@@ -121,6 +128,8 @@ def stored_ranges(meta):
     for name, (low, high) in ranges.items():
         if not (math.isfinite(low) and math.isfinite(high) and low <= high):
             raise ParameterError(f"the model's parameter record is broken: {name} ranges from {low} to {high}")
+    if any("current_knots" not in record[name] for name in SHIFTS) or "knots" not in record["droop"]:
+        raise ParameterError("the model stores no knots, so its sensitivities are linear; rebuild it with this version")
     return ranges
 
 
@@ -338,6 +347,10 @@ def at(csm, vector, tables=True):
     vector lies outside the range the model stores.
     """
     check(vector, stored_ranges(csm.meta))
+    whole = [element["name"] for element in csm.elements if element.get("whole")]
+    if whole and not vector.is_nominal():
+        raise ParameterError(f"{csm.cell} {csm.key}: element {whole[0]} holds both networks, whose parameters "
+                             f"do not add")
     if vector.is_nominal() and tables:
         return csm
     scale = 1.0 - vector.droop

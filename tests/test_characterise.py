@@ -1683,3 +1683,59 @@ def test_characterise_cell_passes_sensitivities_and_shift_on(monkeypatch, tmp_pa
     characterise.characterise_cell(nand3_arc_models(), kit.corner("hd", "tt"), tmp_path, sensitivities=False,
                                    shift=vector)
     assert asked and set(asked) == {(False, vector)}
+
+
+# A missing knot, and a 3D element's charges
+
+def test_sensitivity_tables_refuse_a_shift_with_runs_but_a_missing_knot():
+    element = SimpleNamespace(name="dn0", network="dn", rank=2, axes=["Y", "pmid"], currents=["Y", "pmid"])
+    measured, capacitance, runs = measured_runs(("n_shift",))
+    kept = tuple(run for run in runs if run.value != 0.05)
+    assert len(kept) == len(runs) - 1
+    with pytest.raises(CharacteriseError, match="n_shift has runs but none at 0.05"):
+        characterise.sensitivity_tables(element, measured, capacitance, kept, CHARGE_GRID, CHARGE_GRID,
+                                        VDD_SENSITIVITY)
+
+
+def test_sensitivity_tables_of_a_3d_element_keep_its_charges_linear(monkeypatch):
+    # a 3D element has capacitances at the step pair alone
+    element = SimpleNamespace(network="dn", rank=3, axes=["A", "Y", "n1"], currents=["Y", "n1"])
+    grid = np.round(np.arange(-0.2, 0.21, 0.1), 9)
+    mesh = np.meshgrid(grid, grid, grid, indexing="ij")
+
+    def sweep(scale):
+        return [scale * (1.0 + mesh[0] + 2 * mesh[1] - mesh[2]), scale * (3.0 - mesh[0] + mesh[2])]
+
+    measured = {"grid": sweep(1.0), "sensitivity_grid": sweep(1.0)}
+    capacitance = {"": np.full((3, 3) + (len(grid),) * 3, 1e-15)}
+    runs = []
+    for knot in parametric.KNOTS["I"]:
+        if knot == 0.0:
+            continue
+        label = f"n_shift_{parametric.label(knot)}"
+        measured[label] = sweep(1.0 - 4.0 * knot)
+        pair = abs(abs(knot) - parametric.SHIFT_STEP) < 1e-12
+        if pair:
+            capacitance[label] = np.full((3, 3) + (len(grid),) * 3, (1.0 + knot) * 1e-15)
+        runs.append(characterise.Deflection(label, "n_shift", knot, (), ac=pair))
+    monkeypatch.setattr(characterise, "MARGIN", 0.2)
+
+    sensitivities, segments = characterise.sensitivity_tables(element, measured, capacitance, tuple(runs), grid,
+                                                              grid, 1.8)
+
+    assert "n_shift" in segments[("I", "Y")] and len(segments[("I", "Y")]["n_shift"]) == 10
+    assert ("Q", "Y") not in segments and ("Q", "n1") not in segments
+    # the charge sensitivity is the central difference of the pair: C grows by 1 fF/V a volt of shift
+    slope = np.diff(sensitivities[("Q", "Y")]["n_shift"].values, axis=1)
+    assert np.allclose(slope, 0.1, rtol=1e-6, atol=1e-9)
+
+
+def test_deflections_of_a_3d_element_sweep_capacitance_at_the_step_pair_alone():
+    element = SimpleNamespace(name="up1", network="up", rank=3, axes=["A", "Y", "n1"], currents=["Y", "n1"],
+                              held={}, devices=[SimpleNamespace(name="X8", model="sky130_fd_pr__pfet_01v8_hvt",
+                                                                polarity="p", terminals=("Y", "A", "n1", "VPB"))],
+                              nets=["Y", "A", "n1", "VPB"], whole=False)
+    deflected = characterise.deflections("e0", element, 1.8)
+    swept = sorted(run.value for run in deflected.runs if run.ac and run.parameter == "p_shift")
+    assert swept == [-parametric.SHIFT_STEP, parametric.SHIFT_STEP]
+    assert len([run for run in deflected.runs if run.parameter == "p_shift"]) == 10

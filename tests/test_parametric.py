@@ -3,6 +3,7 @@
 import json
 import math
 from dataclasses import asdict, replace
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -1129,3 +1130,25 @@ def test_read_vectors_takes_a_byte_order_mark(tmp_path):
     path = tmp_path / "vectors.csv"
     path.write_bytes("\ufeffn_shift_mv,p_shift_mv,droop_pct\n10,-20,5\n".encode("utf-8"))
     assert parametric.read_vectors(path) == [parametric.Vector(0.01, -0.02, 0.05)]
+
+
+# Models the knots cannot serve
+
+def test_a_model_without_knots_is_refused():
+    record = parametric.parameter_record()
+    for name in parametric.SHIFTS:
+        del record[name]["current_knots"]
+    with pytest.raises(parametric.ParameterError, match="no knots"):
+        parametric.stored_ranges({"parameters": record})
+    record = parametric.parameter_record()
+    del record["droop"]["knots"]
+    with pytest.raises(parametric.ParameterError, match="no knots"):
+        parametric.stored_ranges({"parameters": record})
+
+
+def test_a_whole_cell_element_is_refused_away_from_nominal():
+    csm = SimpleNamespace(cell="sky130_fd_sc_hd__buf_8", key="A", meta={"parameters": parametric.parameter_record()},
+                          elements=[{"name": "dn0", "whole": True}])
+    assert parametric.at(csm, parametric.NOMINAL) is csm
+    with pytest.raises(parametric.ParameterError, match="both networks"):
+        parametric.at(csm, parametric.Vector(n_shift=0.02))
