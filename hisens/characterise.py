@@ -374,7 +374,7 @@ class Deflected:
     paths: tuple = ()
     restore: tuple = ()
     base: tuple = ()
-    # the axis of every deflected DC sweep, the charge grid
+    # the axis of every deflected DC sweep: the charge grid, every other point of it for 3D
     grid: tuple = ()
 
 
@@ -523,16 +523,20 @@ def element_tables(cell, prefix, element, corner, run_dir, name, sensitivities=T
     if rank >= 2:
         for along in range(rank):
             sweeps[f"mid{along}"] = [mids if k == along else grid for k in range(rank)]
-    # deflected currents are swept on the charge grid, and so is the nominal they are differenced
-    # against; a 40 mV grid cost 2.6 times the characterisation of inv_8 and nand3_1
-    deflected = replace(deflected, grid=tuple(charge_grid))
+    # Deflected currents are swept on the charge grid, and so is the nominal they are differenced
+    # against; a 40 mV grid cost 2.6 times the characterisation of inv_8 and nand3_1. A 3D
+    # element's go straight to every other point, where its tables are thinned to anyway, and
+    # its nominal is the grid sweep at those points.
+    keep = list(range(0, len(charge_grid), 2)) if rank == 3 else list(range(len(charge_grid)))
+    sensitivity_grid = charge_grid[keep]
+    deflected = replace(deflected, grid=tuple(sensitivity_grid))
     same_grid = len(grid) == len(charge_grid) and np.allclose(grid, charge_grid)
     if deflected.runs and not same_grid:
-        sweeps["sensitivity_grid"] = [charge_grid] * rank
+        sweeps["sensitivity_grid"] = [sensitivity_grid] * rank
     measured, capacitance = run_element(cell, prefix, element, corner, run_dir, f"{name}_{prefix}", sweeps,
                                         charge_grid, ac=True, deflected=deflected)
     if deflected.runs and same_grid:
-        measured["sensitivity_grid"] = measured["grid"]
+        measured["sensitivity_grid"] = [values[np.ix_(*[keep] * rank)] for values in measured["grid"]]
     # the refinement's own decks take the same shift, none of the deflections
     base = replace(deflected, runs=(), restore=())
 
@@ -556,7 +560,7 @@ def element_tables(cell, prefix, element, corner, run_dir, name, sensitivities=T
     charges_abs = element_charges(element, capacitance[""], charge_grid, vdd)
     axes, currents = to_table_frame(element, axes_abs, currents_abs, vdd)
     charge_axes, charges = to_table_frame(element, [charge_grid] * rank, charges_abs, vdd)
-    sensitivities, segments = sensitivity_tables(element, measured, capacitance, deflected.runs, charge_grid,
+    sensitivities, segments = sensitivity_tables(element, measured, capacitance, deflected.runs, sensitivity_grid,
                                                  charge_grid, vdd)
     return ElementTables(element.name, element.network, list(element.axes),
                          {net: Table(axes, currents[net]) for net in element.currents},

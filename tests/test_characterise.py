@@ -1624,15 +1624,17 @@ def test_element_tables_difference_the_deflections_on_the_charge_grid(monkeypatc
     [(asked_sweeps, deflected)] = asked
     [(measured, runs, grid, charge_values)] = handed
     assert runs == (run,)
-    assert np.array_equal(deflected.grid, charge_grid)
-    assert np.array_equal(grid, charge_grid) and np.array_equal(charge_values, charge_grid)
-    assert measured["sensitivity_grid"][0].shape == (len(charge_grid),) * rank
-    assert measured["n_shift_p10"][0].shape == (len(charge_grid),) * rank
+    # a 3D element's deflections go to every other point of the charge grid
+    swept = charge_grid[::2] if rank == 3 else charge_grid
+    assert np.array_equal(deflected.grid, swept)
+    assert np.array_equal(grid, swept) and np.array_equal(charge_values, charge_grid)
+    assert measured["sensitivity_grid"][0].shape == (len(swept),) * rank
+    assert measured["n_shift_p10"][0].shape == (len(swept),) * rank
     if rank == 3:
-        # the 3D current grid is the charge grid, so its own sweep is the nominal one
+        # the 3D current grid is the charge grid, so its own sweep gives the nominal at those points
         assert characterise.CURRENT_STEP_3D == characterise.CHARGE_STEP
         assert "sensitivity_grid" not in asked_sweeps
-        assert measured["sensitivity_grid"] is measured["grid"]
+        assert np.array_equal(measured["sensitivity_grid"][0], measured["grid"][0][::2, ::2, ::2])
     else:
         assert all(np.array_equal(values, charge_grid) for values in asked_sweeps["sensitivity_grid"])
         assert len(measured["grid"][0]) != len(charge_grid)
