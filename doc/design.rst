@@ -258,6 +258,15 @@ to 5e-6. These figures come from runs made outside the repository on hd and
 hdll inv_8 and nand3_1 at tt, against the models of commit 6d7cb97, while the
 element decks were built.
 
+A pull-up element with a held-low gate puts that gate on its own 0 V node
+(``vlow``, for the droop), and the extra node reorders the deck's matrix. At
+vds = 0 that flips BSIM4's choice of source (above), so the charge tables of
+those elements moved by up to 0.7% of their span, and the bench's worst delay
+share of hd a21oi_2 went from 0.69 at commit a0d7eae to 0.85 in the run of
+commit ed9beeb (hdll a21oi_2 from 0.57 to 0.59). No pull-down element and no
+current table moved by more than 1e-6 of its span, and every committed
+Liberty sample held to its rebuilt copy within 1% or 0.5 ps.
+
 Our decks load only the ``.param`` lines and the continuous MOSFET models of
 the kit's model library section (``kit.model_section``), in 0.15 s instead of
 the 9 to 10 s that the whole section takes with its legacy discrete models
@@ -811,32 +820,36 @@ Budget
 CI must end within an hour on two cores, and each step prints its
 core-seconds against its line of the architecture's budget (Hisens
 architecture, Budgets). The figures below come from ``.ci/run`` on a clean
-clone of commit a0d7eae, pinned to two cores while table-size runs used
-others, which built all six cells of both libraries at tt and ended in 21
-minutes (report *Build and sign-off at tt*). The earlier run of commit
-d132b82, before the playback off the grid, the wider tables and the stress
-cases, took 824 core-seconds.
+clone of commit ed9beeb, pinned to two cores with nothing else running on the
+machine, which built all six cells of both libraries at tt with their
+sensitivities and ended in about 41 minutes (report *Build and sign-off at
+tt*). The run of commit a0d7eae, before the parametric model, took 2,275
+core-seconds in 21 minutes.
 
 =====================================================  ==============  =====================
 CI step                                                Line (core-s)   Measured (core-s)
 =====================================================  ==============  =====================
-characterisation, six cells, both libraries            1,500           422
-Liberty (four cells replayed, two refined)             800             1,116
-unit tests                                             200             25
-built tests                                            inside total    75
-playback benches of both libraries                     900             452
-sign-off of both libraries (benches, checks, faults)   3,500           636
-total                                                  6,000           2,275 (about 21 minutes)
+characterisation with sensitivities, both libraries    1,500           1,038
+Liberty (four cells replayed, two refined)             800             1,552
+unit tests                                             200             52
+built tests                                            inside total    215
+nominal benches of both libraries                      900             616
+parametric and sensitivity benches                     1,300           604
+sign-off of both libraries (benches, checks, faults)   3,500           1,505
+total                                                  6,000           4,365 (about 41 minutes)
 =====================================================  ==============  =====================
 
-The Liberty step is over its line by 316 core-seconds. Its playbacks parse
-every table file at the start of each transient (What a point costs), and
-the tables grew with the 0.8 V margin and the gate planes: the same step
-took 535 core-seconds at commit d132b82. xor2_1 takes 553 of the 1,116,
-because its 3D tables make a point of playback about ten times dearer than
-a 2D cell's. The build step as a whole (1,539) stays inside the 2,300 of
-its two lines. The parametric bench, the droop corner and ss and ff are not
-built, so their lines are not spent yet.
+The sensitivities took characterisation from 514 core-seconds to 1,038:
+the same twelve models built without them, three at a time on a machine
+shared with other runs, took 514 (xor2_1 110 and 108, mux2_1 64 and 63,
+a21oi_2 57 and 32). The Liberty step is over its line and stands on
+``signoff/pending``. Its playbacks parse every table file at the start of
+each transient (What a point costs), and the pool runs more workers than the
+two cores: the same step took 1,116 core-seconds at commit a0d7eae. The
+build step as a whole (2,593) is over the 2,300 of its two lines by the
+Liberty step's excess. The 50 vectors with every arc-state and edge would add
+about 2,940 core-seconds, so CI plays one case per vector and cell. The droop
+corner and ss and ff are not built, so their lines are not spent yet.
 
 The 3D line, measured on xor2_1, whose NOR-gated pfet and the B transistors
 beside dead ends in arc B are the only 3D elements of the six cells (mux2_1 S

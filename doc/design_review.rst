@@ -803,10 +803,11 @@ its change from one linear sensitivity to knots by another (R9).
      - Characterisation with the knots cost about twice today's, about 1,600
        core-seconds for both libraries against the line of 1,500.
      - 3D elements sweep capacitance at the step pair alone (about 37 s an
-       element). Their knots are still swept on the full 100 mV grid and
-       thinned afterwards.
-     - The build step's core-seconds in the CI log, and
-       ``hisens:budget:characterisation_line`` while it is over.
+       element), and their deflected currents on every other point of the
+       charge grid, where their tables are thinned to.
+     - The build step's core-seconds in the CI log: characterisation took
+       1,038 core-seconds in the two-core run of commit ed9beeb, against
+       514 without sensitivities.
    * - R9-6
      - low
      - A whole-cell element holds both networks, where the parameters do
