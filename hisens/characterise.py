@@ -366,6 +366,11 @@ class Deflection:
     at: float = 0.0
 
 
+def device_paths(prefix, element):
+    """The BSIM4 instance of every device of the element as its deck names it."""
+    return [parametric.device_path(f"{device.name}_{prefix}", device.model) for device in element.devices]
+
+
 @dataclass(frozen=True)
 class Deflected:
     """What an element's deck deflects: its runs, the device paths, the lines that restore nominal,
@@ -389,7 +394,7 @@ def deflections(prefix, element, vdd):
     run and a sensitivity of zero.
     """
     names = node_names(prefix, element)
-    paths = [parametric.device_path(f"{device.name}_{prefix}", device.model) for device in element.devices]
+    paths = device_paths(prefix, element)
     polarities = [device.polarity for device in element.devices]
     node = DROOP_NODE["up" if element.network == "up" else "dn"]
 
@@ -418,7 +423,7 @@ def deflections(prefix, element, vdd):
         step = parametric.STEPS["droop"]
         # a droop moves the held gates, whose devices a shift moves too, so the droop is also
         # taken at every current knot of the element's own polarity
-        own = "p_shift" if element.network == "up" else "n_shift"
+        own = parametric.own_shift(element.network)
         if parametric.POLARITY_OF[own] in polarities:
             for knot in parametric.KNOTS["I"]:
                 if knot != 0.0:
@@ -430,7 +435,7 @@ def deflections(prefix, element, vdd):
 
 def shifted(prefix, element, shift):
     """Every device of the element at a threshold shift, for all of its sweeps."""
-    paths = [parametric.device_path(f"{device.name}_{prefix}", device.model) for device in element.devices]
+    paths = device_paths(prefix, element)
     lines = parametric.shift_lines(paths, [device.polarity for device in element.devices], shift)
     return Deflected(paths=tuple(paths), base=tuple(lines))
 
@@ -657,7 +662,7 @@ def sensitivity_tables(element, measured, capacitance, runs, grid, charge_grid, 
             for index, slope in enumerate(found):
                 arrays[("sI", net, "droop", index)] = slope
         if droop_at:
-            own = "p_shift" if element.network == "up" else "n_shift"
+            own = parametric.own_shift(element.network)
             step = parametric.STEPS["droop"]
             for index, knot in enumerate(parametric.KNOTS["I"]):
                 if knot == 0.0:

@@ -327,9 +327,14 @@ def formed(table, sensitivities, vector, segments=None, knots=(), own=None):
     return characterise.Table([np.array(axis) for axis in table.axes], values)
 
 
+def own_shift(network):
+    """The threshold shift of an element's own devices: p for a pull-up, n for a pull-down or whole one."""
+    return "p_shift" if network == "up" else "n_shift"
+
+
 def element_at(tables, vector):
     """One element's tables at a vector, each parameter by its segments where it has them."""
-    own = "p_shift" if tables.network == "up" else "n_shift"
+    own = own_shift(tables.network)
     currents = {net: formed(table, tables.sensitivities.get(("I", net), {}), vector,
                             tables.segments.get(("I", net)), KNOTS["I"], own)
                 for net, table in tables.currents.items()}
