@@ -11,8 +11,11 @@ comes from our own ngspice runs on the kit's netlists and the device models of
 From netlist to model elements
 ------------------------------
 
-A cell is read from the kit's SPICE (hd) or CDL (hdll). CDL devices are put
-into the form the sign-off command simulates (``M1`` becomes ``XM1`` on
+A cell is read from the kit's SPICE (hd) or CDL (hdll). Neither netlist
+carries layout parasitics (the hd SPICE has no junction areas, and neither has
+wiring capacitance), so the models and the Liberty describe the cells before
+layout, without the capacitance that layout adds. CDL devices are put into the
+form the sign-off command simulates (``M1`` becomes ``XM1`` on
 ``sky130_fd_pr__MODEL``, layout keys dropped), so that the netlist we
 characterise is the one sign-off runs again. A DC evaluation of the netlist
 over every input vector gives the truth table, the Liberty ``function``, the

@@ -1,6 +1,6 @@
 # Hisens
 
-Hisens builds white-box current source models (CSMs) of sky130 standard cells from their transistor netlists, for sky130_fd_sc_hd and its sky130_fd_sc_hdll twins. The models are played back in ngspice with XSPICE table models, extended with sensitivities to threshold shift and supply droop, and turned into NLDM Liberty that OpenSTA and Yosys read. Every number in a model or a Liberty file comes from our own ngspice runs on the kit's netlists and device models.
+Hisens builds white-box current source models (CSMs) of sky130 standard cells from their transistor netlists, for sky130_fd_sc_hd and its sky130_fd_sc_hdll twins. The models are played back in ngspice with XSPICE table models, extended with sensitivities to threshold shift and supply droop, and turned into NLDM Liberty of the cells before layout, which OpenSTA and Yosys read. Every number in a model or a Liberty file comes from our own ngspice runs on the kit's netlists and device models.
 
 ## Getting started
 
